@@ -1,0 +1,1 @@
+"""Corbit production software: the trim-code pick and its helpers."""

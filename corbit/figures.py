@@ -1,0 +1,153 @@
+"""Print the figures of one Corbit bench from the tables that its deck wrote."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from corbit.measure import (MeasureError, box_tc_ppm, code_steps_mv, column,
+                            line_regulation_mv_per_v, phase_margin, read_wrdata,
+                            settle_time, tian_loop_gain, window_mean)
+
+# A VREF outside this window means the core is not regulating, and no figure is taken.
+REGULATING_V = (0.9, 1.5)
+
+R1_UNITS = 13
+SETTLE_BAND = 0.01
+
+
+def regulating(volts, where):
+    volts = np.atleast_1d(np.asarray(volts, dtype=float))
+    low, high = REGULATING_V
+    if np.any(volts < low) or np.any(volts > high):
+        raise MeasureError(f"VREF of {volts.min():.4f} to {volts.max():.4f} V in {where} "
+                           f"is outside {low} to {high} V, so the core is not regulating")
+
+
+def steps(folder):
+    table = read_wrdata(folder / "steps.txt")
+    vref = column(table, "vref")
+    regulating(vref, "the code sweep")
+    if len(vref) != 16:
+        raise MeasureError(f"{len(vref)} codes were simulated, not 16")
+    result = code_steps_mv(dict(enumerate(vref)))
+    return {"step_min_mv": min(result), "step_max_mv": max(result)}
+
+
+def line(folder):
+    figures = []
+    for code in (0, 8, 15):
+        table = read_wrdata(folder / f"line_code{code}.txt")
+        vref = column(table, "v(vref)")
+        regulating(vref, f"the supply sweep at code {code}")
+        figures.append(("regulation_mv_per_v",
+                        line_regulation_mv_per_v(column(table, "v-sweep"), vref)))
+    return figures
+
+
+def loop(folder):
+    regulating(column(read_wrdata(folder / "loop_op.txt"), "v(vref)"), "the loop's operating point")
+    voltage = read_wrdata(folder / "loop_voltage.txt")
+    current = read_wrdata(folder / "loop_current.txt")
+    frequency = column(voltage, "frequency").real
+    if not np.allclose(frequency, column(current, "frequency").real):
+        raise MeasureError("the two probe runs have different frequency axes")
+    gain = tian_loop_gain(column(voltage, "v(amp_out)"), column(voltage, "i(vprobe)"),
+                          column(current, "v(amp_out)"), column(current, "i(vprobe)"))
+    margin, ugf, low_gain = phase_margin(frequency, gain)
+    return {"phase_margin_deg": margin, "ugf_khz": ugf / 1e3, "loop_gain_db": low_gain}
+
+
+def integrated_rms(frequency, density):
+    """RMS of a noise density (V per root Hz) over its frequency axis, by the trapezoid rule."""
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the noise spectrum needs a rising frequency axis")
+    return float(np.sqrt(np.sum(np.diff(frequency) * (power[1:] + power[:-1]) / 2)))
+
+
+def noise(folder):
+    regulating(column(read_wrdata(folder / "noise_op.txt"), "v(vref)"), "the noise operating point")
+    table = read_wrdata(folder / "noise_density.txt")
+    frequency = column(table, "frequency").real
+    if frequency[0] > 0.1 * 1.001 or frequency[-1] < 10 * 0.999:
+        raise MeasureError(f"the spectrum covers {frequency[0]:g} to {frequency[-1]:g} Hz, not 0.1 to 10 Hz")
+    density = np.abs(column(table, "onoise_spectrum"))
+    return {"vn_uv_rms": integrated_rms(frequency, density) * 1e6,
+            "density_1hz_nv": float(np.interp(1.0, frequency, density)) * 1e9}
+
+
+def startup(folder):
+    table = read_wrdata(folder / "startup.txt")
+    time = column(table, "time")
+    vref = column(table, "v(vref)")
+    unit_ohm = 1 / abs(window_mean(time, column(table, "i(vunit)"), 0, time[-1]))
+    bias_ohm = 1 / abs(window_mean(time, column(table, "i(vrbias)"), 0, time[-1]))
+    r1_volts = column(table, "v(xdut.xcore.vb)") - column(table, "v(xdut.xcore.vd1)")
+    bias_volts = column(table, "v(xdut.xbias.ns)")
+
+    def smaller_branch(start, stop):
+        core = window_mean(time, r1_volts, start, stop) / (R1_UNITS * unit_ohm)
+        bias = window_mean(time, bias_volts, start, stop) / bias_ohm
+        return min(core, bias) * 1e6
+
+    final = window_mean(time, vref, 290e-6, 300e-6)
+    figures = [
+        ("settle_us", settle_time(time, vref, final, SETTLE_BAND, 0.0, 300e-6) * 1e6),
+        ("min_branch_ua", smaller_branch(290e-6, 300e-6)),
+        ("pd_idd_ua", -window_mean(time, column(table, "i(vdd)"), 330e-6, 350e-6) * 1e6),
+        ("pd_vref_mv", window_mean(time, vref, 340e-6, 350e-6) * 1e3),
+        ("restart_settle_us", settle_time(time, vref, final, SETTLE_BAND, 350e-6) * 1e6),
+        ("min_branch_ua", smaller_branch(490e-6, 500e-6)),
+    ]
+    regulating(final, "the settled start-up run")
+    return figures
+
+
+def current(folder):
+    table = read_wrdata(folder / "current.txt")
+    time = column(table, "time")
+    regulating(window_mean(time, column(table, "v(vref)"), time[-1] - 10e-6, time[-1]),
+               "the settled current run")
+    return {"idd_ua": -window_mean(time, column(table, "i(vdd)"), time[-1] - 10e-6, time[-1]) * 1e6}
+
+
+def testpin(folder):
+    table = read_wrdata(folder / "testpin.txt")
+    time = column(table, "time")
+    start, stop = time[-1] - 5e-6, time[-1]
+    vref = window_mean(time, column(table, "v(vref)"), start, stop)
+    regulating(vref, "the test-mode run")
+    test = window_mean(time, column(table, "v(test)"), start, stop)
+    return {"error_mv": abs(test - vref) * 1e3}
+
+
+BENCHES = {"steps": steps, "line": line, "loop": loop, "noise": noise,
+           "startup": startup, "current": current, "testpin": testpin}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="the run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    if not args.folder:
+        parser.error("no run folder given and SIGNOFF_DIR is not set")
+    try:
+        figures = BENCHES[args.bench](Path(args.folder))
+    except MeasureError as error:
+        print(f"{args.bench}: no figure: {error}")
+        return 1
+    if isinstance(figures, dict):
+        figures = list(figures.items())
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,160 @@
+"""Figures of the Corbit benches, computed from ngspice's wrdata tables."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A table or waveform that no figure can honestly be taken from."""
+
+
+def read_wrdata(path):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames.
+
+    A vector named twice in the header is complex (real, then imaginary column).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path} holds no data")
+    names = lines[0]
+    try:
+        data = np.array([[float(word) for word in row] for row in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the {len(names)} named columns")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+
+    table = {}
+    column = 0
+    while column < len(names):
+        name = names[column]
+        if column + 1 < len(names) and names[column + 1] == name:
+            table[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            table[name] = data[:, column]
+            column += 1
+    return table
+
+
+def column(table, name):
+    """One vector of a table, failing with its name when it is absent."""
+    if name not in table:
+        raise MeasureError(f"vector {name} was not written (have {sorted(table)})")
+    return table[name]
+
+
+def window_mean(time, values, start, stop):
+    """Time-weighted mean of a waveform between start and stop."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the run "
+                           f"({time[0]:g} to {time[-1]:g} s)")
+    grid = np.linspace(start, stop, 1001)
+    return float(np.mean(np.interp(grid, time, values)))
+
+
+def settle_time(time, values, final, band, start=0.0, stop=None):
+    """Time after start at which the waveform last enters final +- band * |final|.
+
+    Raises when the waveform is outside the band at the end of the window,
+    because it then never settled within the run.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    stop = time[-1] if stop is None else stop
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
+    window_time = time[inside]
+    error = np.abs(values[inside] - final) - band * abs(final)
+    if error[-1] > 0:
+        raise MeasureError(f"the waveform is still outside the band at {stop:g} s")
+    outside = np.flatnonzero(error > 0)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    # interpolate the crossing back into the band
+    t0, t1 = window_time[last], window_time[last + 1]
+    e0, e1 = error[last], error[last + 1]
+    return float(t0 + (t1 - t0) * e0 / (e0 - e1) - start)
+
+
+def code_steps_mv(vref_by_code):
+    """Steps VREF(k + 1) - VREF(k) in mV, from a {code: volts} map of all 16 codes."""
+    codes = sorted(vref_by_code)
+    if codes != list(range(16)):
+        raise MeasureError(f"codes {codes} are not exactly 0 to 15")
+    return [1000.0 * (vref_by_code[code + 1] - vref_by_code[code]) for code in range(15)]
+
+
+def box_tc_ppm(temps, volts, nominal):
+    """Box-method temperature coefficient: (max - min) / (nominal * span) in ppm/C."""
+    temps = np.asarray(temps, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if temps.size < 2 or temps.size != volts.size:
+        raise MeasureError("the temperature sweep needs two or more matching points")
+    span = temps.max() - temps.min()
+    if span <= 0 or nominal <= 0:
+        raise MeasureError("the sweep has no temperature span or no reference level")
+    return float((volts.max() - volts.min()) / (nominal * span) * 1e6)
+
+
+def line_regulation_mv_per_v(supplies, volts):
+    """Peak-to-peak change of VREF over a supply sweep, per volt of the sweep, in mV/V."""
+    supplies = np.asarray(supplies, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if supplies.size < 2 or supplies.size != volts.size:
+        raise MeasureError("the supply sweep needs two or more matching points")
+    span = supplies.max() - supplies.min()
+    if span <= 0:
+        raise MeasureError("the supply sweep has no span")
+    return float((volts.max() - volts.min()) / span * 1000.0)
+
+
+def tian_loop_gain(v_voltage, i_voltage, v_current, i_current):
+    """Loop gain from a two-run probe (Tian): a series AC voltage, then a shunt AC current.
+
+    Each argument is the complex node voltage or probe current of one run,
+    taken on the driving side of the probe.
+    """
+    v_voltage, i_voltage, v_current, i_current = (
+        np.asarray(x, dtype=complex) for x in (v_voltage, i_voltage, v_current, i_current))
+    return -1.0 / (1.0 - 1.0 / (2.0 * (i_voltage * v_current - v_voltage * i_current)
+                                + v_voltage + i_current))
+
+
+def phase_margin(frequency, loop):
+    """Phase margin in degrees, unity-gain frequency in Hz and low-frequency gain in dB.
+
+    The loop gain is positive real at low frequency for negative feedback.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the frequency axis must rise")
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below one at the lowest frequency")
+    below = np.flatnonzero(magnitude < 1)
+    if below.size == 0:
+        raise MeasureError("the loop gain never falls below one")
+    index = below[0]
+    phase = np.unwrap(np.angle(loop))
+    if abs(phase[0]) > math.pi / 2:
+        raise MeasureError("the loop gain is not positive at low frequency (positive feedback)")
+    x0, x1 = math.log10(frequency[index - 1]), math.log10(frequency[index])
+    y0, y1 = math.log10(magnitude[index - 1]), math.log10(magnitude[index])
+    fraction = y0 / (y0 - y1)
+    ugf = 10 ** (x0 + fraction * (x1 - x0))
+    crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    margin = 180.0 + math.degrees(crossing_phase)
+    return float(margin), float(ugf), float(20 * math.log10(magnitude[0]))
