@@ -1,7 +1,9 @@
 * Corbit output noise of VREF, 0.1 to 10 Hz (.noise estimate)
 .include ../spice/corbit_analog.spice
 
-vdd vdd 0 {vdd}
+* ngspice's noise analysis stops when its input source has no AC value, and after the
+* gmin stepping of this circuit it reports that as a convergence failure.
+vdd vdd 0 dc {vdd} ac 1
 vpd pd_src 0 0
 rpd pd_src pd 1k
 r3 vdd c3 1k
@@ -26,10 +28,12 @@ set wr_singlescale
 set wr_vecnames
 op
 wrdata noise_op.txt v(vref)
-noise v(vref) vdd dec 20 0.1 10
+* The last argument keeps every device's contribution in the noise plots.
+noise v(vref) vdd dec 20 0.1 10 1
 setplot noise1
 wrdata noise_density.txt onoise_spectrum
 setplot noise2
+wrdata noise_sources.txt all
 print onoise_total
 .endc
 .end

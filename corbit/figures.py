@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -69,6 +70,38 @@ def integrated_rms(frequency, density):
     return float(np.sqrt(np.sum(np.diff(frequency) * (power[1:] + power[:-1]) / 2)))
 
 
+# A device counts in the first group whose pattern its ngspice name matches.
+NOISE_GROUPS = [
+    ("share_pnp_uv_rms", re.compile(r"^q")),
+    ("share_resistor_uv_rms", re.compile(r"^r")),
+    ("share_input_pair_uv_rms", re.compile(r"\.xamp\.xin[pn]\.")),
+    ("share_mirror_uv_rms", re.compile(r"\.xcore\.xpm[012]\.")),
+    ("share_amplifier_uv_rms", re.compile(r"\.xamp\.")),
+    ("share_other_uv_rms", re.compile(r"")),
+]
+
+# ngspice integrates between points as a power law and the figure uses the trapezoid rule.
+NOISE_TOTAL_AGREEMENT = 0.02
+
+
+def device_noise(table):
+    """Integrated output noise of each device, in V rms, from the onoise_total vectors of noise2.
+
+    A vector whose name, cut at its last dot or underscore, names another vector is a
+    part of that device (its flicker, thermal or shot term) and is not counted again.
+    """
+    prefix = "onoise_total"
+    sources = {name[len(prefix) + 1:]: float(np.real(value[0]))
+               for name, value in table.items() if name.startswith(prefix) and name != prefix}
+    devices = {}
+    for name, value in sources.items():
+        if name[:max(name.rfind("."), name.rfind("_"))] not in sources:
+            devices[name] = value
+    if not devices:
+        raise MeasureError("no device noise was written")
+    return devices
+
+
 def noise(folder):
     regulating(column(read_wrdata(folder / "noise_op.txt"), "v(vref)"), "the noise operating point")
     table = read_wrdata(folder / "noise_density.txt")
@@ -76,8 +109,26 @@ def noise(folder):
     if frequency[0] > 0.1 * 1.001 or frequency[-1] < 10 * 0.999:
         raise MeasureError(f"the spectrum covers {frequency[0]:g} to {frequency[-1]:g} Hz, not 0.1 to 10 Hz")
     density = np.abs(column(table, "onoise_spectrum"))
-    return {"vn_uv_rms": integrated_rms(frequency, density) * 1e6,
-            "density_1hz_nv": float(np.interp(1.0, frequency, density)) * 1e9}
+    total = integrated_rms(frequency, density)
+
+    sources = read_wrdata(folder / "noise_sources.txt")
+    simulated = float(np.real(column(sources, "onoise_total")[0]))
+    devices = device_noise(sources)
+    summed = float(np.sqrt(sum(value ** 2 for value in devices.values())))
+    for name, value in (("the spectrum", total), ("the sum over devices", summed)):
+        if abs(value - simulated) > NOISE_TOTAL_AGREEMENT * simulated:
+            raise MeasureError(f"{name} gives {value * 1e6:.3g} uV rms, but ngspice's own total "
+                               f"is {simulated * 1e6:.3g} uV rms")
+
+    power = dict.fromkeys((name for name, _ in NOISE_GROUPS), 0.0)
+    for device, value in devices.items():
+        group = next(name for name, pattern in NOISE_GROUPS if pattern.search(device))
+        power[group] += value ** 2
+
+    figures = {"vn_uv_rms": total * 1e6,
+               "density_1hz_nv": float(np.interp(1.0, frequency, density)) * 1e9}
+    figures.update((name, float(np.sqrt(value)) * 1e6) for name, value in power.items())
+    return figures
 
 
 def startup(folder):

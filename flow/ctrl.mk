@@ -9,6 +9,8 @@ CTRL_LIBERTY := $(CTRL_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CTRL_KIT_SPICE := $(CTRL_KIT)/spice/sky130_fd_sc_hd.spice
 
 # Cells with extra supply pins or no logic function are kept out of the mapping.
+# TCK reaches the flip-flops through one clock buffer. Driven straight from the port, a
+# 2 ns clock edge let the counter race through its flip-flops at transistor level.
 CTRL_DONT_USE := -dont_use 'sky130_fd_sc_hd__lpflow_*' -dont_use 'sky130_fd_sc_hd__probe_*'
 
 CTRL_SYNTH := \
@@ -19,6 +21,8 @@ CTRL_SYNTH := \
 	dfflibmap -liberty $(CTRL_LIBERTY) $(CTRL_DONT_USE); \
 	abc -liberty $(CTRL_LIBERTY) $(CTRL_DONT_USE); \
 	opt_clean; \
+	setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__dfrtp_1/w:CLK; \
+	clkbufmap -buf sky130_fd_sc_hd__clkbuf_4 X:A; \
 	setundef -zero; \
 	hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
 	insbuf -buf sky130_fd_sc_hd__buf_2 A X; \

@@ -117,7 +117,7 @@ save v(load_vdd) v(load_pgate) v(load_kick) v(load_isense) v(load_bsense) v(load
 tran 50n 230u
 let pgate_low = 0.3
 meas tran ramp_pgate find time when v(load_pgate) = pgate_low fall = 1
-wrdata /work/main/build/startup/wave.txt v(load_vdd) v(load_pgate) v(load_kick) v(load_isense) v(load_bsense) v(load_pd) v(xload.inject) i(vload_pgate)
+
 .endc
 
 .end

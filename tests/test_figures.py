@@ -1,0 +1,312 @@
+"""Tests of the bench figures taken from wrdata tables with known answers."""
+
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from corbit import figures
+from corbit.measure import MeasureError, read_wrdata
+
+CASES = Path(__file__).parent / "cases" / "figures"
+
+POLE_LOW = 1e3
+POLE_HIGH = 2e6
+
+
+def write_table(path, names, rows):
+    text = " " + "".join(f"{name:<15} " for name in names) + "\n"
+    text += "".join("".join(f"{value: .8e} " for value in row) + "\n" for row in rows)
+    path.write_text(text)
+
+
+def two_pole_loop(frequency):
+    s = 1j * np.asarray(frequency)
+    return 1000 / ((1 + s / POLE_LOW) * (1 + s / POLE_HIGH))
+
+
+def write_loop(folder, gain_of, current_axis_scale=1.0):
+    folder.mkdir(parents=True, exist_ok=True)
+    frequency = np.logspace(-1, 8, 181)
+    gain = gain_of(frequency)
+
+    # The amplifier pulls g v(pgate) out of amp_out, so the loop gain is g over both loads.
+    omega = 2 * np.pi * frequency
+    y_out = 1 / 200e3 + 1j * omega * 2e-12
+    y_gate = 1 / 50e3 + 1j * omega * 0.5e-12
+    pull = gain * (y_out + y_gate)
+    total = y_out + y_gate + pull
+
+    # 1 V in vprobe from amp_out to pgate
+    v_voltage = (pull + y_gate) / total
+    i_voltage = y_gate * (v_voltage - 1)
+
+    # 1 A into amp_out
+    v_current = 1 / total
+    i_current = y_gate * v_current
+
+    names = ["frequency", "v(amp_out)", "v(amp_out)", "i(vprobe)", "i(vprobe)"]
+    current_axis = frequency * current_axis_scale
+    for name, axis, v, i in (("loop_voltage.txt", frequency, v_voltage, i_voltage),
+                             ("loop_current.txt", current_axis, v_current, i_current)):
+        write_table(folder / name, names, np.column_stack([axis, v.real, v.imag, i.real, i.imag]))
+    write_table(folder / "loop_op.txt", ["vdd", "v(vref)"], [[1.8, 1.2]])
+    return folder
+
+
+def make_case(tmp_path, bench, case):
+    folder = tmp_path / case
+    if bench == "loop":
+        return write_loop(folder, two_pole_loop)
+    shutil.copytree(CASES / bench / case, folder)
+    return folder
+
+
+def set_vector(path, name, values):
+    table = read_wrdata(path)
+    table[name] = np.broadcast_to(np.asarray(values, dtype=float), table[name].shape)
+    write_table(path, list(table), np.column_stack(list(table.values())))
+
+
+def drop_vector(path, name):
+    table = read_wrdata(path)
+    del table[name]
+    write_table(path, list(table), np.column_stack(list(table.values())))
+
+
+def garble(path):
+    lines = path.read_text().splitlines()
+    words = lines[2].split()
+    words[1] = words[1].replace("0", "O", 1)
+    lines[2] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+
+
+# Trim steps
+
+@pytest.mark.parametrize("case, smallest, largest", [
+    ("late_wide", 5.2, 10.9),
+    ("early_wide", -1.5, 11.6),
+])
+def test_steps_smallest_and_largest(case, smallest, largest):
+    result = figures.steps(CASES / "steps" / case)
+    assert result["step_min_mv"] == pytest.approx(smallest, abs=1e-6)
+    assert result["step_max_mv"] == pytest.approx(largest, abs=1e-6)
+
+
+def test_steps_need_all_sixteen_codes(tmp_path):
+    folder = make_case(tmp_path, "steps", "late_wide")
+    path = folder / "steps.txt"
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(MeasureError, match="15 codes"):
+        figures.steps(folder)
+
+
+# Line regulation
+
+def test_line_reports_each_code_in_order():
+    # code 8 bows by 0.54 mV and ends where it starts, so only its peak-to-peak counts
+    result = figures.line(CASES / "line" / "three_codes")
+    assert [name for name, _ in result] == ["regulation_mv_per_v"] * 3
+    assert [value for _, value in result] == pytest.approx([2.0, 1.5, 4.0], rel=1e-6)
+
+
+# Loop gain
+
+def unity_gain_frequency():
+    # |T| = 1 is a quadratic in f squared
+    a = 1 / (POLE_LOW * POLE_HIGH) ** 2
+    b = 1 / POLE_LOW ** 2 + 1 / POLE_HIGH ** 2
+    c = 1 - 1000 ** 2
+    return math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+
+
+def test_loop_of_two_poles(tmp_path):
+    result = figures.loop(write_loop(tmp_path, two_pole_loop))
+    ugf = unity_gain_frequency()
+    margin = 180 - math.degrees(math.atan(ugf / POLE_LOW) + math.atan(ugf / POLE_HIGH))
+    assert 910 < ugf / 1e3 < 911
+    assert result["ugf_khz"] == pytest.approx(ugf / 1e3, rel=1e-3)
+    assert result["phase_margin_deg"] == pytest.approx(margin, abs=0.1)
+    assert result["loop_gain_db"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_loop_with_positive_feedback_is_refused(tmp_path):
+    folder = write_loop(tmp_path, lambda frequency: -two_pole_loop(frequency))
+    with pytest.raises(MeasureError, match="positive feedback"):
+        figures.loop(folder)
+
+
+def test_loop_runs_on_different_axes_are_refused(tmp_path):
+    folder = write_loop(tmp_path, two_pole_loop, current_axis_scale=1.01)
+    with pytest.raises(MeasureError, match="different frequency axes"):
+        figures.loop(folder)
+
+
+# Start-up and power-down
+
+def test_startup_and_restart():
+    # The bias branch is the smaller one before the power-down, the core branch after it.
+    result = figures.startup(CASES / "startup" / "restart")
+    assert [name for name, _ in result] == ["settle_us", "min_branch_ua", "pd_idd_ua",
+                                             "pd_vref_mv", "restart_settle_us", "min_branch_ua"]
+    assert [value for _, value in result] == pytest.approx([46.0, 4.0, 0.3, 5.0, 23.8, 3.0],
+                                                            rel=1e-6)
+
+
+def test_startup_without_a_vector_is_refused(tmp_path):
+    folder = make_case(tmp_path, "startup", "restart")
+    drop_vector(folder / "startup.txt", "i(vrbias)")
+    with pytest.raises(MeasureError, match="i\\(vrbias\\) was not written"):
+        figures.startup(folder)
+
+
+@pytest.mark.xfail(strict=True, reason="startup() takes its settling times before the "
+                   "regulating guard, so a dead core whose VREF drifts by microvolts is "
+                   "refused as unsettled and not as a core that does not regulate")
+def test_leaky_dead_core_is_refused_as_not_regulating(tmp_path):
+    folder = make_case(tmp_path, "startup", "restart")
+    time = read_wrdata(folder / "startup.txt")["time"]
+    # 20 uV of leakage on VREF, 5 uV after the power-down
+    set_vector(folder / "startup.txt", "v(vref)", np.where(time < 305e-6, 20e-6, 5e-6))
+    with pytest.raises(MeasureError, match="not regulating"):
+        figures.startup(folder)
+
+
+# Supply current and test pin
+
+def test_current_over_the_last_ten_microseconds():
+    result = figures.current(CASES / "current" / "settled")
+    assert result == {"idd_ua": pytest.approx(42.0, rel=1e-6)}
+
+
+def test_testpin_error_on_either_side(tmp_path):
+    result = figures.testpin(CASES / "testpin" / "test_low")
+    assert result == {"error_mv": pytest.approx(0.2, rel=1e-6)}
+    folder = make_case(tmp_path, "testpin", "test_low")
+    set_vector(folder / "testpin.txt", "v(test)", 1.2006)
+    assert figures.testpin(folder) == {"error_mv": pytest.approx(0.3, rel=1e-6)}
+
+
+# Refused inputs of every bench
+
+FILE_CASES = [
+    ("steps", "late_wide", "steps.txt"),
+    ("line", "three_codes", "line_code15.txt"),
+    ("loop", "two_poles", "loop_current.txt"),
+    ("startup", "restart", "startup.txt"),
+    ("current", "settled", "current.txt"),
+    ("testpin", "test_low", "testpin.txt"),
+]
+
+DEAD_CORES = [
+    ("steps", "late_wide", "steps.txt", "vref"),
+    ("line", "three_codes", "line_code8.txt", "v(vref)"),
+    ("loop", "two_poles", "loop_op.txt", "v(vref)"),
+    ("startup", "restart", "startup.txt", "v(vref)"),
+    ("current", "settled", "current.txt", "v(vref)"),
+    ("testpin", "test_low", "testpin.txt", "v(vref)"),
+]
+
+
+@pytest.mark.parametrize("bench, case, name", FILE_CASES)
+def test_missing_table_is_refused(tmp_path, bench, case, name):
+    folder = make_case(tmp_path, bench, case)
+    (folder / name).unlink()
+    with pytest.raises(MeasureError, match="is missing"):
+        figures.BENCHES[bench](folder)
+
+
+@pytest.mark.parametrize("bench, case, name", FILE_CASES)
+def test_garbled_table_is_refused(tmp_path, bench, case, name):
+    folder = make_case(tmp_path, bench, case)
+    garble(folder / name)
+    with pytest.raises(MeasureError, match="could not convert"):
+        figures.BENCHES[bench](folder)
+
+
+@pytest.mark.parametrize("volts", [0.0, 1.8], ids=["ground", "supply"])
+@pytest.mark.parametrize("bench, case, name, vector", DEAD_CORES)
+def test_dead_core_gives_no_figure(tmp_path, capsys, bench, case, name, vector, volts):
+    folder = make_case(tmp_path, bench, case)
+    set_vector(folder / name, vector, volts)
+    with pytest.raises(MeasureError, match="not regulating"):
+        figures.BENCHES[bench](folder)
+    assert figures.main([bench, str(folder)]) == 1
+    printed = capsys.readouterr().out
+    assert printed.startswith(f"{bench}: no figure:")
+    assert " = " not in printed
+
+
+# Command line
+
+def test_command_line_prints_figures(capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "current" / "settled"))
+    assert figures.main(["current"]) == 0
+    assert capsys.readouterr().out == "idd_ua = 42\n"
+    assert figures.main(["line", str(CASES / "line" / "three_codes")]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "regulation_mv_per_v = 2", "regulation_mv_per_v = 1.5", "regulation_mv_per_v = 4"]
+
+
+def test_command_line_needs_a_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit):
+        figures.main(["current"])
+
+
+# Integrated noise
+
+NOISE_AXIS = np.logspace(-1, 1, 41)
+
+
+def test_integrated_rms_of_a_flat_density():
+    flat = np.full(NOISE_AXIS.size, 100e-9)
+    assert figures.integrated_rms(NOISE_AXIS, flat) == pytest.approx(100e-9 * math.sqrt(9.9))
+
+
+def test_integrated_rms_of_flicker_noise():
+    # 200 nV per root Hz at 1 Hz, falling as one over root f, holds K ln 100 of power
+    expected = 200e-9 * math.sqrt(math.log(100))
+    flicker = 200e-9 / np.sqrt(NOISE_AXIS)
+    assert figures.integrated_rms(NOISE_AXIS, flicker) == pytest.approx(expected, rel=3e-3)
+
+
+@pytest.mark.parametrize("frequency", [[1.0], [10.0, 1.0, 0.1], [0.1, 1.0, 1.0, 10.0]],
+                         ids=["one_point", "falling", "repeated"])
+def test_integrated_rms_refuses_a_bad_axis(frequency):
+    with pytest.raises(MeasureError, match="rising frequency axis"):
+        figures.integrated_rms(frequency, np.full(len(frequency), 100e-9))
+
+
+@pytest.mark.xfail(strict=True, reason="integrated_rms() does not check that the density "
+                   "matches the frequency axis, and numpy spreads a two-point density over "
+                   "any axis and returns a figure")
+def test_integrated_rms_refuses_a_density_of_another_length():
+    with pytest.raises(MeasureError):
+        figures.integrated_rms(NOISE_AXIS, [100e-9, 100e-9])
+
+
+# Noise bench
+
+NOISE_OP = "noise_op.txt"
+NOISE_DENSITY = "noise_density.txt"
+
+
+def write_noise(folder, vref):
+    write_table(folder / NOISE_OP, ["vdd", "v(vref)"], [[1.8, vref]])
+    density = np.sqrt((200e-9) ** 2 / NOISE_AXIS + (50e-9) ** 2)
+    write_table(folder / NOISE_DENSITY, ["frequency", "onoise_spectrum"],
+                np.column_stack([NOISE_AXIS, density]))
+    return folder
+
+
+def test_noise_bench(tmp_path):
+    result = figures.noise(write_noise(tmp_path, 1.2))
+    expected = math.sqrt((200e-9) ** 2 * math.log(100) + (50e-9) ** 2 * 9.9) * 1e6
+    assert result["vn_uv_rms"] == pytest.approx(expected, rel=3e-3)
+    for volts in (0.0, 1.8):
+        with pytest.raises(MeasureError, match="not regulating"):
+            figures.noise(write_noise(tmp_path, volts))
