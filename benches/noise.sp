@@ -34,6 +34,5 @@ setplot noise1
 wrdata noise_density.txt onoise_spectrum
 setplot noise2
 wrdata noise_sources.txt all
-print onoise_total
 .endc
 .end

@@ -47,6 +47,9 @@ cvref vref 0 2p
 rtester test tester 1k
 ctester tester 0 10p
 .save v(vref) v(tester)
+* Gear integration and a tenfold tighter relative tolerance: with the defaults the
+* flip-flops of the logic took wrong values at clock edges (see the design notes).
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
@@ -95,7 +98,7 @@ def main():
     # trim through the tester port, fuses blank
     tck, tdi = port_waves(vdd)
     ten = pwl([(0, 0), (TEN_RISE, 0), (TEN_RISE + EDGE, vdd)])
-    stop = FIRST_FRAME + len(CODES) * FRAME
+    stop = FIRST_FRAME + len(CODES) * FRAME + BIT  # one bit past the last read window
     ngspice.run(deck("Corbit trim through the tester port", vdd, 0, ten, tck, tdi,
                      f"{stop:.9g}", "port.txt"), folder, "port", ["port.txt"])
     port = read_wrdata(folder / "port.txt")

@@ -28,6 +28,9 @@ cvref vref 0 2p
 rtester test tester 1k
 ctester tester 0 10p
 .save v(vref) v(test)
+* Gear integration and a tenfold tighter relative tolerance: with the defaults the
+* flip-flops of the logic took wrong values at clock edges (see the design notes).
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

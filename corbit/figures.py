@@ -67,6 +67,9 @@ def integrated_rms(frequency, density):
     power = np.asarray(density, dtype=float) ** 2
     if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
         raise MeasureError("the noise spectrum needs a rising frequency axis")
+    if power.shape != frequency.shape:
+        raise MeasureError(f"the noise density has {power.size} points for "
+                           f"{frequency.size} frequencies")
     return float(np.sqrt(np.sum(np.diff(frequency) * (power[1:] + power[:-1]) / 2)))
 
 
@@ -146,6 +149,7 @@ def startup(folder):
         return min(core, bias) * 1e6
 
     final = window_mean(time, vref, 290e-6, 300e-6)
+    regulating(final, "the settled start-up run")
     figures = [
         ("settle_us", settle_time(time, vref, final, SETTLE_BAND, 0.0, 300e-6) * 1e6),
         ("min_branch_ua", smaller_branch(290e-6, 300e-6)),
@@ -154,7 +158,28 @@ def startup(folder):
         ("restart_settle_us", settle_time(time, vref, final, SETTLE_BAND, 350e-6) * 1e6),
         ("min_branch_ua", smaller_branch(490e-6, 500e-6)),
     ]
-    regulating(final, "the settled start-up run")
+    return figures
+
+
+def held_bias(folder):
+    table = read_wrdata(folder / "held_bias.txt")
+    time = column(table, "time")
+    vref = column(table, "v(vref)")
+    inject = column(table, "v(xdut.xstartup.inject)")
+    vdd = column(table, "v(vdd)")
+    unit_ohm = 1 / abs(window_mean(time, column(table, "i(vunit)"), 0, time[-1]))
+    r1_volts = column(table, "v(xdut.xcore.vb)") - column(table, "v(xdut.xcore.vd1)")
+
+    final = window_mean(time, vref, 370e-6, 380e-6)
+    regulating(final, "the settled run after the bias was let go")
+    figures = []
+    for hold_end, stop in ((60e-6, 140e-6), (260e-6, 380e-6)):
+        held = (time >= hold_end - 20e-6) & (time <= hold_end)
+        core = window_mean(time, r1_volts, hold_end - 20e-6, hold_end) / (R1_UNITS * unit_ohm)
+        figures += [("held_core_ua", core * 1e6),
+                     ("held_inject_fraction", float(np.min(inject[held] / vdd[held]))),
+                     ("release_settle_us",
+                      settle_time(time, vref, final, SETTLE_BAND, hold_end, stop) * 1e6)]
     return figures
 
 
@@ -177,7 +202,7 @@ def testpin(folder):
 
 
 BENCHES = {"steps": steps, "line": line, "loop": loop, "noise": noise,
-           "startup": startup, "current": current, "testpin": testpin}
+           "startup": startup, "held_bias": held_bias, "current": current, "testpin": testpin}
 
 
 def main(argv=None):

@@ -9,8 +9,8 @@ CTRL_LIBERTY := $(CTRL_KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CTRL_KIT_SPICE := $(CTRL_KIT)/spice/sky130_fd_sc_hd.spice
 
 # Cells with extra supply pins or no logic function are kept out of the mapping.
-# TCK reaches the flip-flops through one clock buffer. Driven straight from the port, a
-# 2 ns clock edge let the counter race through its flip-flops at transistor level.
+# TCK reaches the flip-flops through one clock buffer: a tester's edge through the pin takes
+# several ns, beyond the 1.5 ns transition that the cell library allows on a clock pin.
 CTRL_DONT_USE := -dont_use 'sky130_fd_sc_hd__lpflow_*' -dont_use 'sky130_fd_sc_hd__probe_*'
 
 CTRL_SYNTH := \

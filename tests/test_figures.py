@@ -163,9 +163,6 @@ def test_startup_without_a_vector_is_refused(tmp_path):
         figures.startup(folder)
 
 
-@pytest.mark.xfail(strict=True, reason="startup() takes its settling times before the "
-                   "regulating guard, so a dead core whose VREF drifts by microvolts is "
-                   "refused as unsettled and not as a core that does not regulate")
 def test_leaky_dead_core_is_refused_as_not_regulating(tmp_path):
     folder = make_case(tmp_path, "startup", "restart")
     time = read_wrdata(folder / "startup.txt")["time"]
@@ -281,9 +278,6 @@ def test_integrated_rms_refuses_a_bad_axis(frequency):
         figures.integrated_rms(frequency, np.full(len(frequency), 100e-9))
 
 
-@pytest.mark.xfail(strict=True, reason="integrated_rms() does not check that the density "
-                   "matches the frequency axis, and numpy spreads a two-point density over "
-                   "any axis and returns a figure")
 def test_integrated_rms_refuses_a_density_of_another_length():
     with pytest.raises(MeasureError):
         figures.integrated_rms(NOISE_AXIS, [100e-9, 100e-9])
@@ -293,6 +287,7 @@ def test_integrated_rms_refuses_a_density_of_another_length():
 
 NOISE_OP = "noise_op.txt"
 NOISE_DENSITY = "noise_density.txt"
+NOISE_SOURCES = "noise_sources.txt"
 
 
 def write_noise(folder, vref):
@@ -300,6 +295,14 @@ def write_noise(folder, vref):
     density = np.sqrt((200e-9) ** 2 / NOISE_AXIS + (50e-9) ** 2)
     write_table(folder / NOISE_DENSITY, ["frequency", "onoise_spectrum"],
                 np.column_stack([NOISE_AXIS, density]))
+    # ngspice's own total and its split: a pnp with 0.8 of the power (one term of it
+    # listed again under its own name) and a resistor with 0.2 of it
+    total = math.sqrt((200e-9) ** 2 * math.log(100) + (50e-9) ** 2 * 9.9)
+    pnp, resistor = total * math.sqrt(0.8), total * math.sqrt(0.2)
+    write_table(folder / NOISE_SOURCES,
+                ["onoise_total", "onoise_total_q.xdut.xcore.xd0",
+                 "onoise_total_q.xdut.xcore.xd0_ic", "onoise_total_r.xdut.xcore.xr1"],
+                [[total, pnp, pnp * 0.9, resistor]])
     return folder
 
 
@@ -307,6 +310,86 @@ def test_noise_bench(tmp_path):
     result = figures.noise(write_noise(tmp_path, 1.2))
     expected = math.sqrt((200e-9) ** 2 * math.log(100) + (50e-9) ** 2 * 9.9) * 1e6
     assert result["vn_uv_rms"] == pytest.approx(expected, rel=3e-3)
+    assert result["share_pnp_uv_rms"] == pytest.approx(expected * math.sqrt(0.8), rel=1e-6)
+    assert result["share_resistor_uv_rms"] == pytest.approx(expected * math.sqrt(0.2), rel=1e-6)
+    assert result["share_amplifier_uv_rms"] == 0
     for volts in (0.0, 1.8):
         with pytest.raises(MeasureError, match="not regulating"):
             figures.noise(write_noise(tmp_path, volts))
+
+
+def test_noise_bench_refuses_a_split_that_misses_the_total(tmp_path):
+    folder = write_noise(tmp_path, 1.2)
+    table = read_wrdata(folder / NOISE_SOURCES)
+    # the resistor's share lost: the devices now sum to 0.89 of ngspice's total
+    write_table(folder / NOISE_SOURCES, list(table),
+                [[float(table[name][0]) for name in table][:3] + [0.0]])
+    with pytest.raises(MeasureError, match="sum over devices"):
+        figures.noise(folder)
+
+
+def test_noise_bench_refuses_a_missing_source_table(tmp_path):
+    folder = write_noise(tmp_path, 1.2)
+    (folder / NOISE_SOURCES).unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        figures.noise(folder)
+
+
+# Start-up with the bias held off
+
+HELD_NAMES = ["time", "v(vdd)", "v(vref)", "v(xdut.xstartup.inject)", "v(xdut.xcore.vb)",
+              "v(xdut.xcore.vd1)", "i(vunit)"]
+
+
+def write_held_bias(folder, second_inject=1.8, final=1.2):
+    """Holds end at 60 and 260 us; VREF then falls from 1.8 V to its final value in 30 and 40 us."""
+    time = np.linspace(0, 380e-6, 3801)
+    vdd = np.full(time.shape, 1.8)
+    vref = np.full(time.shape, 1.8)
+    for release, fall in ((60e-6, 30e-6), (260e-6, 40e-6)):
+        after = time >= release
+        vref[after] = final + 0.6 * np.clip(1 - (time[after] - release) / fall, 0, 1)
+    vref[(time > 150e-6) & (time < 200e-6)] = 0.0
+    inject = np.where(time < 100e-6, 1.8, second_inject)
+    # 10 kohm a unit, 13 units: 12.35 V across R1 for 95 uA
+    vb = np.full(time.shape, 12.35 + 0.6)
+    vd1 = np.full(time.shape, 0.6)
+    current = np.full(time.shape, -1e-4)
+    write_table(folder / "held_bias.txt", HELD_NAMES,
+                np.column_stack([time, vdd, vref, inject, vb, vd1, current]))
+    return folder
+
+
+def test_held_bias_figures(tmp_path):
+    listed = figures.held_bias(write_held_bias(tmp_path, second_inject=0.9))
+
+    def values(name):
+        return [value for figure, value in listed if figure == name]
+
+    assert values("release_settle_us") == [pytest.approx(29.4, abs=0.05),
+                                           pytest.approx(39.2, abs=0.05)]
+    assert values("held_inject_fraction") == [pytest.approx(1.0), pytest.approx(0.5)]
+    assert values("held_core_ua") == [pytest.approx(95.0, rel=1e-6)] * 2
+
+
+def test_held_bias_that_never_settles_is_refused(tmp_path):
+    folder = write_held_bias(tmp_path)
+    time = read_wrdata(folder / "held_bias.txt")["time"]
+    # after the first release VREF stays at 1.3 V until the PD pulse
+    set_vector(folder / "held_bias.txt", "v(vref)",
+               np.where((time > 90e-6) & (time < 150e-6), 1.3,
+                        read_wrdata(folder / "held_bias.txt")["v(vref)"]))
+    with pytest.raises(MeasureError, match="still outside the band"):
+        figures.held_bias(folder)
+
+
+def test_held_bias_with_a_dead_core_is_refused(tmp_path):
+    with pytest.raises(MeasureError, match="not regulating"):
+        figures.held_bias(write_held_bias(tmp_path, final=1.79))
+
+
+def test_held_bias_without_the_injector_is_refused(tmp_path):
+    folder = write_held_bias(tmp_path)
+    drop_vector(folder / "held_bias.txt", "v(xdut.xstartup.inject)")
+    with pytest.raises(MeasureError, match="inject"):
+        figures.held_bias(folder)

@@ -49,6 +49,10 @@ croute0 code0 0 20f
 crouter sel_vref 0 20f
 crouteb sel_vbe 0 20f
 
+* Gear integration and a tenfold tighter relative tolerance: with the defaults the
+* flip-flops of the logic took wrong values at clock edges (see the design notes).
+.option method=gear reltol=1e-4
+
 .control
 set num_threads=1
 save v(vdd) v(code3) v(code2) v(code1) v(code0) v(sel_vref) v(sel_vbe) i(vidd)
