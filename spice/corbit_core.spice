@@ -22,14 +22,17 @@ xpdp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.24
 xpdn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * mirrors PM0 to PM2, 5 uA each at 27 C
-* Moderate inversion (gm/ID 17 at L 4, 0.025 uA/um) keeps pgate at 0.45 V or more
-* at ss, -40 C, 1.62 V; 800 um^2 each gives 0.2 mV of threshold sigma.
-xpm0 va pgate VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=4 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5
-xpm1 vb pgate VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=4 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5
-xpm2 vref pgate VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=4 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5
+* Moderate inversion (W/L 50, gm/ID 17) keeps pgate at 0.45 V or more at ss, -40 C, 1.62 V.
+* L is 6, not 4, for line regulation. PM2's drain is VREF, so it runs at 0.4 to 0.8 V of
+* VSD against about 1.1 V for PM0 and PM1. At L 4 its output conductance there was 1.5 times
+* theirs and VREF moved 5.3 mV/V at ff, 85 C, code 15. At L 6 the two are within 4 %.
+* 1800 um^2 each gives about 0.13 mV of threshold sigma.
+xpm0 va pgate VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=6 nf=15 ad=46.4 as=46.4 pd=324.6 ps=324.6
+xpm1 vb pgate VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=6 nf=15 ad=46.4 as=46.4 pd=324.6 ps=324.6
+xpm2 vref pgate VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=6 nf=15 ad=46.4 as=46.4 pd=324.6 ps=324.6
 
 * start-up sense copy, a tenth of a branch
-xpm3 isense pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpm3 isense pgate VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=6 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * D0, and D1 as eight separate devices for the 1:8 ratio
 xd0 VSS VSS va sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -49,7 +52,9 @@ xr1c r1b r1c VSS corbit_runit4
 xr1d r1c vd1 VSS corbit_runit
 
 * output branch: R2 above the trim ladder, D2 below it
-* R2 is 98 units, from a run at tt and 27 C that put code 8 at 1.2085 V with 100.
+* R2 is 100 units, from runs at tt and 27 C. With L 4 mirrors 100 units put code 8 at
+* 1.2085 V and 98 at 1.2002 V. The L 6 mirrors give PM2 2 % less current than PM1, so
+* 98 units fell to 1.1914 V, and R2 went back to 100.
 xr2_01 vref r2_01 VSS corbit_runit4
 xr2_02 r2_01 r2_02 VSS corbit_runit4
 xr2_03 r2_02 r2_03 VSS corbit_runit4
@@ -74,8 +79,7 @@ xr2_21 r2_20 r2_21 VSS corbit_runit4
 xr2_22 r2_21 r2_22 VSS corbit_runit4
 xr2_23 r2_22 r2_23 VSS corbit_runit4
 xr2_24 r2_23 r2_24 VSS corbit_runit4
-xr2_25 r2_24 r2_25 VSS corbit_runit
-xr2_26 r2_25 ladtop VSS corbit_runit
+xr2_25 r2_24 ladtop VSS corbit_runit4
 xd2 VSS VSS vbe sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * error amplifier: + on the R1 side, so pgate rises when the branch current is high

@@ -43,7 +43,7 @@ xian inject ab VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 xibn inject PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * injectors
-* Long nfets limit the pull to a few uA, enough to move 10 pF of mirror gates in a few us
+* Long nfets limit the pull to a few uA, enough to move the 40 pF of mirror gates in tens of us
 * without driving the core branches to mA; L = 8 keeps the off leakage at pA.
 xinjp pgate inject VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinjk kick inject VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

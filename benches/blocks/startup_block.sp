@@ -33,10 +33,10 @@ vload_pgate load_pgate load_pgate_port 0
 vload_kick load_kick load_kick_port 0
 xload load_vdd 0 load_pd load_isense load_bsense load_kick_port load_pgate_port corbit_startup
 
-* mirror gates on pgate, 3 x 800 um^2, and on kick, 2 x 200 um^2
-xpgate_load1 load_vdd load_pgate load_vdd load_vdd sky130_fd_pr__pfet_01v8 w=100 l=8 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-xpgate_load2 load_vdd load_pgate load_vdd load_vdd sky130_fd_pr__pfet_01v8 w=100 l=8 nf=1 ad=29 as=29 pd=200.58 ps=200.58
-xpgate_load3 load_vdd load_pgate load_vdd load_vdd sky130_fd_pr__pfet_01v8 w=100 l=8 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+* mirror gates on pgate, 3 x 1800 um^2, and on kick, 2 x 200 um^2
+xpgate_load1 load_vdd load_pgate load_vdd load_vdd sky130_fd_pr__pfet_01v8 w=300 l=6 nf=15 ad=46.4 as=46.4 pd=324.6 ps=324.6
+xpgate_load2 load_vdd load_pgate load_vdd load_vdd sky130_fd_pr__pfet_01v8 w=300 l=6 nf=15 ad=46.4 as=46.4 pd=324.6 ps=324.6
+xpgate_load3 load_vdd load_pgate load_vdd load_vdd sky130_fd_pr__pfet_01v8 w=300 l=6 nf=15 ad=46.4 as=46.4 pd=324.6 ps=324.6
 xkick_load1 load_vdd load_kick load_vdd load_vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xkick_load2 load_vdd load_kick load_vdd load_vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 

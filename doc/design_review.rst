@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading the
+specification, the plan and the kit's model files and by hand calculation.
+A second reading of the plan later added two cases on start-up and power-down.
+Nothing in either review was simulated. Each finding below holds a failing
+case, and each was fixed in the plan and then in the circuit. The last column
+names the bench or run that now covers it. Where that bench is not built yet,
+the case stands on the pending list in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Trim switches at ss, −40 C, 1.62 V. The ladder nodes sit near 0.9 V,
+       where body effect leaves both halves of a standard-threshold
+       transmission gate off. The LSB step collapses and VREF moves with VDD.
+     - high
+     - lvt switches in wells tied to the segment nodes, the nfet in an
+       isolated p-well, sized for Ron ≤ 0.15 Ru at ss, −40 C, 1.62 V. The
+       test mux legs get the same check.
+     - steps bench at the slow corner (run first), line bench, trim_switches
+       and testmux_switches block benches
+   * - 2
+     - Trimmed temperature coefficient on the worst of 90 samples. The first
+       budget had no margin, used the wrong offset gain and left out the trim
+       residue and the threshold mismatch of the mirrors.
+     - high
+     - One equivalent-offset budget of σ ≤ 0.5 mV for the amplifier, its fold
+       sources and PM0 to PM2, stacked with the trim residue at 3.25σ.
+     - tc_trimmed over 30 samples at each corner. The model bench, which will
+       print the equivalent offset, is not built yet.
+   * - 3
+     - With VBE of 0.716 V at 5 µA and 27 C, R2 sized from the hand value of
+       K puts the typical die at code 6 with 49 mV of downward range.
+     - medium
+     - R2 sized from a VBE run of the diode, so that code 8 gives 1.200 V at
+       tt.
+     - trim and system benches, which print the picked code
+   * - 4
+     - With codes 7 and 8 straddling 1.200 V, a small model error flips the
+       model's own pick and costs a whole step against the 3 mV agreement row.
+     - medium
+     - The model is compared at the code that the procedure picked on the
+       transistors, and prints its own pick beside it.
+     - model bench, not built yet
+   * - 5
+     - Start-up at ss, −40 C and at power-down release. The mirrors conduct
+       near 1.2 V of VDD while the self-biased bias needs about 1.45 V. If
+       injection stops on core current alone, the bias can stay at zero and
+       VREF freezes unregulated.
+     - high
+     - Injection stops only when both the bias and the core currents pass
+       their thresholds. startup_alive judges the smaller branch current at
+       the end of the run.
+     - startup bench over 30 samples at each corner, held_bias bench
+   * - 6
+     - Base-current flicker noise of the pnp_05v5 diodes alone gives about
+       45 µV rms from 0.1 to 10 Hz at VREF, against the 20 µV stretch goal.
+     - medium (stretch)
+     - None in the circuit, because the 1:8 diode ratio is the
+       specification's. The noise bench prints each contributor.
+     - noise bench
+   * - 7
+     - CPU time. Start-up runs carrying the logic at transistor level would
+       take most of the 30-minute CI budget.
+     - medium
+     - Start-up runs use corbit_analog with the code pins following VDD
+       through 1 kΩ. The logic's power-up is shown by the system bench.
+     - CI wall time printed by .ci/run
+   * - 8
+     - Mirrors in strong inversion at ss, −40 C, 1.62 V put pgate near 0.17 V,
+       below the floor of the folded-cascode output.
+     - high
+     - PM0 to PM2 in moderate inversion (W/L = 300/6), matched by area, so
+       that pgate stays above 0.3 V.
+     - loop and line benches at the slow corner
+   * - S1
+     - corbit_startup had no input that reports the bias current. On a slow
+       ramp the core current could pass its threshold before the bias
+       latched, injection would stop, and the amplifier would stay dead with
+       VREF near VDD.
+     - high
+     - corbit_bias has a ``bsense`` port carrying a mirrored copy of its
+       current. The injector releases only when both ``bsense`` and
+       ``isense`` pass.
+     - held_bias bench with rows held_bias_inject and held_bias_release at
+       each corner, startup bench
+   * - S2
+     - No bench raised PD, so a wrong power-down gate or a bias that cannot
+       wake without supply-ramp coupling would pass every row.
+     - high
+     - A PD pulse is appended to every start-up run.
+     - startup bench with rows powerdown_current, powerdown_vref and
+       restart_settle, 30 samples at each corner
+
+The held_bias bench holds the bias off with a pfet from VDD onto the
+injection node while the core conducts, once on the supply ramp (hold to
+60 µs) and once across a power-down release (hold from 140 to 260 µs, with
+PD high from 150 to 200 µs). It checks that the injector stays on for the
+whole hold and that VREF settles within 100 µs of the bias being let go.

@@ -1,0 +1,95 @@
+# Corbit
+
+Corbit is a 1.200 V bandgap reference for a SKY130 microcontroller. A PTAT
+current, set by VT ln 8 across R1 between a single pnp_05v5 diode and eight in
+parallel, is mirrored into an output branch, where VREF = VBE + (R2 + ladder) / R1 ·
+VT ln 8. A 4-bit ladder of res_high_po segments at the diode end of that branch
+scales the PTAT term, so the production tester can trim VREF once, at 27 C and
+1.80 V, without adding slope. A three-wire tester port overrides the fuse code
+and routes VREF or the diode voltage to an analog test pin.
+
+```
+ PD ------+--------------------+--------------------------------+
+          v                    v                                v
+      [startup] --kick--> [bias] --vbn vbnc vbp vbpc--> [core: amp, PM0-PM2, D0 | 8 x D1, R1, R2, D2]
+          ^   ^              |                           |  amp_out == pgate
+          |   +-- bsense ----+                           |
+          +------ isense --------------------------------+
+          +-------------- pulls pgate low ---------------+
+                                                         | VREF ----------+-----> VREF (2 pF)
+                                                         | ladtop         |
+                                                    [trim ladder] <- code[3:0]   [test mux] -> TEST (1 kohm, 10 pF)
+                                                         | vbe -----------+------^   ^ sel_vref, sel_vbe
+ TRIM[3:0], TEN, TCK, TDI -------------------------> [ctrl, logic] -- code, sel ----+
+```
+
+Every block is a hand-written SPICE subcircuit on the SKY130 kit in `spice/`,
+with the reason for each size beside the device. The logic, `rtl/corbit_ctrl.sv`,
+is synthesised by Yosys to sky130_fd_sc_hd cells and written out as a SPICE
+netlist, so every bench that uses the whole IP simulates the logic at transistor
+level.
+
+## Results
+
+All figures are from the schematic (no block is drawn yet), from the runs named
+beside them, made on 2026-12-25 with `signoff sim signoff/corbit.toml BENCH --corner C`.
+Corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, −40 C, resistors and capacitors
+high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Rows marked at
+27 C, 1.62 V or −40 and 85 C hold the process corner and move temperature or
+supply as the row says.
+
+RESULTS_TABLE
+
+The stretch noise goal is missed because of the diodes' base-current flicker
+noise, which the 1:8 ratio of the specification fixes. Each contributor is in
+the design notes.
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| PD | in | high powers every block down, pgate to VDD and VREF to VSS |
+| TRIM[3:0] | in | fuse code, straight binary, VREF rises with the code |
+| TEN | in | test mode; low holds the tester port cleared |
+| TCK, TDI | in | tester clock and data, up to 20 MHz |
+| VREF | out | 1.200 V after trim, 2 pF load, about 100 kΩ of output resistance |
+| TEST | out | analog test pin, 10 pF behind 1 kΩ |
+
+With TEN high, TDI is shifted in on each rising TCK edge, first bit first. A
+frame is 7 bits: sel[1:0], override, code[3:0]. The outputs change on the 7th
+edge only. The ladder sees the frame's code when override is set, else the fuse
+code. sel 01 routes VREF to TEST, 10 routes vbe, and 00 or 11 leave TEST open.
+
+The production procedure (`corbit/procedure.py`) shifts one frame a code,
+reads TEST, and picks the code nearest 1.200 V.
+
+## Building and checking
+
+Two commands:
+
+    make check    # build, project tests, then signoff run on each configuration
+    make test     # the project's own tests only
+
+`make check` is the test command that CI runs (`bash .ci/run`). It needs
+ngspice, Yosys with read_slang, Icarus Verilog, OpenROAD, Magic, netgen,
+KLayout, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+command. It ends by printing signoff/pending, the list of rows and parts not met
+or not built yet, and the wall time.
+
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off.
+While rows stand on the pending list, the run ends SIGNOFF OPEN.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a block, and the two levels above (corbit_analog, corbit) |
+| rtl/ | tester port and code select |
+| flow/ | synthesis of the logic to a kit-cell SPICE netlist |
+| benches/ | ngspice decks and the two command benches (trim, system) |
+| corbit/ | production procedure and the figures that benches print |
+| sizing/ | gm/ID sweep and its tables |
+| signoff/ | sign-off configuration, the locked limits, and the pending list |
+| doc/ | design review and design notes |
+| tests/ | tests of the procedure and the measurements |
