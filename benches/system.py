@@ -47,9 +47,9 @@ cvref vref 0 2p
 rtester test tester 1k
 ctester tester 0 10p
 .save v(vref) v(tester)
-* Gear integration and a tenfold tighter relative tolerance: with the defaults the
-* flip-flops of the logic took wrong values at clock edges (see the design notes).
-.option method=gear reltol=1e-4
+* Gear integration with tight relative and truncation-error tolerances: with the
+* defaults the flip-flops of the logic took wrong values at clock edges (see the design notes).
+.option method=gear reltol=1e-4 trtol=1
 
 .control
 set num_threads=1

@@ -36,8 +36,15 @@ Flip-flops switching on the wrong edge
    1e-3, the kit's flip-flops in corbit_ctrl took wrong values at clock edges.
    The frame counter miscounted and some flops switched on the falling edge. A
    maximum step of 1 ns alone did not help. Gear integration with a relative
-   tolerance of 1e-4 fixes it (``frame_errors = 0`` in the ctrl_frame bench),
-   so every deck with a running clock sets ``.option method=gear reltol=1e-4``.
+   tolerance of 1e-4 fixed it at tt (``frame_errors = 0`` in the ctrl_frame
+   bench), but the system bench at the fast corner still miscounted. Its frame
+   counter went from 3 to 0 and from 1 to 4 at some edges and not at others,
+   so the tester frames slipped and the port picked up the diode voltage. A
+   short run of the first three frames counted right with any of a truncation
+   error tolerance of 1 (``trtol=1``, default 7), a 5 ns maximum step, a
+   relative tolerance of 1e-5 or a charge tolerance of 1e-16, and ``trtol=1``
+   ran fastest. Every deck with a running clock now sets
+   ``.option method=gear reltol=1e-4 trtol=1``.
 
 Slow clock edges at the cell pins
    The tester's TCK reaches the logic through the pin with an edge of several

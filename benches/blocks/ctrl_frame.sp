@@ -49,9 +49,9 @@ croute0 code0 0 20f
 crouter sel_vref 0 20f
 crouteb sel_vbe 0 20f
 
-* Gear integration and a tenfold tighter relative tolerance: with the defaults the
-* flip-flops of the logic took wrong values at clock edges (see the design notes).
-.option method=gear reltol=1e-4
+* Gear integration with tight relative and truncation-error tolerances: with the
+* defaults the flip-flops of the logic took wrong values at clock edges (see the design notes).
+.option method=gear reltol=1e-4 trtol=1
 
 .control
 set num_threads=1

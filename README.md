@@ -38,7 +38,34 @@ high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Rows marked at
 27 C, 1.62 V or −40 and 85 C hold the process corner and move temperature or
 supply as the row says.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| trimmed_vref, worst of 30 samples, 1.62 to 1.98 V | ±10 mV | −4.31 to +3.85 mV | −4.78 to +4.07 mV | −4.45 to +3.58 mV | trim, 27 C |
+| tc_trimmed, worst of 30 samples | ≤ 150 ppm/C | 109.9 | 112.3 | 106.1 | trim, 27 C |
+| function_typical, function_corners | ±10 mV | −0.58 mV (code 8) | +0.05 mV (code 8) | −0.77 mV (code 8) | system, 27 C |
+| startup_settle, worst of 30 | ≤ 100 µs | 20.5 µs | 22.5 µs | 18.5 µs | startup, 1.62 V |
+| startup_alive, smallest of 30 | ≥ 0.5 µA | 0.91 µA | 0.66 µA | 1.21 µA | startup, 1.62 V |
+| line_regulation, worst of codes 0, 8, 15 | ≤ 5 mV/V | 2.25 | 1.69 | 2.91 | line |
+| trim_step_min, −40 and 85 C | ≥ 4 mV | 5.91 mV | 5.81 mV | 5.96 mV | steps |
+| trim_step_max, −40 and 85 C | ≤ 12 mV | 10.57 mV | 10.77 mV | 10.51 mV | steps |
+| test_pin | ≤ 0.5 mV | | | below 0.001 mV | testpin |
+| supply_current | ≤ 60 µA | 21.1 µA | | | current |
+| noise, 0.1 to 10 Hz (stretch) | ≤ 20 µV rms | 60.3 µV rms, missed | | | noise (.noise estimate) |
+| loop_phase_margin | ≥ 45° | 81.0° at 65 kHz | 81.5° at 53 kHz | 80.5° at 78 kHz | loop |
+| model_agreement | ≤ 3 mV | not built | | | model |
+| logic_bench, logic_reset | 0 | not built | | | logic |
+| flow_setup_slack, flow_hold_slack, flow_route | ≥ 0 ns, 0 | not built | | | flow |
+
+Rows of the project's own, for power-down, restart and start-up with the bias held off:
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| powerdown_current, worst of 30 | ≤ 1 µA | 0.003 µA | 0.002 µA | 0.25 µA | startup, 1.62 V |
+| powerdown_vref, worst of 30 | ≤ 10 mV | 0.0002 mV | 0.0001 mV | 0.014 mV | startup, 1.62 V |
+| restart_settle, worst of 30 | ≤ 100 µs | 11.6 µs | 13.6 µs | 10.0 µs | startup, 1.62 V |
+| held_bias_inject | ≥ 0.9 of VDD | 1.00 | 1.00 | 1.00 | held_bias, 1.62 V |
+| held_bias_release | ≤ 100 µs | 46.2 µs | 59.2 µs | 36.9 µs | held_bias, 1.62 V |
+| ctrl_frames | 0 | 0 | 0 | 0 | ctrl_frame |
 
 The stretch noise goal is missed because of the diodes' base-current flicker
 noise, which the 1:8 ratio of the specification fixes. Each contributor is in
@@ -53,7 +80,7 @@ the design notes.
 | TRIM[3:0] | in | fuse code, straight binary, VREF rises with the code |
 | TEN | in | test mode; low holds the tester port cleared |
 | TCK, TDI | in | tester clock and data, up to 20 MHz |
-| VREF | out | 1.200 V after trim, 2 pF load, about 100 kΩ of output resistance |
+| VREF | out | 1.200 V after trim, unbuffered, for a 2 pF load |
 | TEST | out | analog test pin, 10 pF behind 1 kΩ |
 
 With TEN high, TDI is shifted in on each rising TCK edge, first bit first. A
