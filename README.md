@@ -33,6 +33,9 @@ level.
 
 All figures are from the schematic (no block is drawn yet), from the runs named
 beside them, made on 2026-12-25 with `signoff sim signoff/corbit.toml BENCH --corner C`.
+The whole `signoff run` in CI on the same circuit gave the same figures in
+17 minutes and ended SIGNOFF OPEN, with the rows below marked not built on the
+pending list.
 Corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, −40 C, resistors and capacitors
 high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Rows marked at
 27 C, 1.62 V or −40 and 85 C hold the process corner and move temperature or
