@@ -57,6 +57,13 @@ System bench read window
    past the end of the transient, by rounding, so its mean was taken over an
    empty window. The run now stops one bit period after the last window.
 
+Logic row left out of the whole run
+   The ctrl_frames row was met in single-bench runs but failed the whole
+   ``signoff run``, because corbit_ctrl was configured with a netlist and no
+   schematic, and a deck's row needs the schematic of the cells it uses. The
+   synthesised netlist in build/ is now corbit_ctrl's schematic, and the system
+   bench gave the same figure with it (−0.58 mV at tt).
+
 Figures against the plan
 ------------------------
 
@@ -79,16 +86,18 @@ Line regulation at the fast corner
 
    The mirrors are now W/L = 300/6, the same inversion level with 2.25 times the
    gate area. At L = 6 µm the output conductance of these devices is nearly the
-   same at both drain voltages (within 4 % at tt), so VDD moves all three
+   same at both drain voltages (within 4 % in an operating-point run at tt,
+   code 8), so VDD moves all three
    currents together. The worst code now gives 2.25, 1.69 and 2.91 mV/V at
    tt, slow and fast (``line --corner C``). The new mirrors give
    PM2 about 2 % less current than PM1 at tt, which moved code 8 from 1.2002 to
-   1.1914 V, so R2 went from 98 to 100 units to put code 8 back at 1.200 V. The
+   1.1914 V in the same operating-point run, so R2 went from 98 to 100 units to put code 8 back at 1.200 V. The
    larger pgate capacitance lowers the loop's unity-gain frequency from 143 to
-   65 kHz at tt and raises the phase margin from 72 to 81 degrees. Start-up
+   65 kHz at tt and raises the phase margin from 72 to 81 degrees
+   (``loop --corner tt``). Start-up
    after the held bias is let go at the slow corner takes 59 µs instead of
-   42 µs, still inside 100 µs. The mirror noise share fell from 19.5 to
-   12.9 µV rms.
+   42 µs, still inside 100 µs (``held_bias --corner slow``). The mirror noise
+   share fell from 19.5 to 12.9 µV rms (``noise --corner tt``).
 
 Trim ladder
 -----------
@@ -97,7 +106,7 @@ The segments are stacked with the LSB at vbe, so that a gate's node moves with
 the code by at most the segments below it. Gate 3 has 0.6 of the other gates'
 width. Its larger on-resistance cancels part of the three lower gates' at the
 step from code 7 to 8, which lowered the largest step at 85 C at the slow
-corner from 11.6 to 11.2 mV.
+corner from 11.6 to 11.2 mV (``steps --corner slow``, with the first mirrors).
 
 Recorded runs
 -------------
