@@ -169,17 +169,25 @@ def held_bias(folder):
     vdd = column(table, "v(vdd)")
     unit_ohm = 1 / abs(window_mean(time, column(table, "i(vunit)"), 0, time[-1]))
     r1_volts = column(table, "v(xdut.xcore.vb)") - column(table, "v(xdut.xcore.vd1)")
+    holds = ((60e-6, 140e-6), (260e-6, 380e-6))
 
-    final = window_mean(time, vref, 370e-6, 380e-6)
-    regulating(final, "the settled run after the bias was let go")
     figures = []
-    for hold_end, stop in ((60e-6, 140e-6), (260e-6, 380e-6)):
+    for hold_end, _ in holds:
         held = (time >= hold_end - 20e-6) & (time <= hold_end)
         core = window_mean(time, r1_volts, hold_end - 20e-6, hold_end) / (R1_UNITS * unit_ohm)
         figures += [("held_core_ua", core * 1e6),
-                     ("held_inject_fraction", float(np.min(inject[held] / vdd[held]))),
-                     ("release_settle_us",
-                      settle_time(time, vref, final, SETTLE_BAND, hold_end, stop) * 1e6)]
+                    ("held_inject_fraction", float(np.min(inject[held] / vdd[held])))]
+
+    # A core that never recovers gives no settling figure, so its row reads as not
+    # measured, while the injector figures above still judge the hold itself.
+    try:
+        final = window_mean(time, vref, 370e-6, 380e-6)
+        regulating(final, "the settled run after the bias was let go")
+        for hold_end, stop in holds:
+            figures.append(("release_settle_us",
+                            settle_time(time, vref, final, SETTLE_BAND, hold_end, stop) * 1e6))
+    except MeasureError as error:
+        print(f"held_bias: no release figure: {error}")
     return figures
 
 

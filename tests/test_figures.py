@@ -372,20 +372,24 @@ def test_held_bias_figures(tmp_path):
     assert values("held_core_ua") == [pytest.approx(95.0, rel=1e-6)] * 2
 
 
-def test_held_bias_that_never_settles_is_refused(tmp_path):
-    folder = write_held_bias(tmp_path)
+def test_held_bias_that_never_settles_gives_no_release_figure(tmp_path, capsys):
+    folder = write_held_bias(tmp_path, second_inject=0.9)
     time = read_wrdata(folder / "held_bias.txt")["time"]
     # after the first release VREF stays at 1.3 V until the PD pulse
     set_vector(folder / "held_bias.txt", "v(vref)",
                np.where((time > 90e-6) & (time < 150e-6), 1.3,
                         read_wrdata(folder / "held_bias.txt")["v(vref)"]))
-    with pytest.raises(MeasureError, match="still outside the band"):
-        figures.held_bias(folder)
+    listed = figures.held_bias(folder)
+    assert [name for name, _ in listed if name == "release_settle_us"] == []
+    assert [value for name, value in listed if name == "held_inject_fraction"] == [
+        pytest.approx(1.0), pytest.approx(0.5)]
+    assert "still outside the band" in capsys.readouterr().out
 
 
-def test_held_bias_with_a_dead_core_is_refused(tmp_path):
-    with pytest.raises(MeasureError, match="not regulating"):
-        figures.held_bias(write_held_bias(tmp_path, final=1.79))
+def test_held_bias_with_a_dead_core_keeps_only_the_hold_figures(tmp_path, capsys):
+    listed = figures.held_bias(write_held_bias(tmp_path, final=1.79))
+    assert sorted({name for name, _ in listed}) == ["held_core_ua", "held_inject_fraction"]
+    assert "not regulating" in capsys.readouterr().out
 
 
 def test_held_bias_without_the_injector_is_refused(tmp_path):
