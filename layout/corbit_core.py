@@ -76,8 +76,9 @@ def cuts(cell, kind, x0, y0, x1, y1):
     count_x = max(1, int((x1 - x0 - size) // (size + space) + 1 + 1e-9))
     count_y = max(1, int((y1 - y0 - size) // (size + space) + 1 + 1e-9))
     pitch = size + space
-    start_x = (x0 + x1) / 2 - ((count_x - 1) * pitch + size) / 2
-    start_y = (y0 + y1) / 2 - ((count_y - 1) * pitch + size) / 2
+    # snap the array's corner once, so that every space is exactly the pitch
+    start_x = GRID * math.ceil(((x0 + x1) / 2 - ((count_x - 1) * pitch + size) / 2) / GRID - 1e-6)
+    start_y = GRID * math.ceil(((y0 + y1) / 2 - ((count_y - 1) * pitch + size) / 2) / GRID - 1e-6)
     for i in range(count_x):
         for j in range(count_y):
             left = snap(start_x + i * pitch)
