@@ -30,13 +30,4 @@ xma2 na diode ma1 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8
 xmb1 mb1 diode VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb2 nb diode mb1 VSS sky130_fd_pr__nfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire loads, 0.1 fF/um
-cw_tail tail VSS 3f
-cw_folda folda VSS 5f
-cw_foldb foldb VSS 5f
-cw_diode diode VSS 5f
-cw_out out VSS 10f
-cw_na na VSS 2f
-cw_nb nb VSS 2f
-
 .ends corbit_amp
