@@ -9,7 +9,17 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all test signoff check gmid clean
 
-all: build/corbit_ctrl.spice
+GDS := build/gds/corbit_core.gds
+
+all: build/corbit_ctrl.spice $(GDS)
+
+# drawn core; the GDS is built, never committed
+$(GDS): layout/corbit_core.py layout/mos.py layout/passive.py
+	$(PYTHON) layout/corbit_core.py $@
+
+# layout plot for the docs
+doc/corbit_core_layout.png: $(GDS) layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< $@
 
 include flow/ctrl.mk
 

@@ -101,13 +101,139 @@ def via_stack(cell, bottom, top, x0, y0, x1, y1):
         cuts(cell, kind, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
 
 
+# Top cell
+#
+# Blocks keep met3 and met4 free. Each net of the core gets one horizontal met4
+# track, and each pad that the net uses gets a met3 stub straight up or down to
+# that track. The placement and the tracks below are chosen by hand; the script
+# only refuses a plan in which two stubs or two tracks of different nets touch.
+
+WIRE = 0.5          # met3 stubs and met4 tracks
+POWER_WIRE = 1.2
+WIRE_SPACE = 0.3
+
+PORTS = ["VDD", "VSS", "PD", "vbn", "vbnc", "vbp", "vbpc", "amp_out", "pgate", "vref",
+         "ladtop", "vbe", "isense"]
+PROBES = ["va", "vb", "vd1"]
+
+
+def place(top, cell, x, y, flip=False):
+    """Place a block with its lower-left corner at (x, y), mirrored left to right if flip."""
+    (left, bottom), (right, _) = cell.bounding_box()
+    width = right
+    if flip:
+        top.add(gdstk.Reference(cell, (x + width, y), rotation=math.pi, x_reflection=True))
+    else:
+        top.add(gdstk.Reference(cell, (x, y)))
+
+    def moved(box):
+        x0, y0, x1, y1 = box
+        if flip:
+            x0, x1 = width - x1, width - x0
+        return (x0 + x, y0 + y, x1 + x, y1 + y)
+    return moved
+
+
+def overlaps(a, b, space):
+    return (a[0] < b[2] + space and b[0] < a[2] + space
+            and a[1] < b[3] + space and b[1] < a[3] + space)
+
+
+def wire(top, pads, tracks, width):
+    """Stubs from every (net, pad) to the net's track, and the tracks themselves."""
+    stubs = []
+    spans = {}
+    for net, (x0, y0, x1, y1) in pads:
+        x = snap((x0 + x1) / 2)
+        y = snap((y0 + y1) / 2)
+        half = WIRE / 2
+        track = tracks[net]
+        via_stack(top, "met2", "met3", x - half, y - half, x + half, y + half)
+        stub = (x - half, min(y, track) - half, x + half, max(y, track) + half)
+        rect(top, "met3", *stub)
+        stubs.append((net, stub))
+        via_stack(top, "met3", "met4", x - half, track - half, x + half, track + half)
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x - half), max(high, x + half))
+
+    lines = []
+    for net, (low, high) in spans.items():
+        half = width.get(net, WIRE) / 2
+        line = (0.0 if net in PORTS + PROBES else low, tracks[net] - half, high, tracks[net] + half)
+        rect(top, "met4", *line)
+        lines.append((net, line))
+
+    for shapes, layer in ((stubs, "met3"), (lines, "met4")):
+        for index, (net, box) in enumerate(shapes):
+            for other, other_box in shapes[index + 1:]:
+                if net != other and overlaps(box, other_box, WIRE_SPACE):
+                    raise SystemExit(f"{layer} of {net} at {box} touches {other} at {other_box}")
+    return dict(lines)
+
+
 def main(argv):
+    import mos
+    import passive
+
     out = Path(argv[1] if len(argv) > 1 else "build/gds/corbit_core.gds")
     out.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library("corbit", unit=1e-6, precision=1e-9)
     top = gdstk.Cell("corbit_core")
     library.add(top)
+
+    mirrors, mirror_pads = mos.draw_mirrors(library)
+    amp, amp_pads = mos.draw_amp(library)
+    powerdown, powerdown_pads = mos.draw_powerdown(library)
+    resistors, resistor_pads = passive.draw_resistors(library)
+    diodes, diode_pads = passive.draw_diodes(library)
+
+    # Floorplan: diodes and resistors along the bottom, the amplifier above them
+    # with the power-down devices to its right, the mirrors on top. The amplifier
+    # and the mirrors are mirrored left to right, so that the mirror drains land
+    # over the diode and resistor ends and pgate over the power-down clamp.
+    gap = 2.0
+    pads = []
+
+    def use(move, block_pads, choice):
+        for net, picks in choice.items():
+            name, indices = (net, picks) if isinstance(picks, list) else picks
+            for index in indices:
+                pads.append((name, move(block_pads[net][index])))
+
+    move = place(top, diodes, 0, 0)
+    use(move, diode_pads, {"vbe": [0], "va": [0], "vd1": [1], "VSS": [4]})
+    x = diodes.bounding_box()[1][0] + gap
+    move = place(top, resistors, x, 0)
+    use(move, resistor_pads, {"vref": [0], "vb": [0], "vd1": [0], "ladtop": [0], "VSS": [1, 3]})
+
+    y = max(diodes.bounding_box()[1][1], resistors.bounding_box()[1][1]) + gap
+    move = place(top, amp, 0, y, flip=True)
+    use(move, amp_pads, {"inn": ("va", [0]), "inp": ("vb", [0]), "out": ("amp_out", [0]),
+                         "vbn": [0], "vbnc": [0], "vbp": [0], "vbpc": [0],
+                         "VDD": [0, 1], "VSS": [2, 3]})
+    move = place(top, powerdown, amp.bounding_box()[1][0] + 1.0, y)
+    use(move, powerdown_pads, {"PD": [0], "pgate": [0], "vref": [0], "VDD": [0], "VSS": [0]})
+
+    y += amp.bounding_box()[1][1] + gap
+    move = place(top, mirrors, 0, y, flip=True)
+    use(move, mirror_pads, {"pgate": [0], "isense": [0], "va": [0], "vb": [0], "vref": [0],
+                            "VDD": [0, 2], "VSS": [0]})
+
+    # tracks: supplies in the gaps between rows, signals in a band over the amplifier
+    rows = y
+    tracks = {"vbe": 1.05, "VSS": rows - amp.bounding_box()[1][1] - gap / 2, "VDD": rows - gap / 2}
+    band = ["PD", "vbn", "vbnc", "vbpc", "vbp", "amp_out", "ladtop", "vd1", "va", "vb", "vref",
+            "isense", "pgate"]
+    for index, net in enumerate(band):
+        tracks[net] = 76.0 + index
+    lines = wire(top, pads, tracks, {"VDD": POWER_WIRE, "VSS": POWER_WIRE})
+
+    for net in PORTS + PROBES:
+        x0, y0, x1, y1 = lines[net]
+        label(top, "met4", net, x0 + 0.3, (y0 + y1) / 2)
     library.write_gds(out)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"corbit_core: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um^2")
 
 
 if __name__ == "__main__":

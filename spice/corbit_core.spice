@@ -19,7 +19,7 @@ x4 n3 b sub corbit_runit
 
 * power-down inverter
 xpdp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpdn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 
 * mirrors PM0 to PM2, 5 uA each at 27 C
 * Moderate inversion (W/L 50, gm/ID 17) keeps pgate at 0.45 V or more at ss, -40 C, 1.62 V.
@@ -27,12 +27,12 @@ xpdn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 * VSD against about 1.1 V for PM0 and PM1. At L 4 its output conductance there was 1.5 times
 * theirs and VREF moved 5.3 mV/V at ff, 85 C, code 15. At L 6 the two are within 4 %.
 * 1800 um^2 each gives about 0.13 mV of threshold sigma.
-xpm0 va pgate VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=6 nf=15 ad=46.4 as=46.4 pd=324.6 ps=324.6
-xpm1 vb pgate VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=6 nf=15 ad=46.4 as=46.4 pd=324.6 ps=324.6
-xpm2 vref pgate VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=6 nf=15 ad=46.4 as=46.4 pd=324.6 ps=324.6
+xpm0 va pgate VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=6 nf=30 ad=43.5 as=43.5 pd=308.7 ps=308.7
+xpm1 vb pgate VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=6 nf=30 ad=43.5 as=43.5 pd=308.7 ps=308.7
+xpm2 vref pgate VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=6 nf=30 ad=43.5 as=43.5 pd=308.7 ps=308.7
 
 * start-up sense copy, a tenth of a branch
-xpm3 isense pgate VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=6 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpm3 isense pgate VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=6 nf=3 ad=8.7 as=4.35 pd=61.74 ps=30.87
 
 * D0, and D1 as eight separate devices for the 1:8 ratio
 xd0 VSS VSS va sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -87,17 +87,6 @@ xamp VDD VSS vb va amp_out vbn vbnc vbp vbpc corbit_amp
 
 * power-down clamps: pgate to VDD, VREF to VSS
 xcpg pgate pdb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcvr vref PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire loads, 0.1 fF/um
-cw_pgate pgate VSS 50f
-cw_amp_out amp_out VSS 10f
-cw_va va VSS 20f
-cw_vb vb VSS 20f
-cw_vd1 vd1 VSS 20f
-cw_vref vref VSS 30f
-cw_ladtop ladtop VSS 10f
-cw_vbe vbe VSS 10f
-cw_isense isense VSS 20f
+xcvr vref PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 
 .ends corbit_core
