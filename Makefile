@@ -14,7 +14,7 @@ GDS := build/gds/corbit_core.gds
 all: build/corbit_ctrl.spice $(GDS)
 
 # drawn core; the GDS is built, never committed
-$(GDS): layout/corbit_core.py layout/mos.py layout/passive.py
+$(GDS): layout/corbit_core.py
 	$(PYTHON) layout/corbit_core.py $@
 
 # layout plot for the docs
