@@ -10,12 +10,21 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: all test signoff check gmid clean
 
 GDS := build/gds/corbit_core.gds
+PEX := build/pex/corbit_core.spice
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: build/corbit_ctrl.spice $(GDS)
+all: build/corbit_ctrl.spice $(GDS) $(PEX)
 
 # drawn core; the GDS is built, never committed
 $(GDS): layout/corbit_core.py
 	$(PYTHON) layout/corbit_core.py $@
+
+# extracted core for simulation, fingers merged
+$(PEX): $(GDS) flow/extract_core.tcl flow/reduce_extracted.py spice/corbit_core.spice spice/corbit_amp.spice
+	mkdir -p build/pex
+	cd build/pex && magic -dnull -noconsole -rcfile $(MAGICRC) ../../flow/extract_core.tcl > extract.log 2>&1 \
+		|| { tail -20 extract.log; exit 1; }
+	$(PYTHON) flow/reduce_extracted.py build/pex/corbit_core.magic.spice spice/corbit_core.spice corbit_core $@
 
 # layout plot for the docs
 doc/corbit_core_layout.png: $(GDS) layout/plot_layout.py
