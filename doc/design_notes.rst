@@ -108,6 +108,46 @@ width. Its larger on-resistance cancels part of the three lower gates' at the
 step from code 7 to 8, which lowered the largest step at 85 C at the slow
 corner from 11.6 to 11.2 mV (``steps --corner slow``, with the first mirrors).
 
+Drawn core
+----------
+
+layout/corbit_core.py draws corbit_core with gdstk: the PM0 to PM3 mirrors in
+five rows of 10 µm fingers, the amplifier with its lvt pair in an isolated
+p-well, the power-down devices, a 5 by 7 array of the kit's pnp_05v5 cell with
+D0 amid the eight D1, and 125 res_high_po units with R1 spread through R2. The
+blocks use metal up to met2. Every net then gets one met4 track and every pad a
+met3 stub straight to it, so the wiring between blocks is a table of pads and
+track heights, and the script stops if two nets' stubs or tracks touch.
+``signoff run signoff/corbit_core.toml`` gave 144.10 by 180.74 µm
+(26,045 µm²), no DRC error in Magic or KLayout, an LVS match of 146 devices and
+13 ports, and a core loop phase margin of 80.7 to 81.6 degrees with the core
+extracted.
+
+Cut arrays off the grid
+   The first resistor array failed KLayout's DRC with 181 mcon spacing errors
+   (ct.2, 0.185 µm against 0.19 µm). The cut-array helper centred the array and
+   then snapped each cut on its own, so where the slack was an odd number of
+   5 nm steps some spaces came out one step short. The array's corner is now
+   snapped once and every cut is placed at exact multiples of the pitch.
+
+Latch-up spacing in the mirror array
+   Magic's full rule deck checks that every p+ diffusion lies within 15 µm of
+   an n-tap (LU.3). The mirror rows are 143 µm long, so an n-tap ring around the
+   array was not enough. Tap strips run between the rows.
+
+Extracted core too slow to simulate
+   Magic writes each finger as its own transistor, so the extracted core has
+   312 of them against 40 in the schematic. ngspice took 25.4 s to run the steps
+   deck at tt with that netlist, against 1.1 s with the schematic, nearly all
+   of it in setting up the kit's model of each finger. The build now runs its
+   own Magic extraction (flow/extract_core.tcl) and merges the fingers that
+   share all four nets, model and length into one device with the summed
+   width, nf and junction geometry (flow/reduce_extracted.py). Dummies, whose
+   terminals are all on one net, are dropped. Every capacitor is kept. The same
+   deck then ran in 1.2 s and gave the same steps to 0.1 µV. Both sign-off
+   configurations simulate this netlist (``extracted``), which signoff holds to
+   the schematic and to Magic's own capacitance.
+
 Recorded runs
 -------------
 
