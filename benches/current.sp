@@ -19,6 +19,10 @@ rtester test tester 1k
 ctester tester 0 10p
 .save v(vref) i(vdd)
 
+* Gear integration, because the trapezoidal rule rings from one time point to the
+* next in these slow analog runs and every averaged current takes the ringing in.
+.option method=gear
+
 .control
 set num_threads=1
 set wr_singlescale

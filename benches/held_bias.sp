@@ -34,6 +34,10 @@ xunit unit 0 0 sky130_fd_pr__res_high_po w=2.85 l=6.0
 
 .save v(vdd) v(vref) v(xdut.xstartup.inject) v(xdut.xcore.vb) v(xdut.xcore.vd1) i(vunit)
 
+* Gear integration, because the trapezoidal rule rings from one time point to the
+* next in these slow analog runs and every averaged current takes the ringing in.
+.option method=gear
+
 .control
 set num_threads=1
 set wr_singlescale

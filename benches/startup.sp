@@ -28,6 +28,10 @@ xrbias rbias 0 0 sky130_fd_pr__res_high_po w=0.69 l=120
 
 .save v(vref) i(vdd) v(xdut.xcore.vb) v(xdut.xcore.vd1) v(xdut.xbias.ns) i(vunit) i(vrbias)
 
+* Gear integration, because the trapezoidal rule rings from one time point to the
+* next in these slow analog runs and every averaged current takes the ringing in.
+.option method=gear
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -64,6 +64,50 @@ Logic row left out of the whole run
    synthesised netlist in build/ is now corbit_ctrl's schematic, and the system
    bench gave the same figure with it (−0.58 mV at tt).
 
+Simulation
+----------
+
+Trapezoidal ringing in the analog transients
+   In the startup bench at slow, sample 4, the supply current alternated from
+   one time point to the next between 13.4 and 15.3 µA from 450 to 500 µs. The
+   same run with Gear integration is flat at 14.33 µA. ngspice's default
+   trapezoidal rule does not damp this point-to-point oscillation, and every
+   current and power-down figure is a window mean, so each took the ringing
+   in. One power-down sample read −0.00026 µA. Every transient deck now sets
+   ``.option method=gear``, as the decks with running logic already did. The
+   trim bench has no transient and is unchanged.
+
+   ``signoff sim signoff/corbit.toml startup --corner slow`` over its 30
+   samples, before and after:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Trapezoidal
+        - Gear
+      * - settle_us
+        - 18.98 to 22.51
+        - 19.35 to 22.35
+      * - min_branch_ua
+        - 0.664 to 0.736
+        - 0.664 to 0.736
+      * - pd_idd_ua
+        - −0.00026 to 0.00197
+        - 0.00036 to 0.00037
+      * - pd_vref_mv
+        - 0.0000898 to 0.0000948
+        - 0.0000898 to 0.0000949
+      * - restart_settle_us
+        - 11.88 to 13.59
+        - 11.76 to 13.30
+
+   The clean power-down current is three decades under its 1 µA limit, and
+   signoff takes such a figure for one printed without its unit prefix.
+   ``startup --corner fast --at temp=-40 --at vdd=1.62 --samples 4`` reads
+   0.00053 µA, and the powerdown_current row said "not measured" until
+   ``pd_idd_ua`` joined ``pd_vref_mv`` in the bench's ``as_printed``.
+
 Figures against the plan
 ------------------------
 
@@ -135,17 +179,18 @@ Start-up with the bias held at zero
         - Settling after the power-down hold
       * - tt
         - 78.5 µA
-        - 46.2 µs
-        - 43.1 µs
+        - 46.4 µs
+        - 43.4 µs
       * - slow
         - 62.5 µA
-        - 59.2 µs
-        - 52.5 µs
+        - 59.5 µs
+        - 52.9 µs
       * - fast
         - 98.3 µA
         - 36.9 µs
         - 36.1 µs
 
    The settling time runs from the release of the hold until VREF stays within
-   1 % of its final value. These figures are with the W/L = 300/6 mirrors. With
-   the first mirrors the same runs settled in 26 to 42 µs.
+   1 % of its final value. These figures are with the W/L = 300/6 mirrors and
+   Gear integration (the trapezoidal rule gave 0.2 to 0.4 µs less). With the
+   first mirrors the same runs settled in 26 to 42 µs.

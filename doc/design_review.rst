@@ -106,3 +106,33 @@ injection node while the core conducts, once on the supply ramp (hold to
 60 µs) and once across a power-down release (hold from 140 to 260 µs, with
 PD high from 150 to 200 µs). It checks that the injector stays on for the
 whole hold and that VREF settles within 100 µs of the bias being let go.
+
+Review of the first landing
+---------------------------
+
+The first landing was run whole in a fresh clone, its netlists, benches and
+start-up waveforms were read, and a few runs were repeated outside CI. The
+rows are numbered on from the plan's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - Startup bench at slow, sample 4. From 450 to 500 µs the supply current
+       alternates from one time point to the next between 13.4 and 15.3 µA,
+       where a Gear run is flat at 14.33 µA. Every current and power-down
+       figure was averaged over this trapezoidal ringing, and one power-down
+       sample read −0.00026 µA. With Gear, the clean power-down figure at ff,
+       −40 C (0.00075 µA) is taken for a figure without its unit prefix, and
+       the row reads "not measured".
+     - medium
+     - Gear integration in every transient deck, and ``pd_idd_ua`` listed in
+       the startup bench's ``as_printed``.
+     - startup bench at slow over 30 samples (powerdown_current now 0.00036
+       to 0.00037 µA), and the startup crossing run at ff, −40 C

@@ -53,6 +53,10 @@ xload_bias_diode load_bias_gate load_bias_gate load_vdd load_vdd sky130_fd_pr__p
 xload_bias_copy load_bsense load_bias_gate load_vdd load_vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 iload_bias load_bias_gate 0 pwl(0 0 40u 0 41u 0.5u 100u 0.5u 100.01u 0 180u 0 181u 0.5u)
 
+* Gear integration, because the trapezoidal rule rings from one time point to the
+* next in these slow analog runs and every averaged current takes the ringing in.
+.option method=gear
+
 .control
 set num_threads=1
 let supply = @vhold[dc]

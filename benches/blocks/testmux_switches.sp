@@ -33,6 +33,10 @@ rhold probe 0 1e12
 iprobe_vref test vref 0
 iprobe_vbe test vbe 0
 
+* Gear integration, because the trapezoidal rule rings from one time point to the
+* next in these slow analog runs and every averaged current takes the ringing in.
+.option method=gear
+
 .control
 set num_threads=1
 let supply = @vdd[dc]

@@ -46,7 +46,7 @@ supply as the row says.
 | trimmed_vref, worst of 30 samples, 1.62 to 1.98 V | ±10 mV | −4.31 to +3.85 mV | −4.78 to +4.07 mV | −4.45 to +3.58 mV | trim, 27 C |
 | tc_trimmed, worst of 30 samples | ≤ 150 ppm/C | 109.9 | 112.3 | 106.1 | trim, 27 C |
 | function_typical, function_corners | ±10 mV | −0.58 mV (code 8) | +0.05 mV (code 8) | −0.77 mV (code 8) | system, 27 C |
-| startup_settle, worst of 30 | ≤ 100 µs | 20.5 µs | 22.5 µs | 18.5 µs | startup, 1.62 V |
+| startup_settle, worst of 30 | ≤ 100 µs | 20.7 µs | 22.4 µs | 18.6 µs | startup, 1.62 V |
 | startup_alive, smallest of 30 | ≥ 0.5 µA | 0.91 µA | 0.66 µA | 1.21 µA | startup, 1.62 V |
 | line_regulation, worst of codes 0, 8, 15 | ≤ 5 mV/V | 2.25 | 1.69 | 2.91 | line |
 | trim_step_min, −40 and 85 C | ≥ 4 mV | 5.91 mV | 5.81 mV | 5.96 mV | steps |
@@ -63,11 +63,11 @@ Rows of the project's own, for power-down, restart and start-up with the bias he
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| powerdown_current, worst of 30 | ≤ 1 µA | 0.003 µA | 0.002 µA | 0.25 µA | startup, 1.62 V |
+| powerdown_current, worst of 30 | ≤ 1 µA | 0.0024 µA | 0.0004 µA | 0.25 µA | startup, 1.62 V |
 | powerdown_vref, worst of 30 | ≤ 10 mV | 0.0002 mV | 0.0001 mV | 0.014 mV | startup, 1.62 V |
-| restart_settle, worst of 30 | ≤ 100 µs | 11.6 µs | 13.6 µs | 10.0 µs | startup, 1.62 V |
+| restart_settle, worst of 30 | ≤ 100 µs | 11.2 µs | 13.3 µs | 9.6 µs | startup, 1.62 V |
 | held_bias_inject | ≥ 0.9 of VDD | 1.00 | 1.00 | 1.00 | held_bias, 1.62 V |
-| held_bias_release | ≤ 100 µs | 46.2 µs | 59.2 µs | 36.9 µs | held_bias, 1.62 V |
+| held_bias_release | ≤ 100 µs | 46.4 µs | 59.5 µs | 36.9 µs | held_bias, 1.62 V |
 | ctrl_frames | 0 | 0 | 0 | 0 | ctrl_frame |
 
 The stretch noise goal is missed because of the diodes' base-current flicker
