@@ -107,7 +107,6 @@ def main():
     for frame, code in enumerate(CODES):
         end = FIRST_FRAME + (frame + 1) * FRAME
         table.append((code, window_mean(time, column(port, "v(tester)"), end - READ, end)))
-    regulating([volts for _, volts in table], "the tester-port search")
     code = pick_code(table)
 
     # fuses blown to the pick, tester port idle

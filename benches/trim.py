@@ -100,7 +100,6 @@ def main():
     search = read_wrdata(folder / "search.txt")
     readings = column(search, "reading")
     table = [(int(code), float(volts)) for code, volts in zip(column(search, "code"), readings)]
-    regulating(readings, "the trim search")
     code = pick_code(table)
 
     # the trimmed die over supply and temperature

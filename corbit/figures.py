@@ -11,9 +11,7 @@ import numpy as np
 from corbit.measure import (MeasureError, box_tc_ppm, code_steps_mv, column,
                             line_regulation_mv_per_v, phase_margin, read_wrdata,
                             settle_time, tian_loop_gain, window_mean)
-
-# A VREF outside this window means the core is not regulating, and no figure is taken.
-REGULATING_V = (0.9, 1.5)
+from corbit.regulation import REGULATING_V
 
 R1_UNITS = 13
 SETTLE_BAND = 0.01

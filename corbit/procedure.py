@@ -5,12 +5,18 @@ import csv
 import math
 import sys
 
+from corbit.regulation import REGULATING_V
+
 TARGET_V = 1.200
 CODES = range(16)
 
-# A test-pin reading outside this window is a broken contact or a dead part, not a trim point.
-READING_MIN_V = 0.0
-READING_MAX_V = 2.0
+# The specification's step band, 0.5 to 1.5 times the nominal 8 mV, is widened by 1 mV at
+# both ends, because a step is the difference of two readings and each may be off by the
+# test pin's 0.5 mV.
+NOMINAL_STEP_V = 0.008
+TEST_PIN_ERROR_V = 0.0005
+STEP_MIN_V = 0.5 * NOMINAL_STEP_V - 2 * TEST_PIN_ERROR_V
+STEP_MAX_V = 1.5 * NOMINAL_STEP_V + 2 * TEST_PIN_ERROR_V
 
 
 SELECTS = {"open": (0, 0), "vref": (0, 1), "vbe": (1, 0)}
@@ -31,6 +37,7 @@ class TrimError(ValueError):
 
 def check_table(table):
     """Return the table as {code: volts}, or raise TrimError naming what is wrong."""
+    low, high = REGULATING_V
     readings = {}
     for row in table:
         if len(row) != 2:
@@ -44,14 +51,25 @@ def check_table(table):
             raise TrimError(f"code {code} is measured twice")
         if isinstance(volts, bool) or not isinstance(volts, (int, float)):
             raise TrimError(f"reading {volts!r} at code {code} is not a number")
-        if not math.isfinite(volts) or not READING_MIN_V <= volts <= READING_MAX_V:
-            raise TrimError(f"reading {volts} V at code {code} is outside "
-                            f"{READING_MIN_V} to {READING_MAX_V} V")
+        if not math.isfinite(volts) or not low <= volts <= high:
+            raise TrimError(f"reading {volts} V at code {code} is outside {low} to {high} V, "
+                            f"where the core regulates")
         readings[code] = float(volts)
 
     missing = [code for code in CODES if code not in readings]
     if missing:
         raise TrimError(f"codes {missing} have no reading")
+
+    # steps in code order, whatever the order of the rows
+    for code in CODES[:-1]:
+        below, above = readings[code], readings[code + 1]
+        step = above - below
+        if step <= 0:
+            raise TrimError(f"readings do not rise with the code: {above} V at code {code + 1} "
+                            f"after {below} V at code {code}")
+        if not STEP_MIN_V <= step <= STEP_MAX_V:
+            raise TrimError(f"step from code {code} to {code + 1} is {step * 1e3:.2f} mV, "
+                            f"outside {STEP_MIN_V * 1e3:.1f} to {STEP_MAX_V * 1e3:.1f} mV")
     return readings
 
 

@@ -32,17 +32,48 @@ def test_uneven_table_in_both_orders():
 
 
 def test_tie_goes_to_lower_code():
-    rows = [(code, 1.0 + 0.0625 * code) for code in range(16)]
-    # codes 3 and 4 read 1.1875 and 1.25 V, exactly as far from 1.21875 V
-    assert pick_code(rows, target=1.21875) == 3
-    assert pick_code(list(reversed(rows)), target=1.21875) == 3
+    rows = [(code, 1.140625 + 0.0078125 * code) for code in range(16)]
+    # codes 3 and 4 read 1.1640625 and 1.171875 V, exactly as far from 1.16796875 V
+    assert pick_code(rows, target=1.16796875) == 3
+    assert pick_code(list(reversed(rows)), target=1.16796875) == 3
+
+
+def test_rows_are_taken_in_code_order():
+    # the rows of codes 8 and 9 stand in each other's place, with the right readings
+    rows = table("rows_out_of_order.csv")
+    assert pick_code(rows) == 9
+    assert pick_code(list(reversed(rows))) == 9
+
+
+@pytest.mark.parametrize("name, code", [("step_12p9.csv", 8), ("step_3p1.csv", 9)])
+def test_steps_inside_the_band_pass(name, code):
+    # 12.9 and 3.1 mV lie just inside 0.5 to 1.5 times 8 mV, widened by 1 mV
+    assert pick_code(table(name)) == code
+    assert pick_code(list(reversed(table(name)))) == code
+
+
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+@pytest.mark.parametrize("name, words", [
+    ("swapped.csv", "do not rise with the code: 1.1962 V at code 9 after 1.2031 V at code 8"),
+    ("flat.csv", "do not rise with the code: 1.2 V at code 1 after 1.2 V at code 0"),
+    ("dead.csv", "reading 0.6 V at code [0-9]+ is outside 0.9 to 1.5 V"),
+    ("double_step.csv", "step from code 11 to 12 is 16.00 mV, outside 3.0 to 13.0 mV"),
+    ("step_13p1.csv", "step from code 4 to 5 is 13.10 mV"),
+    ("step_2p9.csv", "step from code 4 to 5 is 2.90 mV"),
+])
+def test_garbled_table_is_refused(name, words, order):
+    rows = table(name)
+    if order == "descending":
+        rows = list(reversed(rows))
+    with pytest.raises(TrimError, match=words):
+        pick_code(rows)
 
 
 @pytest.mark.parametrize("name, words", [
     ("missing.csv", "no reading"),
     ("repeated.csv", "measured twice"),
     ("out_of_range_code.csv", "outside 0 to 15"),
-    ("out_of_range_volts.csv", "outside 0.0 to 2.0 V"),
+    ("out_of_range_volts.csv", "3.3 V at code 11 is outside 0.9 to 1.5 V"),
 ])
 def test_bad_table_is_refused(name, words):
     with pytest.raises(TrimError, match=words):

@@ -12,6 +12,18 @@ def write(name, rows):
     (HERE / name).write_text(text)
 
 
+def from_steps(first, steps_mv):
+    volts = [first]
+    for step in steps_mv:
+        volts.append(volts[-1] + step / 1000)
+    return [(code, f"{value:.4f}") for code, value in enumerate(volts)]
+
+
+def with_step(code, step_mv):
+    """8.1 mV steps but one, from code to code + 1."""
+    return from_steps(1.1342, [step_mv if below == code else 8.1 for below in range(15)])
+
+
 def main():
     # 8.1 mV steps; code 9 reads +3.1 mV and code 8 reads -3.8 mV, so 9 is nearest
     nominal = [1.1342 + 0.0081 * code for code in range(16)]
@@ -22,12 +34,7 @@ def main():
 
     # steps from 4.3 to 12.4 mV; code 8 reads -2.3 mV and code 9 +4.3 mV
     steps_mv = [5.1, 11.3, 6.2, 9.8, 7.0, 12.4, 4.3, 10.1, 6.6, 8.9, 11.8, 5.4, 9.2, 7.7, 6.0]
-    volts = 1.1315
-    uneven = [volts]
-    for step in steps_mv:
-        volts += step / 1000
-        uneven.append(volts)
-    write("uneven.csv", [(code, f"{volts:.4f}") for code, volts in enumerate(uneven)])
+    write("uneven.csv", from_steps(1.1315, steps_mv))
 
     write("missing.csv", [row for row in rows if row[0] != 7])
     write("repeated.csv", rows[:6] + [(5, "1.1750")] + rows[6:])
@@ -35,6 +42,25 @@ def main():
     write("out_of_range_volts.csv", [(code, "3.3000" if code == 11 else v) for code, v in rows])
     write("garbled.csv", [(code, "1.2O31" if code == 9 else v) for code, v in rows])
     write("empty_reading.csv", [(code, "" if code == 3 else v) for code, v in rows])
+
+    # rows of codes 8 and 9 written in each other's place, readings right
+    write("rows_out_of_order.csv", rows[:8] + [rows[9], rows[8]] + rows[10:])
+
+    # readings of codes 8 and 9 swapped
+    write("swapped.csv", [(code, rows[{8: 9, 9: 8}.get(code, code)][1]) for code, _ in rows])
+
+    # a part that answers the same at every code, and a dead one
+    write("flat.csv", [(code, "1.2000") for code in range(16)])
+    write("dead.csv", [(code, "0.6000") for code in range(16)])
+
+    # one step of twice the nominal 8 mV
+    write("double_step.csv", with_step(11, 16.0))
+
+    # steps just inside and just outside the band of 3 to 13 mV
+    write("step_12p9.csv", with_step(4, 12.9))
+    write("step_13p1.csv", with_step(4, 13.1))
+    write("step_3p1.csv", with_step(4, 3.1))
+    write("step_2p9.csv", with_step(4, 2.9))
 
 
 if __name__ == "__main__":
