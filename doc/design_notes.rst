@@ -108,6 +108,55 @@ Trapezoidal ringing in the analog transients
    0.00053 µA, and the powerdown_current row said "not measured" until
    ``pd_idd_ua`` joined ``pd_vref_mv`` in the bench's ``as_printed``.
 
+Production procedure
+--------------------
+
+Procedure that trimmed a dead part
+   The first procedure took any reading from 0 to 2 V and checked neither order
+   nor step, so a part whose pin read 0.6 V at every code, or a table with two
+   readings swapped, still got a code. It now takes the table in code order and
+   refuses a reading outside 0.9 to 1.5 V, readings that do not rise with the
+   code, and a step outside 3 to 13 mV. The window is defined once, with its
+   reason, in ``corbit/regulation.py``, and the figure scripts use the same
+   one. The step band is the specification's 4 to 12 mV, widened by the test
+   pin's 0.5 mV on each of the two readings of a step.
+
+   Real dies still trim, with room on both sides of the band. The steps and
+   readings below are read from each sample's search table, and the trimmed
+   figures are the bench's own (``signoff sim signoff/corbit.toml trim
+   --corner C``, 30 samples at each corner).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Codes picked
+        - Steps in the search
+        - Readings
+        - trimmed_vref
+        - tc_trimmed, worst
+      * - tt
+        - 7 to 9
+        - 7.38 to 9.09 mV
+        - 1.128 to 1.262 V
+        - −4.31 to +3.85 mV
+        - 109.9 ppm/C
+      * - slow
+        - 7 to 9
+        - 7.28 to 9.23 mV
+        - 1.130 to 1.262 V
+        - −4.78 to +4.07 mV
+        - 112.3 ppm/C
+      * - fast
+        - 7 to 9
+        - 7.42 to 9.05 mV
+        - 1.128 to 1.262 V
+        - −4.45 to +3.58 mV
+        - 106.1 ppm/C
+
+   The trimmed figures are exactly those recorded before the change, and no
+   die was refused.
+
 Figures against the plan
 ------------------------
 

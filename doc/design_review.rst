@@ -136,3 +136,18 @@ rows are numbered on from the plan's.
        the startup bench's ``as_printed``.
      - startup bench at slow over 30 samples (powerdown_current now 0.00036
        to 0.00037 µA), and the startup crossing run at ff, −40 C
+   * - 10
+     - The production procedure accepts any reading from 0 to 2 V and checks
+       neither order nor step. A dead part reading 0.6 V at every code, or a
+       table with two readings swapped, still gets a code.
+     - medium
+     - The procedure checks the table in code order and refuses readings
+       that do not rise with the code, a step outside 3 to 13 mV (0.5 to 1.5
+       times the nominal 8 mV, widened by the test pin's 0.5 mV on each
+       reading), and a reading outside 0.9 to 1.5 V, the window in which the
+       core regulates. The figure scripts take the same window from the same
+       module.
+     - procedure tests (a swapped pair, a flat table, a dead part, a step of
+       twice the nominal and the band's edges, each in both row orders); trim
+       bench at tt, slow and fast over 30 samples, where every die still trims
+       with steps of 7.3 to 9.2 mV; system bench

@@ -92,7 +92,14 @@ edge only. The ladder sees the frame's code when override is set, else the fuse
 code. sel 01 routes VREF to TEST, 10 routes vbe, and 00 or 11 leave TEST open.
 
 The production procedure (`corbit/procedure.py`) shifts one frame a code,
-reads TEST, and picks the code nearest 1.200 V.
+reads TEST, and picks the code nearest 1.200 V. It first checks the table in
+code order, whatever the order of its rows, and gives no code to a table with a
+missing, repeated or non-numeric reading, a reading outside 0.9 to 1.5 V (the
+window in which the core regulates), readings that do not rise with the code,
+or a step outside 3 to 13 mV. That band is the specification's 0.5 to 1.5
+times the nominal 8 mV, widened by the test pin's 0.5 mV on each of the two
+readings of a step. A dead part, a swapped pair or a slipped frame is refused
+with a message that names the code.
 
 ## Building and checking
 
