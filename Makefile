@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test signoff check gmid clean
+.PHONY: all test signoff check run gmid clean
 
 all: build/corbit_ctrl.spice
 
@@ -32,6 +32,12 @@ check:
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== wall time $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+# The IP's main job, once at tt: trimmed through the tester port, then run from the fuse code.
+# It prints the code, VREF and the supply current of that run. CI does not run it, because
+# the system bench already runs the same circuit at every corner.
+run: all
+	$(SIGNOFF) sim signoff/corbit.toml system --corner tt
 
 # gm/ID tables quoted by the size comments
 gmid:

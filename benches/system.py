@@ -46,7 +46,7 @@ xdut vdd 0 pd t3 t2 t1 t0 ten tck tdi vref test corbit
 cvref vref 0 2p
 rtester test tester 1k
 ctester tester 0 10p
-.save v(vref) v(tester)
+.save v(vref) v(tester) i(vdd)
 * Gear integration with tight relative and truncation-error tolerances: with the
 * defaults the flip-flops of the logic took wrong values at clock edges (see the design notes).
 .option method=gear reltol=1e-4 trtol=1
@@ -56,7 +56,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 20n {stop}
-wrdata {table} v(vref) v(tester)
+wrdata {table} v(vref) v(tester) i(vdd)
 .endc
 .end
 """
@@ -116,9 +116,12 @@ def main():
     time = column(fuse, "time")
     vref = window_mean(time, column(fuse, "v(vref)"), FUSE_RUN - 10e-6, FUSE_RUN)
     regulating(vref, "the fuse-code run")
+    idd = -window_mean(time, column(fuse, "i(vdd)"), FUSE_RUN - 10e-6, FUSE_RUN)
 
     print(f"code = {code}")
+    print(f"vref_v = {vref:.6f}")
     print(f"vref_error_mv = {(vref - TARGET_V) * 1e3:.4f}")
+    print(f"idd_ua = {idd * 1e6:.4f}")
     return 0
 
 

@@ -151,3 +151,12 @@ rows are numbered on from the plan's.
        twice the nominal and the band's edges, each in both row orders); trim
        bench at tt, slow and fast over 30 samples, where every die still trims
        with steps of 7.3 to 9.2 mV; system bench
+   * - 11
+     - The README's two commands are both tests, so a new user has no command
+       that runs the IP's main job.
+     - low
+     - ``make run`` builds every view and runs the whole circuit once at tt,
+       trimmed through the tester port and then run from the fuse code, and
+       prints the code, VREF and the supply current of that run. No other
+       target depends on it, so CI does not run the whole circuit twice.
+     - ``make run``

@@ -101,12 +101,20 @@ times the nominal 8 mV, widened by the test pin's 0.5 mV on each of the two
 readings of a step. A dead part, a swapped pair or a slipped frame is refused
 with a message that names the code.
 
-## Building and checking
+## Running and checking
 
 Two commands:
 
+    make run      # build every view, then trim and run the whole IP once at tt
     make check    # build, project tests, then signoff run on each configuration
-    make test     # the project's own tests only
+
+`make run` is the IP's main job. It builds the logic netlist, powers the whole
+circuit up at tt (1.80 V, 27 C), trims it through the tester port with the
+production procedure, sets the fuse pins to the picked code and runs it from
+there with TEN low. It prints the code, VREF and the supply current of that
+last run (`code`, `vref_v` and `idd_ua` on the line that starts with `system
+tt`). It runs the system bench of the sign-off configuration through
+`signoff sim`, takes about 9 minutes on one core, and is not part of CI.
 
 `make check` is the test command that CI runs (`bash .ci/run`). It needs
 ngspice, Yosys with read_slang, Icarus Verilog, OpenROAD, Magic, netgen,
@@ -116,6 +124,8 @@ or not built yet, and the wall time.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off.
 While rows stand on the pending list, the run ends SIGNOFF OPEN.
+
+`make test` runs the project's own tests alone.
 
 ## Layout of the repository
 
