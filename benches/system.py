@@ -14,7 +14,7 @@ from corbit.procedure import CODES, TARGET_V, TrimError, frame_bits, pick_code  
 
 EDGE = 5e-9
 BIT = 200e-9             # TCK at 5 MHz, a tester's pace rather than the port's 20 MHz
-FRAME = 20e-6            # 1.4 us of shifting, then the test pin settles
+FRAME = 20e-6            # at slow the test pin takes up to 16.3 us after the 7th edge to settle within 10 uV
 TEN_RISE = 20e-6
 FIRST_FRAME = 30e-6
 READ = 2e-6              # the tester averages the last 2 us of each frame
@@ -49,13 +49,15 @@ ctester tester 0 10p
 .save v(vref) v(tester) i(vdd)
 * Gear integration with tight relative and truncation-error tolerances: with the
 * defaults the flip-flops of the logic took wrong values at clock edges (see the design notes).
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 klu
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n {stop}
+* The step may grow to 100 ns between edges. The clock edges set the run time, and the
+* readings moved by less than 0.1 uV against a 20 ns limit.
+tran 20n {stop} 0 100n
 wrdata {table} v(vref) v(tester) i(vdd)
 .endc
 .end

@@ -30,13 +30,13 @@ ctester tester 0 10p
 .save v(vref) v(test)
 * Gear integration with tight relative and truncation-error tolerances: with the
 * defaults the flip-flops of the logic took wrong values at clock edges (see the design notes).
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 klu
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 80u
+tran 20n 80u 0 100n
 wrdata testpin.txt v(vref) v(test)
 .endc
 .end

@@ -243,3 +243,121 @@ Start-up with the bias held at zero
    1 % of its final value. These figures are with the W/L = 300/6 mirrors and
    Gear integration (the trapezoidal rule gave 0.2 to 0.4 µs less). With the
    first mirrors the same runs settled in 26 to 42 µs.
+
+CPU time
+--------
+
+Each figure below is the CPU time of one run, from ``time`` around
+``signoff sim -j 1 signoff/corbit.toml BENCH --corner C``. The machine was
+shared with other work while we measured (load average 1.5 to 2), so the
+figures can read up to a fifth high, and before and after were compared side
+by side where it mattered.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in a whole run
+     - CPU a run
+   * - trim
+     - 90 (30 samples at 3 corners)
+     - 21 to 24 s
+   * - system
+     - 3
+     - 480 to 550 s (552 s at tt, where the old deck took 710 s beside it)
+   * - startup
+     - 90 (30 samples at 3 corners)
+     - 3.5 to 4.8 s
+   * - ctrl_frame
+     - 3
+     - 78 s at tt, 105 s at fast, 111 s at slow (240 s at tt before)
+   * - testpin
+     - 1 (fast)
+     - 50 s (63 s before)
+   * - current
+     - 1 (tt)
+     - 23 s
+   * - line
+     - 3
+     - 15 s
+   * - steps
+     - 6 (3 corners at −40 and 85 C)
+     - 5.7 s
+   * - held_bias
+     - 3
+     - 4.9 s
+   * - loop
+     - 3
+     - 3.2 s
+   * - noise
+     - 1 (tt)
+     - 2.8 s
+   * - startup_block, trim_switches, testmux_switches
+     - no row holds them
+     - 5.1, 2.1 and 2.2 s
+
+System bench
+   Most of a system run is its port run, 16 frames of 20 µs. We measured how
+   long the test pin takes to settle after each frame's 7th edge, against its
+   mean over the frame's read window, in the port runs of ``system --corner
+   C``. The read window starts 16.7 µs after the 7th edge.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Within 0.1 mV
+        - Within 0.01 mV
+        - First frame, within 0.01 mV
+      * - slow
+        - 5.5 to 8.8 µs
+        - 9.0 to 12.7 µs
+        - 16.3 µs
+      * - tt
+        - 4.8 to 7.8 µs
+        - 8.0 to 11.3 µs
+        - 15.4 µs
+      * - fast
+        - 4.2 to 6.7 µs
+        - 7.0 to 9.9 µs
+        - 13.9 µs
+
+   The test pin does not settle in a few microseconds. The core loop's own
+   settling after each code step sets the time, longest at the step from code
+   7 to 8, and the first frame connects the empty 10 pF tester to VREF. At
+   slow, the worst corner, the first frame leaves only 0.4 µs before its read
+   window, so the frames stay at 20 µs.
+
+   Shorter frames would also save little. The port run spends its time on the
+   clock edges, about 150 time points at 5 to 10 ps on each of its 224 TCK
+   edges, and not on the settling between them. Two changes cut it instead.
+   The time step may now grow to 100 ns between edges (it was held at 20 ns),
+   which removed a quarter of the time points and moved no reading by more
+   than 0.1 µV in a three-frame run at slow. The decks with running logic now
+   use the KLU solver, which was 11 % faster on the same three frames with
+   readings equal within 1 nV. Side by side at tt the old deck took 710 s and
+   the new one 552 s, with the same code and VREF (code 8, −0.58 mV).
+
+ctrl_frame
+   ``tran 1n 35u`` held every step at 1 ns or less, 41,246 time points for
+   three frames. The bench now runs ``tran 20n 35u`` like the system bench and
+   takes 8,417 points, with ``frame_errors = 0`` at tt, slow and fast.
+
+Trim search
+   The trim search needs no transient and has none. It is 16 operating points
+   and takes about 4 s of a trim run. Most of the rest is the check deck's
+   three 26-point temperature sweeps. ngspice solves every point of them
+   afresh by gmin stepping, because a Newton solve from the previous point
+   never converges on this circuit, not even with a 20 mV supply step or a
+   thousand iterations. We did not find the cause. A coarser sweep would
+   weaken the box-method figure, so the trim bench is unchanged.
+
+Whole run
+   By these figures a whole run takes about 4,400 core-seconds: trim 2,000,
+   system 1,550, start-up 380, ctrl_frame 290 and the rest 180. The old decks,
+   timed the same way, come to about 5,300. This is an estimate, since no
+   whole run was made with the new decks. On the 8 cores of this machine it
+   should take about 10 minutes, set by the longest single job, a system run
+   of about 9 minutes, so the drawn core's parasitics can double every run
+   before CI nears 30 minutes. ``.ci/run`` now prints the CPU time of
+   ``make check`` beside its wall time.

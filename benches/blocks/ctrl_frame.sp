@@ -51,12 +51,12 @@ crouteb sel_vbe 0 20f
 
 * Gear integration with tight relative and truncation-error tolerances: with the
 * defaults the flip-flops of the logic took wrong values at clock edges (see the design notes).
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 klu
 
 .control
 set num_threads=1
 save v(vdd) v(code3) v(code2) v(code1) v(code0) v(sel_vref) v(sel_vbe) i(vidd)
-tran 1n 35u
+tran 20n 35u
 
 meas tran supply avg v(vdd) from=8u to=10u
 let errors = 0
