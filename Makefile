@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test signoff check run gmid clean
+.PHONY: all test signoff check run crossings gmid clean
 
 all: build/corbit_ctrl.spice
 
@@ -38,6 +38,10 @@ check:
 # the system bench already runs the same circuit at every corner.
 run: all
 	$(SIGNOFF) sim signoff/corbit.toml system --corner tt
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: all
+	bash crossings/run
 
 # gm/ID tables quoted by the size comments
 gmid:

@@ -244,6 +244,227 @@ Start-up with the bias held at zero
    Gear integration (the trapezoidal rule gave 0.2 to 0.4 µs less). With the
    first mirrors the same runs settled in 26 to 42 µs.
 
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings of the
+specification's ranges, outside CI. These runs are on the schematic core (no
+block is drawn yet). ``make crossings`` runs all 35 of them through
+``crossings/run`` in about 8 minutes on two cores. The temperature and supply
+crossings use the sign-off configuration with ``--at``. The two cases with the
+passives against the transistors need corners of their own, which
+``crossings/corbit_crossings.toml`` adds to it. They are kept out of signoff/,
+because every row there without a corners list would bind at them. Each run
+had 4 mismatch samples (``--samples 4``). The slow crossing, ss at −40 C and
+1.62 V, is the slow corner itself and runs in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Command, for each BENCH
+   * - ss, 85 C, 1.62 V
+     - ``signoff sim signoff/corbit.toml BENCH --corner slow --at temp=85 --at vdd=1.62 --samples 4``
+   * - ff, 85 C, 1.62 V
+     - ``signoff sim signoff/corbit.toml BENCH --corner fast --at temp=85 --at vdd=1.62 --samples 4``
+   * - ff, −40 C, 1.62 and 1.98 V
+     - ``signoff sim signoff/corbit.toml BENCH --corner fast --at temp=-40 --at vdd=1.62,1.98 --samples 4``
+   * - ss, resistors and capacitors low, −40 C, 1.62 V
+     - ``signoff sim crossings/corbit_crossings.toml BENCH --corner slow_passives_low --samples 4``
+   * - ff, resistors and capacitors high, 85 C, 1.98 V
+     - ``signoff sim crossings/corbit_crossings.toml BENCH --corner fast_passives_high --samples 4``
+
+The line bench gets no ``--at vdd`` because it sweeps its own supply. Note
+that ``--at`` takes one name a flag, and a comma sweeps that name. Rows that
+carry their own ``at`` keep it, so the steps bench runs at −40 and 85 C at the
+two passive corners and the startup bench at 1.62 V.
+
+Every row held at every crossing, and no block stopped working, so no row
+was added and nothing was mended. Rows without samples are judged on the
+nominal die. Their 4 samples stayed inside every limit as well (the largest
+step was 11.19 mV, at ss, 85 C).
+
+.. list-table:: Rows at the crossings
+   :header-rows: 1
+
+   * - Row
+     - ss 85 C
+     - ff 85 C
+     - ff −40 C 1.62 V
+     - ff −40 C 1.98 V
+     - ss RC low
+     - ff RC high
+   * - trim_step_min (≥ 4 mV)
+     - 8.73
+     - 8.92
+     - 5.92
+     - 5.96
+     - 5.72
+     - 6.00
+   * - trim_step_max (≤ 12 mV)
+     - 10.77
+     - 10.50
+     - 6.61
+     - 6.61
+     - 11.19
+     - 10.25
+   * - line_regulation, worst code (≤ 5 mV/V)
+     - 2.83
+     - 2.91
+     - 1.67 (own sweep)
+     -
+     - 1.63
+     - 2.88
+   * - loop_phase_margin (≥ 45°)
+     - 80.5° at 63 kHz
+     - 80.4° at 77 kHz
+     - 81.5° at 65 kHz
+     - 81.7° at 67 kHz
+     - 81.4° at 68 kHz
+     - 80.6° at 62 kHz
+   * - startup_settle, worst of 4 (≤ 100 µs)
+     - 18.0
+     - 18.6
+     - 20.9
+     - 17.6
+     - 20.5
+     - 20.9
+   * - startup_alive, least of 4 (≥ 0.5 µA)
+     - 0.92
+     - 1.22
+     - 0.87
+     - 0.91
+     - 0.93
+     - 0.87
+   * - powerdown_current, worst of 4 (≤ 1 µA)
+     - 0.0072
+     - 0.22
+     - 0.00053
+     - 0.00096
+     - 0.00037
+     - 0.22
+   * - powerdown_vref, worst of 4 (≤ 10 mV)
+     - 0.0033
+     - 0.013
+     - 0.00007
+     - 0.0004
+     - 0.00009
+     - 0.013
+   * - restart_settle, worst of 4 (≤ 100 µs)
+     - 11.8
+     - 9.2
+     - 9.8
+     - 10.9
+     - 10.5
+     - 11.4
+
+The block benches have no rows. Their figures are held here against the
+plan's budgets: every trim gate at most 0.15 of a unit resistor, at most 90 Ω
+of summed Ron change over 1.62 to 1.98 V, and at most 1 nA of injector
+leakage into pgate. Each cell is the range over the 4 samples.
+
+.. list-table:: Block benches at the crossings
+   :header-rows: 1
+
+   * - Figure
+     - ss 85 C
+     - ff 85 C
+     - ff −40 C 1.62 V
+     - ff −40 C 1.98 V
+     - ss RC low
+     - ff RC high
+   * - trim_switches ron_ratio_max
+     - 0.138 to 0.139
+     - 0.108 to 0.109
+     - 0.073
+     - 0.069 to 0.070
+     - 0.133 to 0.136
+     - 0.078 to 0.079
+   * - trim_switches ron_line_ohm
+     - 40.1 to 40.6
+     - 15.9 to 16.0
+     - 13.7 to 13.8
+     - 13.7 to 13.8
+     - 39.9 to 40.6
+     - 16.1 to 16.2
+   * - testmux_switches ron_vref_ohm
+     - 158
+     - 122
+     - 101
+     - 102
+     - 146
+     - 123
+   * - testmux_switches ron_vbe_ohm
+     - 97
+     - 73 to 74
+     - 100 to 101
+     - 37
+     - 209 to 215
+     - 48
+   * - testmux_switches error_mv (absolute)
+     - 0.0000016
+     - 0.0000071
+     - 0.0000003
+     - 0.0000002
+     - 0.0000003
+     - 0.0000012
+   * - testmux_switches leak_na
+     - 0.018 to 0.022
+     - 0.16 to 0.17
+     - 0.0035
+     - 0.0025
+     - 0.0035
+     - 0.065 to 0.080
+   * - startup_block inject_pgate_ua
+     - 3.74 to 3.78
+     - 5.07 to 5.12
+     - 7.91 to 8.00
+     - 13.0 to 13.1
+     - 5.63 to 5.70
+     - 7.76 to 7.81
+   * - startup_block off_leak_pgate_na
+     - 0.0016
+     - 0.0020
+     - 0.0010
+     - 0.0010
+     - 0.0010
+     - 0.0020
+   * - startup_block threshold_isense_ua
+     - 0.045 to 0.053
+     - 0.074 to 0.085
+     - 0.066 to 0.080
+     - 0.159 to 0.186
+     - 0.042 to 0.052
+     - 0.148 to 0.167
+   * - startup_block threshold_bsense_ua
+     - 0.042 to 0.051
+     - 0.068 to 0.083
+     - 0.060 to 0.078
+     - 0.147 to 0.182
+     - 0.038 to 0.050
+     - 0.139 to 0.164
+   * - startup_block idd_ua
+     - 0.19 to 0.21
+     - 0.30 to 0.32
+     - 0.26 to 0.29
+     - 0.65 to 0.69
+     - 0.19 to 0.21
+     - 0.61 to 0.65
+   * - startup_block ramp_pgate (µs)
+     - 17.2 to 17.3
+     - 14.5 to 14.6
+     - 11.2
+     - 11.3
+     - 12.6
+     - 14.7 to 14.8
+
+The start-up thresholds reach 0.19 µA at ff, −40 C and 1.98 V, above the 0.05
+to 0.15 µA quoted in corbit_startup, because the reference pfets carry more
+current at the higher supply. In the startup runs of that case the core
+branch carries 4.6 µA and the bias branch 0.91 µA or more, so the senses (a
+tenth and a half of those) carry about 0.46 and 0.45 µA, more than twice the
+threshold. The threshold comment in corbit_startup now gives the wider range.
+
 CPU time
 --------
 

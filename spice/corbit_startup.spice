@@ -18,8 +18,8 @@ xref3 nref PD nr2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.12
 xrefd nref nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the sinks, so each threshold is half the reference
 
 * sense sinks, half the reference current each
-* The threshold, 0.05 to 0.15 uA, is below the 0.33 uA that the senses give at
-* slow, -40 C, and far above their nA when off.
+* The threshold, 0.04 to 0.19 uA over the corners and crossings, is below the 0.33 uA
+* that the senses give at slow, -40 C, and far above their nA when off.
 xsinkc isense nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsinkb bsense nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -125,7 +125,9 @@ or not built yet, and the wall time.
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off.
 While rows stand on the pending list, the run ends SIGNOFF OPEN.
 
-`make test` runs the project's own tests alone.
+`make test` runs the project's own tests alone. `make crossings` runs each
+block's shortest bench at the crossings of the specification's ranges, outside
+CI, and the design notes keep its figures.
 
 ## Layout of the repository
 
@@ -138,5 +140,6 @@ While rows stand on the pending list, the run ends SIGNOFF OPEN.
 | corbit/ | production procedure and the figures that benches print |
 | sizing/ | gm/ID sweep and its tables |
 | signoff/ | sign-off configuration, the locked limits, and the pending list |
+| crossings/ | the configuration and script of the crossing runs, outside CI |
 | doc/ | design review and design notes |
 | tests/ | tests of the procedure and the measurements |
