@@ -485,13 +485,13 @@ by side where it mattered.
      - 21 to 24 s
    * - system
      - 3
-     - 480 to 550 s (552 s at tt, where the old deck took 710 s beside it)
+     - 470 to 550 s (552 s at tt, where the old deck took 710 s beside it)
    * - startup
      - 90 (30 samples at 3 corners)
      - 3.5 to 4.8 s
    * - ctrl_frame
      - 3
-     - 78 s at tt, 105 s at fast, 111 s at slow (240 s at tt before)
+     - 64 s at tt, 74 s at fast, 85 s at slow (240 s at tt before)
    * - testpin
      - 1 (fast)
      - 50 s (63 s before)
@@ -561,8 +561,9 @@ System bench
 
 ctrl_frame
    ``tran 1n 35u`` held every step at 1 ns or less, 41,246 time points for
-   three frames. The bench now runs ``tran 20n 35u`` like the system bench and
-   takes 8,417 points, with ``frame_errors = 0`` at tt, slow and fast.
+   three frames. The bench now runs ``tran 20n 35u`` like the system bench,
+   with KLU, and takes about 8,400 points, with ``frame_errors = 0`` at tt, slow
+   and fast.
 
 Trim search
    The trim search needs no transient and has none. It is 16 operating points
@@ -574,8 +575,8 @@ Trim search
    weaken the box-method figure, so the trim bench is unchanged.
 
 Whole run
-   By these figures a whole run takes about 4,400 core-seconds: trim 2,000,
-   system 1,550, start-up 380, ctrl_frame 290 and the rest 180. The old decks,
+   By these figures a whole run takes about 4,300 core-seconds: trim 2,000,
+   system 1,550, start-up 380, ctrl_frame 220 and the rest 180. The old decks,
    timed the same way, come to about 5,300. This is an estimate, since no
    whole run was made with the new decks. On the 8 cores of this machine it
    should take about 10 minutes, set by the longest single job, a system run
