@@ -135,7 +135,8 @@ rows are numbered on from the plan's.
      - Gear integration in every transient deck, and ``pd_idd_ua`` listed in
        the startup bench's ``as_printed``.
      - startup bench at slow over 30 samples (powerdown_current now 0.00036
-       to 0.00037 µA), and the startup crossing run at ff, −40 C
+       to 0.00037 µA), and the startup crossing run at ff, −40 C (0.00053
+       and 0.00096 µA at 1.62 and 1.98 V, read as printed)
    * - 10
      - The production procedure accepts any reading from 0 to 2 V and checks
        neither order nor step. A dead part reading 0.6 V at every code, or a
@@ -159,4 +160,4 @@ rows are numbered on from the plan's.
        trimmed through the tester port and then run from the fuse code, and
        prints the code, VREF and the supply current of that run. No other
        target depends on it, so CI does not run the whole circuit twice.
-     - ``make run``
+     - ``make run`` (code 8, VREF 1.19942 V, 21.1 µA at tt)
