@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test signoff check gmid clean
+.PHONY: all test signoff check run crossings gmid clean
 
 GDS := build/gds/corbit_core.gds
 PEX := build/pex/corbit_core.spice
@@ -51,6 +51,16 @@ check:
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== wall time $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+# The IP's main job, once at tt: trimmed through the tester port, then run from the fuse code.
+# It prints the code, VREF and the supply current of that run. CI does not run it, because
+# the system bench already runs the same circuit at every corner.
+run: all
+	$(SIGNOFF) sim signoff/corbit.toml system --corner tt
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: all
+	bash crossings/run
 
 # gm/ID tables quoted by the size comments
 gmid:

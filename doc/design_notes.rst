@@ -64,6 +64,99 @@ Logic row left out of the whole run
    synthesised netlist in build/ is now corbit_ctrl's schematic, and the system
    bench gave the same figure with it (−0.58 mV at tt).
 
+Simulation
+----------
+
+Trapezoidal ringing in the analog transients
+   In the startup bench at slow, sample 4, the supply current alternated from
+   one time point to the next between 13.4 and 15.3 µA from 450 to 500 µs. The
+   same run with Gear integration is flat at 14.33 µA. ngspice's default
+   trapezoidal rule does not damp this point-to-point oscillation, and every
+   current and power-down figure is a window mean, so each took the ringing
+   in. One power-down sample read −0.00026 µA. Every transient deck now sets
+   ``.option method=gear``, as the decks with running logic already did. The
+   trim bench has no transient and is unchanged.
+
+   ``signoff sim signoff/corbit.toml startup --corner slow`` over its 30
+   samples, before and after:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Trapezoidal
+        - Gear
+      * - settle_us
+        - 18.98 to 22.51
+        - 19.35 to 22.35
+      * - min_branch_ua
+        - 0.664 to 0.736
+        - 0.664 to 0.736
+      * - pd_idd_ua
+        - −0.00026 to 0.00197
+        - 0.00036 to 0.00037
+      * - pd_vref_mv
+        - 0.0000898 to 0.0000948
+        - 0.0000898 to 0.0000949
+      * - restart_settle_us
+        - 11.88 to 13.59
+        - 11.76 to 13.30
+
+   The clean power-down current is three decades under its 1 µA limit, and
+   signoff takes such a figure for one printed without its unit prefix.
+   ``startup --corner fast --at temp=-40 --at vdd=1.62 --samples 4`` reads
+   0.00053 µA, and the powerdown_current row said "not measured" until
+   ``pd_idd_ua`` joined ``pd_vref_mv`` in the bench's ``as_printed``.
+
+Production procedure
+--------------------
+
+Procedure that trimmed a dead part
+   The first procedure took any reading from 0 to 2 V and checked neither order
+   nor step, so a part whose pin read 0.6 V at every code, or a table with two
+   readings swapped, still got a code. It now takes the table in code order and
+   refuses a reading outside 0.9 to 1.5 V, readings that do not rise with the
+   code, and a step outside 3 to 13 mV. The window is defined once, with its
+   reason, in ``corbit/regulation.py``, and the figure scripts use the same
+   one. The step band is the specification's 4 to 12 mV, widened by the test
+   pin's 0.5 mV on each of the two readings of a step.
+
+   Real dies still trim, with room on both sides of the band. The steps and
+   readings below are read from each sample's search table, and the trimmed
+   figures are the bench's own (``signoff sim signoff/corbit.toml trim
+   --corner C``, 30 samples at each corner).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Codes picked
+        - Steps in the search
+        - Readings
+        - trimmed_vref
+        - tc_trimmed, worst
+      * - tt
+        - 7 to 9
+        - 7.38 to 9.09 mV
+        - 1.128 to 1.262 V
+        - −4.31 to +3.85 mV
+        - 109.9 ppm/C
+      * - slow
+        - 7 to 9
+        - 7.28 to 9.23 mV
+        - 1.130 to 1.262 V
+        - −4.78 to +4.07 mV
+        - 112.3 ppm/C
+      * - fast
+        - 7 to 9
+        - 7.42 to 9.05 mV
+        - 1.128 to 1.262 V
+        - −4.45 to +3.58 mV
+        - 106.1 ppm/C
+
+   The trimmed figures are exactly those recorded before the change, and no
+   die was refused.
+
 Figures against the plan
 ------------------------
 
@@ -175,17 +268,358 @@ Start-up with the bias held at zero
         - Settling after the power-down hold
       * - tt
         - 78.5 µA
-        - 46.2 µs
-        - 43.1 µs
+        - 46.4 µs
+        - 43.4 µs
       * - slow
         - 62.5 µA
-        - 59.2 µs
-        - 52.5 µs
+        - 59.5 µs
+        - 52.9 µs
       * - fast
         - 98.3 µA
         - 36.9 µs
         - 36.1 µs
 
    The settling time runs from the release of the hold until VREF stays within
-   1 % of its final value. These figures are with the W/L = 300/6 mirrors. With
-   the first mirrors the same runs settled in 26 to 42 µs.
+   1 % of its final value. These figures are with the W/L = 300/6 mirrors and
+   Gear integration (the trapezoidal rule gave 0.2 to 0.4 µs less). With the
+   first mirrors the same runs settled in 26 to 42 µs.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings of the
+specification's ranges, outside CI. These runs are on the schematic core (no
+block is drawn yet). ``make crossings`` runs all 35 of them through
+``crossings/run`` in about 8 minutes on two cores. The temperature and supply
+crossings use the sign-off configuration with ``--at``. The two cases with the
+passives against the transistors need corners of their own, which
+``crossings/corbit_crossings.toml`` adds to it. They are kept out of signoff/,
+because every row there without a corners list would bind at them. Each run
+had 4 mismatch samples (``--samples 4``). The slow crossing, ss at −40 C and
+1.62 V, is the slow corner itself and runs in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Command, for each BENCH
+   * - ss, 85 C, 1.62 V
+     - ``signoff sim signoff/corbit.toml BENCH --corner slow --at temp=85 --at vdd=1.62 --samples 4``
+   * - ff, 85 C, 1.62 V
+     - ``signoff sim signoff/corbit.toml BENCH --corner fast --at temp=85 --at vdd=1.62 --samples 4``
+   * - ff, −40 C, 1.62 and 1.98 V
+     - ``signoff sim signoff/corbit.toml BENCH --corner fast --at temp=-40 --at vdd=1.62,1.98 --samples 4``
+   * - ss, resistors and capacitors low, −40 C, 1.62 V
+     - ``signoff sim crossings/corbit_crossings.toml BENCH --corner slow_passives_low --samples 4``
+   * - ff, resistors and capacitors high, 85 C, 1.98 V
+     - ``signoff sim crossings/corbit_crossings.toml BENCH --corner fast_passives_high --samples 4``
+
+The line bench gets no ``--at vdd`` because it sweeps its own supply. Note
+that ``--at`` takes one name a flag, and a comma sweeps that name. Rows that
+carry their own ``at`` keep it, so the steps bench runs at −40 and 85 C at the
+two passive corners and the startup bench at 1.62 V.
+
+Every row held at every crossing, and no block stopped working, so no row
+was added and nothing was mended. Rows without samples are judged on the
+nominal die. Their 4 samples stayed inside every limit as well (the largest
+step was 11.19 mV, at ss, 85 C).
+
+.. list-table:: Rows at the crossings
+   :header-rows: 1
+
+   * - Row
+     - ss 85 C
+     - ff 85 C
+     - ff −40 C 1.62 V
+     - ff −40 C 1.98 V
+     - ss RC low
+     - ff RC high
+   * - trim_step_min (≥ 4 mV)
+     - 8.73
+     - 8.92
+     - 5.92
+     - 5.96
+     - 5.72
+     - 6.00
+   * - trim_step_max (≤ 12 mV)
+     - 10.77
+     - 10.50
+     - 6.61
+     - 6.61
+     - 11.19
+     - 10.25
+   * - line_regulation, worst code (≤ 5 mV/V)
+     - 2.83
+     - 2.91
+     - 1.67 (own sweep)
+     -
+     - 1.63
+     - 2.88
+   * - loop_phase_margin (≥ 45°)
+     - 80.5° at 63 kHz
+     - 80.4° at 77 kHz
+     - 81.5° at 65 kHz
+     - 81.7° at 67 kHz
+     - 81.4° at 68 kHz
+     - 80.6° at 62 kHz
+   * - startup_settle, worst of 4 (≤ 100 µs)
+     - 18.0
+     - 18.6
+     - 20.9
+     - 17.6
+     - 20.5
+     - 20.9
+   * - startup_alive, least of 4 (≥ 0.5 µA)
+     - 0.92
+     - 1.22
+     - 0.87
+     - 0.91
+     - 0.93
+     - 0.87
+   * - powerdown_current, worst of 4 (≤ 1 µA)
+     - 0.0072
+     - 0.22
+     - 0.00053
+     - 0.00096
+     - 0.00037
+     - 0.22
+   * - powerdown_vref, worst of 4 (≤ 10 mV)
+     - 0.0033
+     - 0.013
+     - 0.00007
+     - 0.0004
+     - 0.00009
+     - 0.013
+   * - restart_settle, worst of 4 (≤ 100 µs)
+     - 11.8
+     - 9.2
+     - 9.8
+     - 10.9
+     - 10.5
+     - 11.4
+
+The block benches have no rows. Their figures are held here against the
+plan's budgets: every trim gate at most 0.15 of a unit resistor, at most 90 Ω
+of summed Ron change over 1.62 to 1.98 V, and at most 1 nA of injector
+leakage into pgate. Each cell is the range over the 4 samples.
+
+.. list-table:: Block benches at the crossings
+   :header-rows: 1
+
+   * - Figure
+     - ss 85 C
+     - ff 85 C
+     - ff −40 C 1.62 V
+     - ff −40 C 1.98 V
+     - ss RC low
+     - ff RC high
+   * - trim_switches ron_ratio_max
+     - 0.138 to 0.139
+     - 0.108 to 0.109
+     - 0.073
+     - 0.069 to 0.070
+     - 0.133 to 0.136
+     - 0.078 to 0.079
+   * - trim_switches ron_line_ohm
+     - 40.1 to 40.6
+     - 15.9 to 16.0
+     - 13.7 to 13.8
+     - 13.7 to 13.8
+     - 39.9 to 40.6
+     - 16.1 to 16.2
+   * - testmux_switches ron_vref_ohm
+     - 158
+     - 122
+     - 101
+     - 102
+     - 146
+     - 123
+   * - testmux_switches ron_vbe_ohm
+     - 97
+     - 73 to 74
+     - 100 to 101
+     - 37
+     - 209 to 215
+     - 48
+   * - testmux_switches error_mv (absolute)
+     - 0.0000016
+     - 0.0000071
+     - 0.0000003
+     - 0.0000002
+     - 0.0000003
+     - 0.0000012
+   * - testmux_switches leak_na
+     - 0.018 to 0.022
+     - 0.16 to 0.17
+     - 0.0035
+     - 0.0025
+     - 0.0035
+     - 0.065 to 0.080
+   * - startup_block inject_pgate_ua
+     - 3.74 to 3.78
+     - 5.07 to 5.12
+     - 7.91 to 8.00
+     - 13.0 to 13.1
+     - 5.63 to 5.70
+     - 7.76 to 7.81
+   * - startup_block off_leak_pgate_na
+     - 0.0016
+     - 0.0020
+     - 0.0010
+     - 0.0010
+     - 0.0010
+     - 0.0020
+   * - startup_block threshold_isense_ua
+     - 0.045 to 0.053
+     - 0.074 to 0.085
+     - 0.066 to 0.080
+     - 0.159 to 0.186
+     - 0.042 to 0.052
+     - 0.148 to 0.167
+   * - startup_block threshold_bsense_ua
+     - 0.042 to 0.051
+     - 0.068 to 0.083
+     - 0.060 to 0.078
+     - 0.147 to 0.182
+     - 0.038 to 0.050
+     - 0.139 to 0.164
+   * - startup_block idd_ua
+     - 0.19 to 0.21
+     - 0.30 to 0.32
+     - 0.26 to 0.29
+     - 0.65 to 0.69
+     - 0.19 to 0.21
+     - 0.61 to 0.65
+   * - startup_block ramp_pgate (µs)
+     - 17.2 to 17.3
+     - 14.5 to 14.6
+     - 11.2
+     - 11.3
+     - 12.6
+     - 14.7 to 14.8
+
+The start-up thresholds reach 0.19 µA at ff, −40 C and 1.98 V, above the 0.05
+to 0.15 µA quoted in corbit_startup, because the reference pfets carry more
+current at the higher supply. In the startup runs of that case the core
+branch carries 4.6 µA and the bias branch 0.91 µA or more, so the senses (a
+tenth and a half of those) carry about 0.46 and 0.45 µA, more than twice the
+threshold. The threshold comment in corbit_startup now gives the wider range.
+
+CPU time
+--------
+
+Each figure below is the CPU time of one run, from ``time`` around
+``signoff sim -j 1 signoff/corbit.toml BENCH --corner C``. The machine was
+shared with other work while we measured (load average 1.5 to 2), so the
+figures can read up to a fifth high, and before and after were compared side
+by side where it mattered.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in a whole run
+     - CPU a run
+   * - trim
+     - 90 (30 samples at 3 corners)
+     - 21 to 24 s
+   * - system
+     - 3
+     - 470 to 550 s (552 s at tt, where the old deck took 710 s beside it)
+   * - startup
+     - 90 (30 samples at 3 corners)
+     - 3.5 to 4.8 s
+   * - ctrl_frame
+     - 3
+     - 64 s at tt, 74 s at fast, 85 s at slow (240 s at tt before)
+   * - testpin
+     - 1 (fast)
+     - 50 s (63 s before)
+   * - current
+     - 1 (tt)
+     - 23 s
+   * - line
+     - 3
+     - 15 s
+   * - steps
+     - 6 (3 corners at −40 and 85 C)
+     - 5.7 s
+   * - held_bias
+     - 3
+     - 4.9 s
+   * - loop
+     - 3
+     - 3.2 s
+   * - noise
+     - 1 (tt)
+     - 2.8 s
+   * - startup_block, trim_switches, testmux_switches
+     - no row holds them
+     - 5.1, 2.1 and 2.2 s
+
+System bench
+   Most of a system run is its port run, 16 frames of 20 µs. We measured how
+   long the test pin takes to settle after each frame's 7th edge, against its
+   mean over the frame's read window, in the port runs of ``system --corner
+   C``. The read window starts 16.7 µs after the 7th edge.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Within 0.1 mV
+        - Within 0.01 mV
+        - First frame, within 0.01 mV
+      * - slow
+        - 5.5 to 8.8 µs
+        - 9.0 to 12.7 µs
+        - 16.3 µs
+      * - tt
+        - 4.8 to 7.8 µs
+        - 8.0 to 11.3 µs
+        - 15.4 µs
+      * - fast
+        - 4.2 to 6.7 µs
+        - 7.0 to 9.9 µs
+        - 13.9 µs
+
+   The test pin does not settle in a few microseconds. The core loop's own
+   settling after each code step sets the time, longest at the step from code
+   7 to 8, and the first frame connects the empty 10 pF tester to VREF. At
+   slow, the worst corner, the first frame leaves only 0.4 µs before its read
+   window, so the frames stay at 20 µs.
+
+   Shorter frames would also save little. The port run spends its time on the
+   clock edges, about 150 time points at 5 to 10 ps on each of its 224 TCK
+   edges, and not on the settling between them. Two changes cut it instead.
+   The time step may now grow to 100 ns between edges (it was held at 20 ns),
+   which removed a quarter of the time points and moved no reading by more
+   than 0.1 µV in a three-frame run at slow. The decks with running logic now
+   use the KLU solver, which was 11 % faster on the same three frames with
+   readings equal within 1 nV. Side by side at tt the old deck took 710 s and
+   the new one 552 s, with the same code and VREF (code 8, −0.58 mV).
+
+ctrl_frame
+   ``tran 1n 35u`` held every step at 1 ns or less, 41,246 time points for
+   three frames. The bench now runs ``tran 20n 35u`` like the system bench,
+   with KLU, and takes about 8,400 points, with ``frame_errors = 0`` at tt, slow
+   and fast.
+
+Trim search
+   The trim search needs no transient and has none. It is 16 operating points
+   and takes about 4 s of a trim run. Most of the rest is the check deck's
+   three 26-point temperature sweeps. ngspice solves every point of them
+   afresh by gmin stepping, because a Newton solve from the previous point
+   never converges on this circuit, not even with a 20 mV supply step or a
+   thousand iterations. We did not find the cause. A coarser sweep would
+   weaken the box-method figure, so the trim bench is unchanged.
+
+Whole run
+   By these figures a whole run takes about 4,300 core-seconds: trim 2,000,
+   system 1,550, start-up 380, ctrl_frame 220 and the rest 180. The old decks,
+   timed the same way, come to about 5,300. This is an estimate, since no
+   whole run was made with the new decks. On the 8 cores of this machine it
+   should take about 10 minutes, set by the longest single job, a system run
+   of about 9 minutes, so the drawn core's parasitics can double every run
+   before CI nears 30 minutes. ``.ci/run`` now prints the CPU time of
+   ``make check`` beside its wall time.

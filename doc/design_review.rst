@@ -106,3 +106,58 @@ injection node while the core conducts, once on the supply ramp (hold to
 60 µs) and once across a power-down release (hold from 140 to 260 µs, with
 PD high from 150 to 200 µs). It checks that the injector stays on for the
 whole hold and that VREF settles within 100 µs of the bias being let go.
+
+Review of the first landing
+---------------------------
+
+The first landing was run whole in a fresh clone, its netlists, benches and
+start-up waveforms were read, and a few runs were repeated outside CI. The
+rows are numbered on from the plan's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - Startup bench at slow, sample 4. From 450 to 500 µs the supply current
+       alternates from one time point to the next between 13.4 and 15.3 µA,
+       where a Gear run is flat at 14.33 µA. Every current and power-down
+       figure was averaged over this trapezoidal ringing, and one power-down
+       sample read −0.00026 µA. With Gear, the clean power-down figure at ff,
+       −40 C (0.00075 µA) is taken for a figure without its unit prefix, and
+       the row reads "not measured".
+     - medium
+     - Gear integration in every transient deck, and ``pd_idd_ua`` listed in
+       the startup bench's ``as_printed``.
+     - startup bench at slow over 30 samples (powerdown_current now 0.00036
+       to 0.00037 µA), and the startup crossing run at ff, −40 C (0.00053
+       and 0.00096 µA at 1.62 and 1.98 V, read as printed)
+   * - 10
+     - The production procedure accepts any reading from 0 to 2 V and checks
+       neither order nor step. A dead part reading 0.6 V at every code, or a
+       table with two readings swapped, still gets a code.
+     - medium
+     - The procedure checks the table in code order and refuses readings
+       that do not rise with the code, a step outside 3 to 13 mV (0.5 to 1.5
+       times the nominal 8 mV, widened by the test pin's 0.5 mV on each
+       reading), and a reading outside 0.9 to 1.5 V, the window in which the
+       core regulates. The figure scripts take the same window from the same
+       module.
+     - procedure tests (a swapped pair, a flat table, a dead part, a step of
+       twice the nominal and the band's edges, each in both row orders); trim
+       bench at tt, slow and fast over 30 samples, where every die still trims
+       with steps of 7.3 to 9.2 mV; system bench
+   * - 11
+     - The README's two commands are both tests, so a new user has no command
+       that runs the IP's main job.
+     - low
+     - ``make run`` builds every view and runs the whole circuit once at tt,
+       trimmed through the tester port and then run from the fuse code, and
+       prints the code, VREF and the supply current of that run. No other
+       target depends on it, so CI does not run the whole circuit twice.
+     - ``make run`` (code 8, VREF 1.19942 V, 21.1 µA at tt)

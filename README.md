@@ -46,7 +46,7 @@ supply as the row says.
 | trimmed_vref, worst of 30 samples, 1.62 to 1.98 V | ±10 mV | −4.31 to +3.85 mV | −4.78 to +4.07 mV | −4.45 to +3.58 mV | trim, 27 C |
 | tc_trimmed, worst of 30 samples | ≤ 150 ppm/C | 109.9 | 112.3 | 106.1 | trim, 27 C |
 | function_typical, function_corners | ±10 mV | −0.58 mV (code 8) | +0.05 mV (code 8) | −0.77 mV (code 8) | system, 27 C |
-| startup_settle, worst of 30 | ≤ 100 µs | 20.5 µs | 22.5 µs | 18.5 µs | startup, 1.62 V |
+| startup_settle, worst of 30 | ≤ 100 µs | 20.7 µs | 22.4 µs | 18.6 µs | startup, 1.62 V |
 | startup_alive, smallest of 30 | ≥ 0.5 µA | 0.91 µA | 0.66 µA | 1.21 µA | startup, 1.62 V |
 | line_regulation, worst of codes 0, 8, 15 | ≤ 5 mV/V | 2.25 | 1.69 | 2.91 | line |
 | trim_step_min, −40 and 85 C | ≥ 4 mV | 5.91 mV | 5.81 mV | 5.96 mV | steps |
@@ -63,11 +63,11 @@ Rows of the project's own, for power-down, restart and start-up with the bias he
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| powerdown_current, worst of 30 | ≤ 1 µA | 0.003 µA | 0.002 µA | 0.25 µA | startup, 1.62 V |
+| powerdown_current, worst of 30 | ≤ 1 µA | 0.0024 µA | 0.0004 µA | 0.25 µA | startup, 1.62 V |
 | powerdown_vref, worst of 30 | ≤ 10 mV | 0.0002 mV | 0.0001 mV | 0.014 mV | startup, 1.62 V |
-| restart_settle, worst of 30 | ≤ 100 µs | 11.6 µs | 13.6 µs | 10.0 µs | startup, 1.62 V |
+| restart_settle, worst of 30 | ≤ 100 µs | 11.2 µs | 13.3 µs | 9.6 µs | startup, 1.62 V |
 | held_bias_inject | ≥ 0.9 of VDD | 1.00 | 1.00 | 1.00 | held_bias, 1.62 V |
-| held_bias_release | ≤ 100 µs | 46.2 µs | 59.2 µs | 36.9 µs | held_bias, 1.62 V |
+| held_bias_release | ≤ 100 µs | 46.4 µs | 59.5 µs | 36.9 µs | held_bias, 1.62 V |
 | ctrl_frames | 0 | 0 | 0 | 0 | ctrl_frame |
 
 The stretch noise goal is missed because of the diodes' base-current flicker
@@ -92,14 +92,29 @@ edge only. The ladder sees the frame's code when override is set, else the fuse
 code. sel 01 routes VREF to TEST, 10 routes vbe, and 00 or 11 leave TEST open.
 
 The production procedure (`corbit/procedure.py`) shifts one frame a code,
-reads TEST, and picks the code nearest 1.200 V.
+reads TEST, and picks the code nearest 1.200 V. It first checks the table in
+code order, whatever the order of its rows, and gives no code to a table with a
+missing, repeated or non-numeric reading, a reading outside 0.9 to 1.5 V (the
+window in which the core regulates), readings that do not rise with the code,
+or a step outside 3 to 13 mV. That band is the specification's 0.5 to 1.5
+times the nominal 8 mV, widened by the test pin's 0.5 mV on each of the two
+readings of a step. A dead part, a swapped pair or a slipped frame is refused
+with a message that names the code.
 
-## Building and checking
+## Running and checking
 
 Two commands:
 
+    make run      # build every view, then trim and run the whole IP once at tt
     make check    # build, project tests, then signoff run on each configuration
-    make test     # the project's own tests only
+
+`make run` is the IP's main job. It builds the logic netlist, powers the whole
+circuit up at tt (1.80 V, 27 C), trims it through the tester port with the
+production procedure, sets the fuse pins to the picked code and runs it from
+there with TEN low. It prints the code, VREF and the supply current of that
+last run (`code`, `vref_v` and `idd_ua` on the line that starts with `system
+tt`). It runs the system bench of the sign-off configuration through
+`signoff sim`, takes about 9 minutes on one core, and is not part of CI.
 
 `make check` is the test command that CI runs (`bash .ci/run`). It needs
 ngspice, Yosys with read_slang, Icarus Verilog, OpenROAD, Magic, netgen,
@@ -109,6 +124,10 @@ or not built yet, and the wall time.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off.
 While rows stand on the pending list, the run ends SIGNOFF OPEN.
+
+`make test` runs the project's own tests alone. `make crossings` runs each
+block's shortest bench at the crossings of the specification's ranges, outside
+CI, and the design notes keep its figures.
 
 ## Layout of the repository
 
@@ -121,5 +140,6 @@ While rows stand on the pending list, the run ends SIGNOFF OPEN.
 | corbit/ | production procedure and the figures that benches print |
 | sizing/ | gm/ID sweep and its tables |
 | signoff/ | sign-off configuration, the locked limits, and the pending list |
+| crossings/ | the configuration and script of the crossing runs, outside CI |
 | doc/ | design review and design notes |
 | tests/ | tests of the procedure and the measurements |
