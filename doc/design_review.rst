@@ -161,3 +161,64 @@ rows are numbered on from the plan's.
        prints the code, VREF and the supply current of that run. No other
        target depends on it, so CI does not run the whole circuit twice.
      - ``make run`` (code 8, VREF 1.19942 V, 21.1 µA at tt)
+
+Review of the plan for the drawn core
+-------------------------------------
+
+The plan for the drawn core and the model was read once more before the core
+was drawn, and three benches were timed. Nothing else was simulated for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - CPU time. A whole run took about 4,000 core-seconds on the schematic,
+       over 30 minutes on two cores before any extraction, and a main-job
+       target inside ``check`` would have added whole-circuit runs in series.
+     - high
+     - ``make run`` stands outside ``all``, ``check`` and ``signoff``. The
+       decks with running logic take larger steps between clock edges and
+       the KLU solver. The extracted core is simulated with its fingers
+       merged, which ngspice sets up about 20 times faster than Magic's
+       finger-by-finger netlist.
+     - CI wall and CPU time printed by .ci/run and kept in the design notes
+   * - 13
+     - Crossing corners added to signoff/corbit.toml would make every row
+       without a corners list bind there, and run the system bench eight
+       times in CI.
+     - high
+     - Temperature and supply crossings run with ``signoff sim --at``. The
+       two opposite-passive corners live in crossings/corbit_crossings.toml,
+       which only ``make crossings`` reads.
+     - ``make crossings``, figures in the design notes
+   * - 14
+     - A layout fault judged in the models configuration. An open in R2
+       leaves VREF near VDD, every figure script refuses to print, and a run
+       that prints nothing is no catch.
+     - high
+     - The layout fault (vias left out of R2's row turns) lives in
+       signoff/corbit_core.toml with ``fails = "lvs"``. va, vb and vd1 are
+       labelled in the top cell, so a simulated row can still probe them.
+     - fault_layout, caught by LVS in the core's configuration
+   * - 15
+     - D1 drawn as seven diodes moves code 8 down by about 29 mV, the
+       procedure picks code 12, and every transistor row still passes. A
+       model that assumes VT ln 8 carries about 1.8 mV of error on a clean
+       die.
+     - medium
+     - The model fits ΔVBE and prints the fitted diode ratio, held by a row
+       of the project's own to a window that seven and nine diodes leave.
+     - not built yet (model and fault_circuit_model on the pending list)
+   * - 16
+     - PM3's 30 µm cannot be built from 20 µm fingers within LVS's 1 % on
+       sizes.
+     - medium
+     - PM0 to PM3 are all drawn in 10 µm fingers (30, 30, 30 and 3), with
+       PM3 as one more column beside the dummies of the middle rows.
+     - LVS of the core (146 devices and 13 ports match)
