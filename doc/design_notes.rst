@@ -288,8 +288,9 @@ Crossings
 ---------
 
 Each block's shortest bench was run once at the crossings of the
-specification's ranges, outside CI. These runs are on the schematic core (no
-block is drawn yet). ``make crossings`` runs all 35 of them through
+specification's ranges, outside CI. The runs below were first made on the
+schematic core, before it was drawn, and then once more with the drawn core
+extracted (the last table of this section). ``make crossings`` runs all 35 of them through
 ``crossings/run`` in about 8 minutes on two cores. The temperature and supply
 crossings use the sign-off configuration with ``--at``. The two cases with the
 passives against the transistors need corners of their own, which
@@ -504,6 +505,70 @@ current at the higher supply. In the startup runs of that case the core
 branch carries 4.6 µA and the bias branch 0.91 µA or more, so the senses (a
 tenth and a half of those) carry about 0.46 and 0.45 µA, more than twice the
 threshold. The threshold comment in corbit_startup now gives the wider range.
+
+With the core drawn, ``SIM_JOBS=4 make crossings`` was run once more, so that
+every bench that holds the core simulated its extracted netlist (signoff lists
+every other block as schematic, and corbit_core not). Every row again held at
+every crossing, with the figures below, each the worst of the nominal die and
+4 samples.
+
+.. list-table:: Rows at the crossings, extracted core
+   :header-rows: 1
+
+   * - Row
+     - ss 85 C
+     - ff 85 C
+     - ff −40 C
+     - ss RC low
+     - ff RC high
+   * - trim_step_min (≥ 4 mV)
+     - 8.73
+     - 8.92
+     - 5.92
+     - 5.72
+     - 6.00
+   * - trim_step_max (≤ 12 mV)
+     - 10.77
+     - 10.50
+     - 6.61
+     - 11.19
+     - 10.25
+   * - line_regulation, worst code (≤ 5 mV/V)
+     - 2.80
+     - 2.87
+     - 1.64
+     - 1.60
+     - 2.84
+   * - loop_phase_margin (≥ 45°)
+     - 80.7°
+     - 80.7°
+     - 81.6°
+     - 81.5°
+     - 80.9°
+   * - startup_settle (≤ 100 µs)
+     - 18.5
+     - 17.4
+     - 21.1
+     - 18.5
+     - 19.5
+   * - startup_alive (≥ 0.5 µA)
+     - 0.92
+     - 1.22
+     - 0.87
+     - 0.93
+     - 0.87
+   * - powerdown_current (≤ 1 µA)
+     - 0.0080
+     - 0.23
+     - 0.0022
+     - 0.0016
+     - 0.23
+   * - restart_settle (≤ 100 µs)
+     - 12.1
+     - 9.4
+     - 11.2
+     - 10.4
+     - 11.7
 
 CPU time
 --------
