@@ -228,6 +228,11 @@ Latch-up spacing in the mirror array
    an n-tap (LU.3). The mirror rows are 143 µm long, so an n-tap ring around the
    array was not enough. Tap strips run between the rows.
 
+p+ taps beside poly contacts
+   A p+ tap placed at the diffusion spacing from a gate's poly contact failed
+   Magic's DRC. The p+ implant around the tap must clear the poly contact as it
+   does around a pfet's diffusion, so taps keep 0.235 µm from poly contacts.
+
 Extracted core too slow to simulate
    Magic writes each finger as its own transistor, so the extracted core has
    312 of them against 40 in the schematic. ngspice took 25.4 s to run the steps
@@ -506,6 +511,13 @@ branch carries 4.6 µA and the bias branch 0.91 µA or more, so the senses (a
 tenth and a half of those) carry about 0.46 and 0.45 µA, more than twice the
 threshold. The threshold comment in corbit_startup now gives the wider range.
 
+An operating point of the core with the test mux left out of the deck gave
+VREF 8 mV high and an erratic supply sweep. That deck had left the tester's
+node with no DC path, so ngspice found the matrix singular, fell back to a
+transient operating point and returned an unsettled state. A transient of the
+same deck settled at 1.1994 V, as with the mux in place. Every bench keeps the
+mux, whose switches give the test pin a DC path, so no bench is affected.
+
 With the core drawn, ``SIM_JOBS=4 make crossings`` was run once more, so that
 every bench that holds the core simulated its extracted netlist (signoff lists
 every other block as schematic, and corbit_core not). Every row again held at
@@ -680,11 +692,17 @@ Trim search
    weaken the box-method figure, so the trim bench is unchanged.
 
 Whole run
-   By these figures a whole run takes about 4,300 core-seconds: trim 2,000,
-   system 1,550, start-up 380, ctrl_frame 220 and the rest 180. The old decks,
-   timed the same way, come to about 5,300. This is an estimate, since no
-   whole run was made with the new decks. On the 8 cores of this machine it
-   should take about 10 minutes, set by the longest single job, a system run
-   of about 9 minutes, so the drawn core's parasitics can double every run
-   before CI nears 30 minutes. ``.ci/run`` now prints the CPU time of
-   ``make check`` beside its wall time.
+   By these figures a whole run on the schematic core takes about 4,300
+   core-seconds: trim 2,000, system 1,550, start-up 380, ctrl_frame 220 and the
+   rest 180. The old decks, timed the same way, come to about 5,300.
+
+   With the core drawn, ``.ci/run`` in a fresh clone on 8 cores took 960 s of
+   wall time and 5,994 core-seconds (5,924 s user, 70 s system), and ended
+   SIGNOFF OPEN on signoff/corbit.toml (only the unbuilt parts open) and
+   SIGNOFF PASS on signoff/corbit_core.toml. Read from the run folders, a trim
+   run took 36 s on average, a start-up run 7 s, a system run 512 to 530 s and
+   a ctrl_frame run 77 to 86 s, all with the other jobs of the run beside
+   them. The trim bench is now the largest share (about 3,200 core-seconds),
+   its temperature sweeps slower still with the extracted core's nodes. The
+   longest single job is still a system run, so on this machine the wall time
+   is set by the three system runs and the trim runs around them.

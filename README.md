@@ -27,52 +27,101 @@ Every block is a hand-written SPICE subcircuit on the SKY130 kit in `spice/`,
 with the reason for each size beside the device. The logic, `rtl/corbit_ctrl.sv`,
 is synthesised by Yosys to sky130_fd_sc_hd cells and written out as a SPICE
 netlist, so every bench that uses the whole IP simulates the logic at transistor
-level.
+level. The core (corbit_core) is drawn and extracted, and every sign-off row
+simulates its extracted netlist.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from the runs named
-beside them, made on 2026-12-25 with `signoff sim signoff/corbit.toml BENCH --corner C`.
-The whole `signoff run` in CI on the same circuit gave the same figures in
-17 minutes and ended SIGNOFF OPEN, with the rows below marked not built on the
-pending list.
-Corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, −40 C, resistors and capacitors
-high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Rows marked at
-27 C, 1.62 V or −40 and 85 C hold the process corner and move temperature or
-supply as the row says.
+Each figure below says whether it comes from the schematic or from the drawn
+core, extracted. Schematic figures are from `signoff sim signoff/corbit.toml
+BENCH --corner C`, run on the schematic core before it was drawn. Extracted
+figures are from the whole `signoff run` of `bash .ci/run` in a fresh clone,
+in which every row simulated the extracted corbit_core with the other blocks
+as schematics (signoff labels those rows "met on the schematic" for that
+reason). Both sets were made on 2026-12-25. The CI run took 16 minutes and
+ended SIGNOFF OPEN on signoff/corbit.toml, with only the parts listed as not
+built on the pending list, and SIGNOFF PASS on signoff/corbit_core.toml.
 
-| Row | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| trimmed_vref, worst of 30 samples, 1.62 to 1.98 V | ±10 mV | −4.31 to +3.85 mV | −4.78 to +4.07 mV | −4.45 to +3.58 mV | trim, 27 C |
-| tc_trimmed, worst of 30 samples | ≤ 150 ppm/C | 109.9 | 112.3 | 106.1 | trim, 27 C |
-| function_typical, function_corners | ±10 mV | −0.58 mV (code 8) | +0.05 mV (code 8) | −0.77 mV (code 8) | system, 27 C |
-| startup_settle, worst of 30 | ≤ 100 µs | 20.7 µs | 22.4 µs | 18.6 µs | startup, 1.62 V |
-| startup_alive, smallest of 30 | ≥ 0.5 µA | 0.91 µA | 0.66 µA | 1.21 µA | startup, 1.62 V |
-| line_regulation, worst of codes 0, 8, 15 | ≤ 5 mV/V | 2.25 | 1.69 | 2.91 | line |
-| trim_step_min, −40 and 85 C | ≥ 4 mV | 5.91 mV | 5.81 mV | 5.96 mV | steps |
-| trim_step_max, −40 and 85 C | ≤ 12 mV | 10.57 mV | 10.77 mV | 10.51 mV | steps |
-| test_pin | ≤ 0.5 mV | | | below 0.001 mV | testpin |
-| supply_current | ≤ 60 µA | 21.1 µA | | | current |
-| noise, 0.1 to 10 Hz (stretch) | ≤ 20 µV rms | 60.3 µV rms, missed | | | noise (.noise estimate) |
-| loop_phase_margin | ≥ 45° | 81.0° at 65 kHz | 81.5° at 53 kHz | 80.5° at 78 kHz | loop |
-| model_agreement | ≤ 3 mV | not built | | | model |
-| logic_bench, logic_reset | 0 | not built | | | logic |
-| flow_setup_slack, flow_hold_slack, flow_route | ≥ 0 ns, 0 | not built | | | flow |
+Corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, −40 C, resistors and
+capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low).
+Rows marked at 27 C, 1.62 V or −40 and 85 C hold the process corner and move
+temperature or supply as the row says.
 
-Rows of the project's own, for power-down, restart and start-up with the bias held off:
+| Row | Limit | Schematic tt | slow | fast | Extracted tt | slow | fast | Bench |
+|---|---|---|---|---|---|---|---|---|
+| trimmed_vref, 30 samples, 1.62 to 1.98 V | ±10 mV | −4.31 to +3.85 mV | −4.78 to +4.07 mV | −4.45 to +3.58 mV | −4.45 to +3.79 mV | −3.93 to +3.70 mV | −4.65 to +4.38 mV | trim, 27 C |
+| tc_trimmed, worst of 30 samples | ≤ 150 ppm/C | 109.9 | 112.3 | 106.1 | 103.5 | 105.6 | 100.0 | trim, 27 C |
+| function_typical, function_corners | ±10 mV | −0.58 mV (code 8) | +0.05 mV (code 8) | −0.77 mV (code 8) | −0.59 mV (code 8) | +0.05 mV (code 8) | −0.77 mV (code 8) | system, 27 C |
+| startup_settle, worst of 30 | ≤ 100 µs | 20.7 µs | 22.4 µs | 18.6 µs | 19.1 µs | 21.5 µs | 17.4 µs | startup, 1.62 V |
+| startup_alive, smallest of 30 | ≥ 0.5 µA | 0.91 µA | 0.66 µA | 1.21 µA | 0.91 µA | 0.66 µA | 1.21 µA | startup, 1.62 V |
+| line_regulation, worst of codes 0, 8, 15 | ≤ 5 mV/V | 2.25 | 1.69 | 2.91 | 2.22 | 1.66 | 2.87 | line |
+| trim_step_min, −40 and 85 C | ≥ 4 mV | 5.91 mV | 5.81 mV | 5.96 mV | 5.91 mV | 5.81 mV | 5.96 mV | steps |
+| trim_step_max, −40 and 85 C | ≤ 12 mV | 10.57 mV | 10.77 mV | 10.51 mV | 10.57 mV | 10.77 mV | 10.51 mV | steps |
+| test_pin | ≤ 0.5 mV | | | below 0.001 mV | | | 0.000001 mV | testpin |
+| supply_current | ≤ 60 µA | 21.1 µA | | | 21.1 µA | | | current |
+| noise, 0.1 to 10 Hz (stretch) | ≤ 20 µV rms | 60.3 µV, missed | | | 60.1 µV, missed | | | noise (.noise estimate) |
+| loop_phase_margin | ≥ 45° | 81.0° at 65 kHz | 81.5° at 53 kHz | 80.5° at 78 kHz | 81.2° at 63 kHz | 81.6° at 51 kHz | 80.7° at 75 kHz | loop |
+| model_agreement | ≤ 3 mV | not built | | | | | | model |
+| logic_bench, logic_reset | 0 | not built | | | | | | logic |
+| flow_setup_slack, flow_hold_slack, flow_route | ≥ 0 ns, 0 | not built | | | | | | flow |
 
-| Row | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| powerdown_current, worst of 30 | ≤ 1 µA | 0.0024 µA | 0.0004 µA | 0.25 µA | startup, 1.62 V |
-| powerdown_vref, worst of 30 | ≤ 10 mV | 0.0002 mV | 0.0001 mV | 0.014 mV | startup, 1.62 V |
-| restart_settle, worst of 30 | ≤ 100 µs | 11.2 µs | 13.3 µs | 9.6 µs | startup, 1.62 V |
-| held_bias_inject | ≥ 0.9 of VDD | 1.00 | 1.00 | 1.00 | held_bias, 1.62 V |
-| held_bias_release | ≤ 100 µs | 46.4 µs | 59.5 µs | 36.9 µs | held_bias, 1.62 V |
-| ctrl_frames | 0 | 0 | 0 | 0 | ctrl_frame |
+Rows of the project's own, for power-down, restart and start-up with the bias
+held off:
+
+| Row | Limit | Schematic tt | slow | fast | Extracted tt | slow | fast | Bench |
+|---|---|---|---|---|---|---|---|---|
+| powerdown_current, worst of 30 | ≤ 1 µA | 0.0024 µA | 0.0004 µA | 0.25 µA | 0.0031 µA | 0.0016 µA | 0.24 µA | startup, 1.62 V |
+| powerdown_vref, worst of 30 | ≤ 10 mV | 0.0002 mV | 0.0001 mV | 0.014 mV | below 0.002 mV | below 0.001 mV | 0.012 mV | startup, 1.62 V |
+| restart_settle, worst of 30 | ≤ 100 µs | 11.2 µs | 13.3 µs | 9.6 µs | 11.5 µs | 13.3 µs | 9.4 µs | startup, 1.62 V |
+| held_bias_inject | ≥ 0.9 of VDD | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | held_bias, 1.62 V |
+| held_bias_release | ≤ 100 µs | 46.4 µs | 59.5 µs | 36.9 µs | 46.2 µs | 59.5 µs | 37.1 µs | held_bias, 1.62 V |
+| ctrl_frames | 0 | 0 | 0 | 0 | 0 | 0 | 0 | ctrl_frame |
+
+The drawn core on its own (signoff/corbit_core.toml, the same CI run):
+
+| Check | Result |
+|---|---|
+| Area | 144.10 × 180.74 µm, 26,045 µm² (goal ≤ 40,000 µm²) |
+| DRC, Magic full rules and KLayout | no violation |
+| LVS, netgen | 146 devices and 13 ports match |
+| Wiring capacitance, Magic | 3,480 fF |
+| core_loop_phase_margin, extracted | 81.2°, 81.6° and 80.7° at tt, slow and fast |
+| fault_layout (vias left out of R2) | caught by LVS |
 
 The stretch noise goal is missed because of the diodes' base-current flicker
 noise, which the 1:8 ratio of the specification fixes. Each contributor is in
 the design notes.
+
+## Layout
+
+![corbit_core layout](doc/corbit_core_layout.png)
+
+`layout/corbit_core.py` draws corbit_core with gdstk. The mirrors PM0 to PM3
+are on top, in five rows of 10 µm fingers with PM0, PM1 and PM2 on one
+centroid. The folded-cascode amplifier sits below them, with its lvt input
+pair common-centroid in an isolated p-well, and the power-down devices to its
+right. Along the bottom are a 5 by 7 array of the kit's pnp_05v5 cell, with D0
+amid the eight D1 and D2 on the centre column, and 125 res_high_po units with
+R1's 13 spread through R2's 100 and dummies at every row end. The blocks use
+metal up to met2. Each net between them gets one met4 track, and each pad a
+met3 stub to it. The GDS is built by `make` and never committed. The plot is
+made by `make doc/corbit_core_layout.png`.
+
+For simulation, `make` extracts the core with Magic (`flow/extract_core.tcl`)
+and merges the fingers of each device (`flow/reduce_extracted.py`), keeping
+every capacitor. Both sign-off configurations simulate that netlist, and
+signoff holds it to the schematic and to Magic's own capacitance.
+
+| Core port | Net |
+|---|---|
+| VDD, VSS | supplies; VSS is the substrate |
+| PD | power-down, high for off |
+| vbn, vbnc, vbp, vbpc | amplifier bias from corbit_bias |
+| amp_out, pgate | amplifier output and mirror gates, joined in corbit_analog |
+| vref | output branch top, VREF |
+| ladtop, vbe | ends of the trim ladder, from R2 and to D2 |
+| isense | PM3's sense current to corbit_startup |
+| va, vb, vd1 | labelled for probing only: D0's emitter, R1's top and the D1 emitters |
 
 ## Ports
 
@@ -108,18 +157,19 @@ Two commands:
     make run      # build every view, then trim and run the whole IP once at tt
     make check    # build, project tests, then signoff run on each configuration
 
-`make run` is the IP's main job. It builds the logic netlist, powers the whole
-circuit up at tt (1.80 V, 27 C), trims it through the tester port with the
-production procedure, sets the fuse pins to the picked code and runs it from
-there with TEN low. It prints the code, VREF and the supply current of that
-last run (`code`, `vref_v` and `idd_ua` on the line that starts with `system
-tt`). It runs the system bench of the sign-off configuration through
-`signoff sim`, takes about 9 minutes on one core, and is not part of CI.
+`make run` is the IP's main job. It builds every view (the logic netlist, the
+core's GDS and its extraction), powers the whole circuit up at tt (1.80 V,
+27 C), trims it through the tester port with the production procedure, sets
+the fuse pins to the picked code and runs it from there with TEN low. It
+prints the code, VREF and the supply current of that last run (`code`,
+`vref_v` and `idd_ua` on the line that starts with `system tt`). It runs the
+system bench of the sign-off configuration through `signoff sim`, takes about
+10 minutes on one core, and is not part of CI.
 
 `make check` is the test command that CI runs (`bash .ci/run`). It needs
 ngspice, Yosys with read_slang, Icarus Verilog, OpenROAD, Magic, netgen,
-KLayout, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
-command. It ends by printing signoff/pending, the list of rows and parts not met
+KLayout, the SKY130 kit under `$PDK_ROOT`, `signoff`, the project's sign-off
+command, and the Python packages of requirements.txt, which `.ci/run` installs. It ends by printing signoff/pending, the list of rows and parts not met
 or not built yet, and the wall time.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off.
@@ -135,11 +185,12 @@ CI, and the design notes keep its figures.
 |---|---|
 | spice/ | one subcircuit a block, and the two levels above (corbit_analog, corbit) |
 | rtl/ | tester port and code select |
-| flow/ | synthesis of the logic to a kit-cell SPICE netlist |
+| layout/ | gdstk script of the drawn core, and the plot script |
+| flow/ | synthesis of the logic to a kit-cell SPICE netlist, and the core's extraction |
 | benches/ | ngspice decks and the two command benches (trim, system) |
 | corbit/ | production procedure and the figures that benches print |
 | sizing/ | gm/ID sweep and its tables |
-| signoff/ | sign-off configuration, the locked limits, and the pending list |
+| signoff/ | sign-off configurations of the whole IP and of the drawn core, the locked limits, and the pending list |
 | crossings/ | the configuration and script of the crossing runs, outside CI |
-| doc/ | design review and design notes |
-| tests/ | tests of the procedure and the measurements |
+| doc/ | design review, design notes and the layout plot |
+| tests/ | tests of the procedure, the measurements and the finger merge, and the planted faults |
