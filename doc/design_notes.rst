@@ -230,7 +230,7 @@ Latch-up spacing in the mirror array
 
 p+ taps beside poly contacts
    A p+ tap placed at the diffusion spacing from a gate's poly contact failed
-   Magic's DRC. The p+ implant around the tap must clear the poly contact as it
+   the DRC. The p+ implant around the tap must clear the poly contact as it
    does around a pfet's diffusion, so taps keep 0.235 µm from poly contacts.
 
 Extracted core too slow to simulate
