@@ -585,7 +585,8 @@ every crossing, with the figures below, each the worst of the nominal die and
 CPU time
 --------
 
-Each figure below is the CPU time of one run, from ``time`` around
+Each figure below is the CPU time of one run on the schematic core, before
+it was drawn, from ``time`` around
 ``signoff sim -j 1 signoff/corbit.toml BENCH --corner C``. The machine was
 shared with other work while we measured (load average 1.5 to 2), so the
 figures can read up to a fifth high, and before and after were compared side

@@ -134,9 +134,11 @@ rows are numbered on from the plan's.
      - medium
      - Gear integration in every transient deck, and ``pd_idd_ua`` listed in
        the startup bench's ``as_printed``.
-     - startup bench at slow over 30 samples (powerdown_current now 0.00036
-       to 0.00037 µA), and the startup crossing run at ff, −40 C (0.00053
-       and 0.00096 µA at 1.62 and 1.98 V, read as printed)
+     - startup bench at slow over 30 samples (``signoff sim`` on the
+       schematic: powerdown_current now 0.00036 to 0.00037 µA), the startup
+       crossing run at ff, −40 C (schematic: 0.00053 and 0.00096 µA at 1.62
+       and 1.98 V, read as printed), and the whole CI run with the core
+       extracted
    * - 10
      - The production procedure accepts any reading from 0 to 2 V and checks
        neither order nor step. A dead part reading 0.6 V at every code, or a
@@ -150,8 +152,9 @@ rows are numbered on from the plan's.
        module.
      - procedure tests (a swapped pair, a flat table, a dead part, a step of
        twice the nominal and the band's edges, each in both row orders); trim
-       bench at tt, slow and fast over 30 samples, where every die still trims
-       with steps of 7.3 to 9.2 mV; system bench
+       bench at tt, slow and fast over 30 samples (``signoff sim`` on the
+       schematic), where every die still trims with steps of 7.3 to 9.2 mV;
+       system bench
    * - 11
      - The README's two commands are both tests, so a new user has no command
        that runs the IP's main job.
@@ -160,7 +163,9 @@ rows are numbered on from the plan's.
        trimmed through the tester port and then run from the fuse code, and
        prints the code, VREF and the supply current of that run. No other
        target depends on it, so CI does not run the whole circuit twice.
-     - ``make run`` (code 8, VREF 1.19942 V, 21.1 µA at tt)
+     - ``make run`` (on the schematic: code 8, VREF 1.19942 V, 21.1 µA at
+       tt; the system bench of the CI run, extracted: code 8, 1.199414 V,
+       21.12 µA)
 
 Review of the plan for the drawn core
 -------------------------------------
