@@ -71,15 +71,66 @@ def integrated_rms(frequency, density):
     return float(np.sqrt(np.sum(np.diff(frequency) * (power[1:] + power[:-1]) / 2)))
 
 
-# A device counts in the first group whose pattern its ngspice name matches.
-NOISE_GROUPS = [
-    ("share_pnp_uv_rms", re.compile(r"^q")),
-    ("share_resistor_uv_rms", re.compile(r"^r")),
-    ("share_input_pair_uv_rms", re.compile(r"\.xamp\.xin[pn]\.")),
-    ("share_mirror_uv_rms", re.compile(r"\.xcore\.xpm[012]\.")),
-    ("share_amplifier_uv_rms", re.compile(r"\.xamp\.")),
-    ("share_other_uv_rms", re.compile(r"")),
-]
+# Noise groups. Devices of the core are told apart by kind, model and gate, because the
+# extracted core keeps none of the schematic's instance names.
+NOISE_GROUPS = ("share_pnp_uv_rms", "share_resistor_uv_rms", "share_input_pair_uv_rms",
+                "share_mirror_uv_rms", "share_amplifier_uv_rms", "share_other_uv_rms")
+MIRROR_DRAINS = {"va", "vb", "vref"}
+
+
+def read_text(path):
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    return path.read_text()
+
+
+def subcircuits(text):
+    """Instance lines of every .subckt in a SPICE netlist, as {subckt: {instance: tokens}}."""
+    cells, current = {}, None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            current = cells.setdefault(tokens[1], {})
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            current[keyword] = [token for token in tokens[1:] if "=" not in token]
+    return cells
+
+
+def core_device(cells, path):
+    """Nets and model of a device of corbit_core, by its instance path below the core."""
+    cell = "corbit_core"
+    for depth, instance in enumerate(path):
+        tokens = cells.get(cell, {}).get(instance)
+        if tokens is None:
+            raise MeasureError(f"{'.'.join(path)} is not a device of corbit_core in the netlist")
+        if depth == len(path) - 1:
+            return tokens[:-1], tokens[-1]
+        cell = tokens[-1]
+    raise MeasureError("an empty device path")
+
+
+def noise_group(cells, device):
+    """Group of one device of the noise2 plot (q.xdut.xcore.x72.qMODEL, m.xdut.xcore.xm0.mMODEL)."""
+    kind, *path = device.split(".")
+    path = path[:-1]
+    if kind == "q":
+        return "share_pnp_uv_rms"
+    if kind == "r":
+        return "share_resistor_uv_rms"
+    if kind != "m" or "xcore" not in path[:2]:
+        return "share_other_uv_rms"
+    nets, model = core_device(cells, path[path.index("xcore") + 1:])
+    if model.endswith("nfet_01v8_lvt"):
+        return "share_input_pair_uv_rms"
+    if model.endswith("pfet_01v8") and nets[1] == "pgate" and MIRROR_DRAINS & {nets[0], nets[2]}:
+        return "share_mirror_uv_rms"
+    return "share_amplifier_uv_rms"
+
 
 # ngspice integrates between points as a power law and the figure uses the trapezoid rule.
 NOISE_TOTAL_AGREEMENT = 0.02
@@ -121,10 +172,10 @@ def noise(folder):
             raise MeasureError(f"{name} gives {value * 1e6:.3g} uV rms, but ngspice's own total "
                                f"is {simulated * 1e6:.3g} uV rms")
 
-    power = dict.fromkeys((name for name, _ in NOISE_GROUPS), 0.0)
+    cells = subcircuits(read_text(folder / "cells.spice"))
+    power = dict.fromkeys(NOISE_GROUPS, 0.0)
     for device, value in devices.items():
-        group = next(name for name, pattern in NOISE_GROUPS if pattern.search(device))
-        power[group] += value ** 2
+        power[noise_group(cells, device)] += value ** 2
 
     figures = {"vn_uv_rms": total * 1e6,
                "density_1hz_nv": float(np.interp(1.0, frequency, density)) * 1e9}

@@ -246,6 +246,19 @@ Extracted core too slow to simulate
    configurations simulate this netlist (``extracted``), which signoff holds to
    the schematic and to Magic's own capacitance.
 
+Noise split lost in the extracted core
+   In the whole run with the drawn core, the noise bench gave 27.7 µV rms to
+   "other" and nothing to the input pair, the mirrors or the amplifier. The
+   split went by instance name (xamp.xinp, xpm0), and the extracted core keeps
+   none of them. Devices of the core are now grouped by kind, model and nets,
+   read from the netlist that the run simulated: lvt nfets are the input
+   pair, pfets gated by pgate with a drain on va, vb or vref are PM0 to PM2,
+   and the rest of the core's transistors count as amplifier.
+   ``signoff sim signoff/corbit.toml noise --corner tt`` then gave 53.3 µV
+   from the diodes, 15.0 µV from the input pair, 12.9 µV from the mirrors,
+   19.3 µV from the amplifier's other devices and PM3, and 0.4 µV from the
+   resistors, 60.1 µV in all.
+
 Recorded runs
 -------------
 

@@ -288,9 +288,11 @@ def test_integrated_rms_refuses_a_density_of_another_length():
 NOISE_OP = "noise_op.txt"
 NOISE_DENSITY = "noise_density.txt"
 NOISE_SOURCES = "noise_sources.txt"
+NOISE_CELLS = CASES / "noise" / "cells.spice"
 
 
 def write_noise(folder, vref):
+    shutil.copy(NOISE_CELLS, folder / "cells.spice")
     write_table(folder / NOISE_OP, ["vdd", "v(vref)"], [[1.8, vref]])
     density = np.sqrt((200e-9) ** 2 / NOISE_AXIS + (50e-9) ** 2)
     write_table(folder / NOISE_DENSITY, ["frequency", "onoise_spectrum"],
@@ -325,6 +327,38 @@ def test_noise_bench_refuses_a_split_that_misses_the_total(tmp_path):
     write_table(folder / NOISE_SOURCES, list(table),
                 [[float(table[name][0]) for name in table][:3] + [0.0]])
     with pytest.raises(MeasureError, match="sum over devices"):
+        figures.noise(folder)
+
+
+# Devices of an extracted core (flat, Magic's names) and of the schematic (through xamp)
+@pytest.mark.parametrize("device, group", [
+    ("m.xdut.xcore.xm0.msky130_fd_pr__nfet_01v8_lvt", "share_input_pair_uv_rms"),
+    ("m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8", "share_mirror_uv_rms"),
+    ("m.xdut.xcore.xm6.msky130_fd_pr__pfet_01v8", "share_mirror_uv_rms"),
+    ("m.xdut.xcore.xm7.msky130_fd_pr__pfet_01v8", "share_amplifier_uv_rms"),
+    ("m.xdut.xcore.xm8.msky130_fd_pr__pfet_01v8", "share_amplifier_uv_rms"),
+    ("m.xdut.xcore.xamp.xinp.msky130_fd_pr__nfet_01v8_lvt", "share_input_pair_uv_rms"),
+    ("m.xdut.xcore.xamp.xpa1.msky130_fd_pr__pfet_01v8", "share_amplifier_uv_rms"),
+    ("m.xdut.xcore.xpm2.msky130_fd_pr__pfet_01v8", "share_mirror_uv_rms"),
+    ("m.xdut.xbias.xp1.msky130_fd_pr__pfet_01v8", "share_other_uv_rms"),
+    ("q.xdut.xcore.x72.qsky130_fd_pr__pnp_05v5_w3p40l3p40", "share_pnp_uv_rms"),
+    ("r.xdut.xtrim.xr0_1.rsky130_fd_pr__res_high_po", "share_resistor_uv_rms"),
+])
+def test_noise_groups_of_core_devices(device, group):
+    cells = figures.subcircuits(NOISE_CELLS.read_text())
+    assert figures.noise_group(cells, device) == group
+
+
+def test_noise_group_refuses_a_core_device_missing_from_the_netlist():
+    cells = figures.subcircuits(NOISE_CELLS.read_text())
+    with pytest.raises(MeasureError, match="not a device of corbit_core"):
+        figures.noise_group(cells, "m.xdut.xcore.xm99.msky130_fd_pr__pfet_01v8")
+
+
+def test_noise_bench_refuses_a_missing_netlist(tmp_path):
+    folder = write_noise(tmp_path, 1.2)
+    (folder / "cells.spice").unlink()
+    with pytest.raises(MeasureError, match="missing"):
         figures.noise(folder)
 
 
