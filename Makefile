@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test signoff check run crossings gmid clean
+.PHONY: all test signoff check run crossings gmid plots clean
 
 GDS := build/gds/corbit_core.gds
 PEX := build/pex/corbit_core.spice
@@ -61,6 +61,11 @@ run: all
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: all
 	bash crossings/run
+
+# datasheet plots and tables from the folders of a whole run (make signoff first), outside CI
+RUN ?= build/signoff/corbit
+plots: doc/corbit_core_layout.png
+	$(PYTHON) doc/plot_datasheet.py $(RUN) doc/plots
 
 # gm/ID tables quoted by the size comments
 gmid:

@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the run folders of a whole sign-off run: plot_datasheet.py RUN OUT"""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from corbit.measure import MeasureError, column, read_wrdata  # noqa: E402
+from corbit.procedure import TARGET_V  # noqa: E402
+
+CORNERS = ("tt", "slow", "fast")
+SAMPLES = 30
+UNTRIMMED_CODE = 8
+
+
+def sample_folders(run, bench, where):
+    folders = [run / "spec" / bench / f"{where}_sample_{sample}" for sample in range(1, SAMPLES + 1)]
+    missing = [folder.name for folder in folders if not folder.is_dir()]
+    if missing:
+        raise MeasureError(f"{run}: {bench} has no run folder for {', '.join(missing)}")
+    return folders
+
+
+def picked_code(folder):
+    found = re.findall(r"^code = (\d+)$", (folder / "command.log").read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{folder}: the trim bench printed {len(found)} codes")
+    return int(found[0])
+
+
+def figure(width=5.0, height=3.2):
+    plot, axes = plt.subplots(figsize=(width, height), dpi=110)
+    axes.grid(True, alpha=0.3)
+    return plot, axes
+
+
+def save(plot, path):
+    plot.tight_layout()
+    plot.savefig(path)
+    plt.close(plot)
+    print(f"wrote {path}")
+
+
+# Trimmed VREF against temperature, every sample at tt, 1.80 V
+def trimmed_vref(run, out):
+    plot, axes = figure()
+    for folder in sample_folders(run, "trim", "tt_temp_27_vdd_1.8"):
+        table = read_wrdata(folder / "tc_1.txt")
+        axes.plot(column(table, "temp-sweep"), column(table, "v(vref)") * 1e3, lw=0.8)
+    axes.axhline(TARGET_V * 1e3, color="k", lw=0.6, ls="--")
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("Trimmed VREF (mV)")
+    axes.set_title("Trimmed VREF, 30 samples, tt, 1.80 V", fontsize=10)
+    save(plot, out / "trimmed_vref_temperature.png")
+
+
+# Untrimmed VREF at code 8, and the codes picked, at every corner
+def untrimmed(run, out):
+    plot, (spread, codes) = plt.subplots(1, 2, figsize=(8.0, 3.2), dpi=110)
+    bins = np.arange(-20, 21, 2)
+    for offset, corner in zip((-0.25, 0, 0.25), CORNERS):
+        folders = sample_folders(run, "trim", f"{corner}_temp_27_vdd_1.8")
+        errors = []
+        for folder in folders:
+            search = read_wrdata(folder / "search.txt")
+            errors.append((column(search, "reading")[UNTRIMMED_CODE] - TARGET_V) * 1e3)
+        picked = [picked_code(folder) for folder in folders]
+        spread.hist(errors, bins=bins, histtype="step", lw=1.2, label=corner)
+        counts = np.bincount(picked, minlength=16)
+        codes.bar(np.arange(16) + offset, counts, width=0.25, label=corner)
+    spread.set_xlabel(f"VREF - 1.200 V at code {UNTRIMMED_CODE} (mV)")
+    spread.set_ylabel("Samples")
+    codes.set_xlabel("Picked code")
+    codes.set_ylabel("Samples")
+    codes.set_xticks(range(16))
+    for axes in (spread, codes):
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=8)
+    save(plot, out / "untrimmed_vref.png")
+
+
+# Start-up on a 10 us ramp to 1.62 V, power-down and restart, sample 1 at each corner
+def startup(run, out):
+    plot, (vref, supply) = plt.subplots(2, 1, figsize=(6.0, 4.2), dpi=110, sharex=True)
+    for corner in CORNERS:
+        table = read_wrdata(sample_folders(run, "startup", f"{corner}_vdd_1.62")[0] / "startup.txt")
+        time = column(table, "time") * 1e6
+        vref.plot(time, column(table, "v(vref)"), lw=0.9, label=corner)
+        supply.plot(time, -column(table, "i(vdd)") * 1e6, lw=0.9, label=corner)
+    vref.set_ylabel("VREF (V)")
+    supply.set_ylabel("Supply current (uA)")
+    supply.set_ylim(-5, 60)
+    supply.set_xlabel("Time (us)")
+    for axes in (vref, supply):
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=8, loc="upper right")
+    save(plot, out / "startup.png")
+
+
+# Output noise density, tt
+def noise(run, out):
+    table = read_wrdata(run / "spec" / "noise" / "tt" / "noise_density.txt")
+    plot, axes = figure()
+    axes.loglog(column(table, "frequency").real, np.abs(column(table, "onoise_spectrum")) * 1e9)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("VREF noise (nV/rtHz)")
+    axes.set_title("Output noise density, tt", fontsize=10)
+    save(plot, out / "noise_density.png")
+
+
+# Figures for the datasheet's tables, by row and corner
+def summary(run):
+    values = {}
+    lines = (run / "spec" / "values.csv").read_text().splitlines()
+    for line in lines[1:]:
+        row, where, value, *_ = line.split(",")
+        values.setdefault((row, where.split()[0]), []).append(float(value))
+    for (row, corner), found in sorted(values.items()):
+        print(f"{row:22s} {corner:5s} n={len(found):3d} least={min(found):10.4g} "
+              f"median={np.median(found):10.4g} greatest={max(found):10.4g}")
+    for corner in CORNERS:
+        folders = sample_folders(run, "trim", f"{corner}_temp_27_vdd_1.8")
+        errors = np.array([(column(read_wrdata(folder / "search.txt"), "reading")[UNTRIMMED_CODE]
+                            - TARGET_V) * 1e3 for folder in folders])
+        codes = np.bincount([picked_code(folder) for folder in folders], minlength=16)
+        print(f"untrimmed {corner:5s} code {UNTRIMMED_CODE}: mean={errors.mean():.2f} mV "
+              f"sigma={errors.std(ddof=1):.2f} mV least={errors.min():.2f} greatest={errors.max():.2f}; "
+              "codes " + " ".join(f"{code}:{count}" for code, count in enumerate(codes) if count))
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit("usage: plot_datasheet.py RUN OUT")
+    run, out = Path(argv[1]), Path(argv[2])
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        for plot in (trimmed_vref, untrimmed, startup, noise):
+            plot(run, out)
+        summary(run)
+    except MeasureError as error:
+        sys.exit(f"plot_datasheet: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
