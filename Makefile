@@ -68,3 +68,8 @@ gmid:
 
 clean:
 	rm -rf build
+
+# tester port in Icarus, as RTL and as synthesised gates
+.PHONY: logic
+logic: build/corbit_ctrl.v
+	$(PYTHON) benches/logic.py
