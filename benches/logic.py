@@ -78,7 +78,8 @@ def simulate(folder, view, sources, defines, test):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", action="append",
-                        help=f"gate netlist of corbit_ctrl, may be repeated (default {SYNTHESISED})")
+                        help=f"gate netlist of corbit_ctrl, from the project root; may be repeated "
+                             f"(default {SYNTHESISED})")
     parser.add_argument("--work", default="build/logic",
                         help="folder for the compiled benches and logs, when SIGNOFF_DIR is unset")
     args = parser.parse_args()
