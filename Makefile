@@ -68,3 +68,17 @@ gmid:
 
 clean:
 	rm -rf build
+
+# Logic through the stock OpenROAD flow. The routed netlist is build/flow/corbit_ctrl_routed.v
+# and the script prints its slack and route figures.
+CTRL_FLOW_SOURCES := rtl/corbit_ctrl.sv flow/ctrl_flow.py flow/ctrl_config.mk flow/corbit_ctrl.sdc \
+	flow/ctrl_post_cts.tcl flow/ctrl_sta.tcl corbit/flow_reports.py
+
+.PHONY: flow
+all: build/flow/corbit_ctrl_routed.v
+
+build/flow/corbit_ctrl_routed.v: $(CTRL_FLOW_SOURCES)
+	$(PYTHON) flow/ctrl_flow.py
+
+flow:
+	$(PYTHON) flow/ctrl_flow.py
