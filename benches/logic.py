@@ -34,8 +34,9 @@ def cell_models():
     return models
 
 
-def views(netlists):
-    yield "rtl", [RTL], []
+def views(netlists, rtl=True):
+    if rtl:
+        yield "rtl", [RTL], []
     for netlist in netlists:
         path = Path(netlist)
         if not path.is_absolute():
@@ -75,6 +76,21 @@ def simulate(folder, view, sources, defines, test):
         raise LogicError(f"the {test} on {view}: {error}") from None
 
 
+def check(netlists, work, rtl=True):
+    """Both tests on each view, with each figure summed over the views."""
+    results = {"bench": [], "reset": []}
+    for index, (view, sources, defines) in enumerate(views(netlists, rtl)):
+        folder = work / f"view{index}"
+        bench = simulate(folder, view, sources, defines, "bench")
+        reset = simulate(folder, view, sources, defines, "reset")
+        print(f"{view}: {bench['frames']} frames, {bench['checks']} checks, "
+              f"{bench['failures']} failures; reset test {reset['reset_checks']} checks, "
+              f"{reset['reset_unknowns']} unknown output bits")
+        results["bench"].append(bench)
+        results["reset"].append(reset)
+    return {**total(results["bench"]), **total(results["reset"])}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", action="append",
@@ -85,18 +101,8 @@ def main():
     args = parser.parse_args()
     work = Path(os.environ.get("SIGNOFF_DIR") or args.work).resolve()
 
-    results = {"bench": [], "reset": []}
     try:
-        for index, (view, sources, defines) in enumerate(views(args.netlist or [SYNTHESISED])):
-            folder = work / f"view{index}"
-            bench = simulate(folder, view, sources, defines, "bench")
-            reset = simulate(folder, view, sources, defines, "reset")
-            print(f"{view}: {bench['frames']} frames, {bench['checks']} checks, "
-                  f"{bench['failures']} failures; reset test {reset['reset_checks']} checks, "
-                  f"{reset['reset_unknowns']} unknown output bits")
-            results["bench"].append(bench)
-            results["reset"].append(reset)
-        figures = {**total(results["bench"]), **total(results["reset"])}
+        figures = check(args.netlist or [SYNTHESISED], work)
     except LogicError as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1

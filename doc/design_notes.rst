@@ -64,6 +64,17 @@ Logic row left out of the whole run
    synthesised netlist in build/ is now corbit_ctrl's schematic, and the system
    bench gave the same figure with it (−0.58 mV at tt).
 
+OpenROAD flow of the tester port
+   With 1.5 ns edges on the inputs in the flow's SDC, OpenSTA reported a max
+   slew miss of 0.0001 ns at each input buffer and at the first clock buffer,
+   the wire's share above the kit's 1.5 ns limit. The SDC now gives the pins
+   1 ns edges, as a pad buffer would, and the violator report is empty at both
+   corners. The transistor-level benches still drive TCK with slower edges
+   through the source impedance, which is why synthesis puts a clock buffer
+   at the pin. TRIM first had only a false path and no input delay, so
+   check_setup listed four unconstrained ports. TRIM now has an input delay
+   as well, and the flow script refuses a report with such a warning.
+
 Simulation
 ----------
 
