@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test signoff check run crossings gmid clean
+.PHONY: all test signoff check run crossings yield gmid clean
 
 GDS := build/gds/corbit_core.gds
 PEX := build/pex/corbit_core.spice
@@ -61,6 +61,11 @@ run: all
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: all
 	bash crossings/run
+
+# trimmed yield and TC spread from the model over 10,000 dice, outside CI;
+# it runs the model bench over 30 samples at tt first (about 4 minutes on 2 cores)
+yield: all
+	$(PYTHON) model/yield_prediction.py
 
 # gm/ID tables quoted by the size comments
 gmid:

@@ -13,57 +13,9 @@ from corbit import ngspice  # noqa: E402
 from corbit.figures import regulating  # noqa: E402
 from corbit.measure import MeasureError, box_tc_ppm, column, read_wrdata  # noqa: E402
 from corbit.procedure import TARGET_V, TrimError, pick_code  # noqa: E402
+from corbit.trimdeck import circuit, header, search  # noqa: E402
 
 SUPPLIES = (1.62, 1.80, 1.98)
-
-CIRCUIT = """
-* supply and pins, each pin through 1 kohm
-vdd vdd 0 {vdd}
-vpd pd_src 0 0
-rpd pd_src pd 1k
-e3 c3_src 0 vdd 0 {b3}
-e2 c2_src 0 vdd 0 {b2}
-e1 c1_src 0 vdd 0 {b1}
-e0 c0_src 0 vdd 0 {b0}
-r3 c3_src c3 1k
-r2 c2_src c2 1k
-r1 c1_src c1 1k
-r0 c0_src c0 1k
-esv sv_src 0 vdd 0 {select}
-rsv sv_src sv 1k
-rsb sb 0 1k
-
-xdut vdd 0 pd c3 c2 c1 c0 sv sb vref test corbit_analog
-
-* loads: VREF's own, and the tester on TEST
-cvref vref 0 2p
-rtester test tester 1k
-ctester tester 0 10p
-"""
-
-SEARCH = """
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-let code = vector(16)
-let reading = vector(16)
-let k = 0
-while k < 16
-  alter @e3[gain] = floor(k/8)
-  alter @e2[gain] = floor(k/4) - 2*floor(k/8)
-  alter @e1[gain] = floor(k/2) - 2*floor(k/4)
-  alter @e0[gain] = k - 2*floor(k/2)
-  op
-  let const.reading[k] = v(tester)
-  let k = k + 1
-end
-setplot const
-setscale reading code
-wrdata search.txt reading
-.endc
-.end
-"""
 
 CHECK = """
 .control
@@ -80,26 +32,12 @@ alter @esv[gain] = 0
 """
 
 
-def header():
-    return (f".include {os.environ['SIGNOFF_HEADER']}\n"
-            f".include {os.environ['SIGNOFF_NETLIST']}\n"
-            f"{ngspice.level_text(('corbit_analog',))}\n")
-
-
-def circuit(code, select):
-    bits = {f"b{bit}": (code >> bit) & 1 for bit in range(4)}
-    return CIRCUIT.format(vdd=os.environ["SIGNOFF_VDD"], select=select, **bits)
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # tester search through the test pin
-    deck = "* Corbit trim search\n" + header() + circuit(0, 1) + SEARCH
-    ngspice.run(deck, folder, "search", ["search.txt"])
-    search = read_wrdata(folder / "search.txt")
-    readings = column(search, "reading")
-    table = [(int(code), float(volts)) for code, volts in zip(column(search, "code"), readings)]
+    table = search(folder, "Corbit trim search")
+    readings = dict(table)
     code = pick_code(table)
 
     # the trimmed die over supply and temperature

@@ -1,0 +1,77 @@
+"""corbit_analog with its pins and tester load, and the tester's search over the 16 codes."""
+
+import os
+
+from corbit import ngspice
+from corbit.measure import column, read_wrdata
+
+CIRCUIT = """
+* supply and pins, each pin through 1 kohm
+vdd vdd 0 {vdd}
+vpd pd_src 0 0
+rpd pd_src pd 1k
+e3 c3_src 0 vdd 0 {b3}
+e2 c2_src 0 vdd 0 {b2}
+e1 c1_src 0 vdd 0 {b1}
+e0 c0_src 0 vdd 0 {b0}
+r3 c3_src c3 1k
+r2 c2_src c2 1k
+r1 c1_src c1 1k
+r0 c0_src c0 1k
+esv sv_src 0 vdd 0 {select}
+rsv sv_src sv 1k
+rsb sb 0 1k
+
+xdut vdd 0 pd c3 c2 c1 c0 sv sb vref test corbit_analog
+
+* loads: VREF's own, and the tester on TEST
+cvref vref 0 2p
+rtester test tester 1k
+ctester tester 0 10p
+"""
+
+SEARCH = """
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let code = vector(16)
+let reading = vector(16)
+let k = 0
+while k < 16
+  alter @e3[gain] = floor(k/8)
+  alter @e2[gain] = floor(k/4) - 2*floor(k/8)
+  alter @e1[gain] = floor(k/2) - 2*floor(k/4)
+  alter @e0[gain] = k - 2*floor(k/2)
+  op
+  let const.reading[k] = v(tester)
+  let k = k + 1
+end
+setplot const
+setscale reading code
+wrdata search.txt reading
+.endc
+.end
+"""
+
+
+def header():
+    """The sign-off models and cells, and the level above them."""
+    return (f".include {os.environ['SIGNOFF_HEADER']}\n"
+            f".include {os.environ['SIGNOFF_NETLIST']}\n"
+            f"{ngspice.level_text(('corbit_analog',))}\n")
+
+
+def circuit(code, select):
+    """The pins set to a code, with VREF on the test pin when select is 1."""
+    bits = {f"b{bit}": (code >> bit) & 1 for bit in range(4)}
+    return CIRCUIT.format(vdd=os.environ["SIGNOFF_VDD"], select=select, **bits)
+
+
+def search(folder, title):
+    """Read the test pin at every code, as the tester does; returns [(code, volts)]."""
+    deck = f"* {title}\n" + header() + circuit(0, 1) + SEARCH
+    ngspice.run(deck, folder, "search", ["search.txt"])
+    table = read_wrdata(folder / "search.txt")
+    return [(int(code), float(volts))
+            for code, volts in zip(column(table, "code"), column(table, "reading"))]

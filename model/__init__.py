@@ -1,0 +1,1 @@
+"""Python model of Corbit's trimmed reference, fed by block runs of the transistors."""
