@@ -9,6 +9,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all test signoff check run crossings gmid plots clean
 
+.PHONY: all test signoff check run crossings yield gmid plots clean
+
 GDS := build/gds/corbit_core.gds
 PEX := build/pex/corbit_core.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -66,6 +68,11 @@ crossings: all
 RUN ?= build/signoff/corbit
 plots: doc/corbit_core_layout.png
 	$(PYTHON) doc/plot_datasheet.py $(RUN) doc/plots
+
+# trimmed yield and TC spread from the model over 10,000 dice, outside CI;
+# it runs the model bench over 30 samples at tt first (about 4 minutes on 2 cores)
+yield: all
+	$(PYTHON) model/yield_prediction.py
 
 # gm/ID tables quoted by the size comments
 gmid:
