@@ -270,6 +270,58 @@ Noise split lost in the extracted core
    19.3 µV from the amplifier's other devices and PM3, and 0.4 µV from the
    resistors, 60.1 µV in all.
 
+Model
+-----
+
+A block alone draws another die
+   The kit draws each instance's mismatch as the netlist is expanded, so a
+   deck with fewer devices gives a device another draw. On sample 19 at tt,
+   D2 at a forced 5 µA read 0.7219236 V inside the whole corbit_analog deck
+   and 0.7217793 V in a deck of corbit_core alone. With mismatch off the two
+   agreed within 5 nV. Every block run of the model bench therefore uses the
+   whole closed-loop circuit of the trim search, with forcing sources that
+   start off and are connected to inner nets (xdut.pgate, xdut.xcore.va).
+   Each block deck first reads the test pin at the picked code and fails
+   unless it is within 1 µV of the search.
+
+Gmin stepping in the mirror sweeps
+   DC sweeps with the mirrors on fell back to gmin stepping at every point,
+   about 0.1 s a point. Taking out the four devices of the test mux's
+   transmission gates made it go away, and either leg alone brought it back.
+   We did not find the mechanism, which is likely the same one that slows
+   the trim bench's temperature sweeps. The mirror and amplifier runs use
+   slow transient ramps instead, which agree with operating points at the
+   same gate voltage to 2e-5 in mirror ratio and 3 µV in offset.
+
+Ringing on the forced nodes
+   The first ramps used the trapezoidal rule, which rang from step to step
+   on the forced nodes. Two of 30 samples failed or were wrong, one by
+   13.6 mV of agreement. Those transients now use Gear integration.
+
+Fits of the block runs
+   Mirror currents interpolated linearly between ramp points biased PM2/PM1
+   by 3e-4 (about 0.1 mV of VREF), because the currents change twofold from
+   point to point. The ratios are interpolated instead. A quadratic in ln I
+   left 8 µV of error in ΔVBE (about 70 µV of VREF), and a cubic leaves about
+   1 µV. Forcing the ladder's top at vbe plus an estimate of its units gave
+   zero drop at code 0, which left Ron uncertain by 26 Ω. VREF and vbe are now
+   held, so that R2's current runs through the ladder.
+
+Diode ratio of the kit's PNP
+   The fitted ratio exp(ΔVBE / VT) of D0 against the eight D1 is 8.26 on the
+   nominal die, so ΔVBE sits 0.82 mV above VT ln 8 at 5 µA and 27 C (checked
+   with the bare devices as well). Through the PTAT gain of 8.75 that is
+   about 7 mV of VREF, four times the 1.8 mV that the plan's review expected,
+   so a model that assumed VT ln 8 would miss the 3 mV agreement row by
+   itself.
+
+Reset of the tester port in RTL and in gates
+   A bit counter left out of the clear passes the reset test on the RTL with
+   no unknown output, but leaves 453 unknown output bits in the synthesised
+   netlist. The RTL's ``if (frame_end)`` takes an unknown count as false, while
+   the kit's flip-flop and mux models pass the unknown on. The reset test
+   therefore runs on the gate netlist as well as on the RTL.
+
 Recorded runs
 -------------
 
