@@ -783,3 +783,11 @@ Whole run
    its temperature sweeps slower still with the extracted core's nodes. The
    longest single job is still a system run, so on this machine the wall time
    is set by the three system runs and the trim runs around them.
+
+   With the model, logic and flow benches and all four planted faults added,
+   ``.ci/run`` in a fresh clone took 1,422 s of wall time and 7,266
+   core-seconds, and ended SIGNOFF PASS on both configurations. The spec
+   check of signoff/corbit.toml took 754 s and its faults 652 s, most of it
+   the seven-diode fault, which rebuilds the core's GDS and extraction and
+   reruns the model bench over 90 samples. A model run takes about 13 s and
+   the flow about 70 s.

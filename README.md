@@ -38,9 +38,11 @@ BENCH --corner C`, run on the schematic core before it was drawn. Extracted
 figures are from the whole `signoff run` of `bash .ci/run` in a fresh clone,
 in which every row simulated the extracted corbit_core with the other blocks
 as schematics (signoff labels those rows "met on the schematic" for that
-reason). Both sets were made on 2026-12-25. The CI run took 16 minutes and
-ended SIGNOFF OPEN on signoff/corbit.toml, with only the parts listed as not
-built on the pending list, and SIGNOFF PASS on signoff/corbit_core.toml.
+reason). Both sets were made on 2026-12-25. The last CI run took 24 minutes
+(1,422 s on 8 cores) and ended SIGNOFF PASS on both signoff/corbit.toml and
+signoff/corbit_core.toml, with nothing pending. Only the stretch noise row is
+missed, and it gates nothing. The model, logic and flow figures are from that
+run too.
 
 Corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, −40 C, resistors and
 capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low).
@@ -61,9 +63,29 @@ temperature or supply as the row says.
 | supply_current | ≤ 60 µA | 21.1 µA | | | 21.1 µA | | | current |
 | noise, 0.1 to 10 Hz (stretch) | ≤ 20 µV rms | 60.3 µV, missed | | | 60.1 µV, missed | | | noise (.noise estimate) |
 | loop_phase_margin | ≥ 45° | 81.0° at 65 kHz | 81.5° at 53 kHz | 80.5° at 78 kHz | 81.2° at 63 kHz | 81.6° at 51 kHz | 80.7° at 75 kHz | loop |
-| model_agreement | ≤ 3 mV | not built | | | | | | model |
-| logic_bench, logic_reset | 0 | not built | | | | | | logic |
-| flow_setup_slack, flow_hold_slack, flow_route | ≥ 0 ns, 0 | not built | | | | | | flow |
+
+The model and the logic, from the same CI run:
+
+| Row | Limit | Result | Bench |
+|---|---|---|---|
+| model_agreement, model against the extracted core at the transistors' code | ≤ 3 mV | 0.056, 0.005 and 0.122 mV at tt, slow and fast (nominal die); at most 0.34 mV over 30 samples | model |
+| model_diode_ratio (own), 30 samples a corner | 7.7 to 8.8 | 8.20 to 8.31 at every corner | model |
+| logic_bench, RTL and synthesised gates in Icarus | 0 | 0 of 18,608 checks | logic |
+| logic_reset | 0 | 0 unknown output bits | logic |
+| flow_setup_slack, ss Liberty, 5 % derate, TCK 50 ns | ≥ 0 ns | +13.89 ns | flow |
+| flow_hold_slack, ff Liberty, 5 % derate | ≥ 0 ns | +0.21 ns | flow |
+| flow_route | 0 | 0 violations | flow |
+| flow_routed_logic, flow_routed_reset (own), routed netlist in the logic bench | 0 | 0 and 0 | flow |
+
+Planted faults, each a patch in tests/faults/ that signoff applies to a copy
+of the project:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| fault_circuit | the start-up release wired to the core sense alone, so injection stops while the bias is dead | held_bias_inject |
+| fault_circuit_model | D1 drawn as seven diodes, in the schematic and the layout together | model_diode_ratio (7.16 to 7.24) |
+| fault_layout | vias left out of R2's row turns | LVS of the core |
+| fault_logic | the update register loads on the 6th edge of a frame | logic_bench |
 
 Rows of the project's own, for power-down, restart and start-up with the bias
 held off:
@@ -89,8 +111,9 @@ The drawn core on its own (signoff/corbit_core.toml, the same CI run):
 | fault_layout (vias left out of R2) | caught by LVS |
 
 The stretch noise goal is missed because of the diodes' base-current flicker
-noise, which the 1:8 ratio of the specification fixes. Each contributor is in
-the design notes.
+noise, which the 1:8 ratio of the specification fixes. The datasheet
+(doc/datasheet.rst) gives each contributor, the errors before and after trim
+with their plots, the model's predicted yield and the known limits.
 
 ## Layout
 
@@ -175,9 +198,15 @@ or not built yet, and the wall time.
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off.
 While rows stand on the pending list, the run ends SIGNOFF OPEN.
 
-`make test` runs the project's own tests alone. `make crossings` runs each
-block's shortest bench at the crossings of the specification's ranges, outside
-CI, and the design notes keep its figures.
+`make test` runs the project's own tests alone. Other targets, outside CI:
+
+| Target | What it does |
+|---|---|
+| `make logic` | the tester port's self-checking bench and reset test in Icarus, on RTL and gates |
+| `make flow` | the tester port through the stock OpenROAD flow, with its slack and route figures |
+| `make yield` | the model bench over 30 samples at tt, then trimmed yield and TC spread over 10,000 model dice |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (figures in the design notes) |
+| `make plots RUN=build/signoff/corbit` | the datasheet's plots and tables from the folders of a whole run |
 
 ## Layout of the repository
 
@@ -186,11 +215,12 @@ CI, and the design notes keep its figures.
 | spice/ | one subcircuit a block, and the two levels above (corbit_analog, corbit) |
 | rtl/ | tester port and code select |
 | layout/ | gdstk script of the drawn core, and the plot script |
-| flow/ | synthesis of the logic to a kit-cell SPICE netlist, and the core's extraction |
-| benches/ | ngspice decks and the two command benches (trim, system) |
+| flow/ | synthesis of the logic to a kit-cell SPICE netlist, the OpenROAD flow of the logic, and the core's extraction |
+| benches/ | ngspice decks, the command benches (trim, system, model, logic) and the logic's Icarus benches |
+| model/ | Python model of VREF(code, T), its fits of the block runs, and the yield script |
 | corbit/ | production procedure and the figures that benches print |
 | sizing/ | gm/ID sweep and its tables |
 | signoff/ | sign-off configurations of the whole IP and of the drawn core, the locked limits, and the pending list |
 | crossings/ | the configuration and script of the crossing runs, outside CI |
-| doc/ | design review, design notes and the layout plot |
-| tests/ | tests of the procedure, the measurements and the finger merge, and the planted faults |
+| doc/ | datasheet with its plots and their script, design review, design notes and the layout plot |
+| tests/ | tests of the procedure, the measurements, the model's fits, the logic and flow reports and the finger merge, and the planted faults |
