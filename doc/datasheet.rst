@@ -355,7 +355,7 @@ Loop, noise and output
      - 11.0 µV (PM0, PM1) and 7.0 µV (PM2)
    * - Resistors
      - 0.4 µV
-     - 0.5 µV
+     - 0.4 µV (resistors) and 0.03 µV (switches)
    * - Total
      - 60.1 µV
      - 60.5 µV
