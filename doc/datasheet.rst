@@ -210,7 +210,7 @@ Start-up, power-down and supply
      - ≤ 100 µs
      - 19.1 µs
      - 21.5 µs
-     - 17.4 µs
+     - 17.1 µs
      - extracted, startup
    * - Smaller of the bias and core branch currents after start-up, least of 30
      - ≥ 0.5 µA
@@ -222,7 +222,7 @@ Start-up, power-down and supply
      - ≤ 100 µs
      - 11.5 µs
      - 13.3 µs
-     - 9.4 µs
+     - 9.5 µs
      - extracted, startup
    * - Supply current of the analog part in power-down, worst of 30, 1.62 V
      - ≤ 1 µA
@@ -388,8 +388,8 @@ the production procedure picked on them.
      - Source
    * - Model against transistors, trimmed VREF at 27 C, 1.80 V, nominal die
      - ≤ 3 mV
-     - 0.056 mV
-     - 0.005 mV
+     - 0.055 mV
+     - 0.007 mV
      - 0.122 mV
      - model and extracted, model
    * - The same over 30 samples, largest

@@ -791,3 +791,11 @@ Whole run
    the seven-diode fault, which rebuilds the core's GDS and extraction and
    reruns the model bench over 90 samples. A model run takes about 13 s and
    the flow about 70 s.
+
+   Two such runs of the same sources, with the same seeds, did not give
+   exactly the same figures at the fast corner. The worst start-up settling
+   read 17.36 and then 17.11 µs, the worst restart 9.44 and then 9.51 µs, and
+   the model's agreement at slow 0.005 and then 0.007 mV. Every other figure
+   was the same. We did not find the cause. The README and the datasheet
+   quote the second run, which took 1,424 s and 7,560 core-seconds and
+   also ended SIGNOFF PASS on both configurations.

@@ -39,7 +39,7 @@ figures are from the whole `signoff run` of `bash .ci/run` in a fresh clone,
 in which every row simulated the extracted corbit_core with the other blocks
 as schematics (signoff labels those rows "met on the schematic" for that
 reason). Both sets were made on 2026-12-25. The last CI run took 24 minutes
-(1,422 s on 8 cores) and ended SIGNOFF PASS on both signoff/corbit.toml and
+(1,424 s on 8 cores) and ended SIGNOFF PASS on both signoff/corbit.toml and
 signoff/corbit_core.toml, with nothing pending. Only the stretch noise row is
 missed, and it gates nothing. The model, logic and flow figures are from that
 run too.
@@ -54,7 +54,7 @@ temperature or supply as the row says.
 | trimmed_vref, 30 samples, 1.62 to 1.98 V | ±10 mV | −4.31 to +3.85 mV | −4.78 to +4.07 mV | −4.45 to +3.58 mV | −4.45 to +3.79 mV | −3.93 to +3.70 mV | −4.65 to +4.38 mV | trim, 27 C |
 | tc_trimmed, worst of 30 samples | ≤ 150 ppm/C | 109.9 | 112.3 | 106.1 | 103.5 | 105.6 | 100.0 | trim, 27 C |
 | function_typical, function_corners | ±10 mV | −0.58 mV (code 8) | +0.05 mV (code 8) | −0.77 mV (code 8) | −0.59 mV (code 8) | +0.05 mV (code 8) | −0.77 mV (code 8) | system, 27 C |
-| startup_settle, worst of 30 | ≤ 100 µs | 20.7 µs | 22.4 µs | 18.6 µs | 19.1 µs | 21.5 µs | 17.4 µs | startup, 1.62 V |
+| startup_settle, worst of 30 | ≤ 100 µs | 20.7 µs | 22.4 µs | 18.6 µs | 19.1 µs | 21.5 µs | 17.1 µs | startup, 1.62 V |
 | startup_alive, smallest of 30 | ≥ 0.5 µA | 0.91 µA | 0.66 µA | 1.21 µA | 0.91 µA | 0.66 µA | 1.21 µA | startup, 1.62 V |
 | line_regulation, worst of codes 0, 8, 15 | ≤ 5 mV/V | 2.25 | 1.69 | 2.91 | 2.22 | 1.66 | 2.87 | line |
 | trim_step_min, −40 and 85 C | ≥ 4 mV | 5.91 mV | 5.81 mV | 5.96 mV | 5.91 mV | 5.81 mV | 5.96 mV | steps |
@@ -68,7 +68,7 @@ The model and the logic, from the same CI run:
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| model_agreement, model against the extracted core at the transistors' code | ≤ 3 mV | 0.056, 0.005 and 0.122 mV at tt, slow and fast (nominal die); at most 0.34 mV over 30 samples | model |
+| model_agreement, model against the extracted core at the transistors' code | ≤ 3 mV | 0.055, 0.007 and 0.122 mV at tt, slow and fast (nominal die); at most 0.34 mV over 30 samples | model |
 | model_diode_ratio (own), 30 samples a corner | 7.7 to 8.8 | 8.20 to 8.31 at every corner | model |
 | logic_bench, RTL and synthesised gates in Icarus | 0 | 0 of 18,608 checks | logic |
 | logic_reset | 0 | 0 unknown output bits | logic |
@@ -94,7 +94,7 @@ held off:
 |---|---|---|---|---|---|---|---|---|
 | powerdown_current, worst of 30 | ≤ 1 µA | 0.0024 µA | 0.0004 µA | 0.25 µA | 0.0031 µA | 0.0016 µA | 0.24 µA | startup, 1.62 V |
 | powerdown_vref, worst of 30 | ≤ 10 mV | 0.0002 mV | 0.0001 mV | 0.014 mV | below 0.002 mV | below 0.001 mV | 0.012 mV | startup, 1.62 V |
-| restart_settle, worst of 30 | ≤ 100 µs | 11.2 µs | 13.3 µs | 9.6 µs | 11.5 µs | 13.3 µs | 9.4 µs | startup, 1.62 V |
+| restart_settle, worst of 30 | ≤ 100 µs | 11.2 µs | 13.3 µs | 9.6 µs | 11.5 µs | 13.3 µs | 9.5 µs | startup, 1.62 V |
 | held_bias_inject | ≥ 0.9 of VDD | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | held_bias, 1.62 V |
 | held_bias_release | ≤ 100 µs | 46.4 µs | 59.5 µs | 36.9 µs | 46.2 µs | 59.5 µs | 37.1 µs | held_bias, 1.62 V |
 | ctrl_frames | 0 | 0 | 0 | 0 | 0 | 0 | 0 | ctrl_frame |
