@@ -793,7 +793,7 @@ Whole run
    the flow about 70 s.
 
    Two such runs of the same sources, with the same seeds, did not give
-   exactly the same figures at the fast corner. The worst start-up settling
+   exactly the same figures. At the fast corner the worst start-up settling
    read 17.36 and then 17.11 µs, the worst restart 9.44 and then 9.51 µs, and
    the model's agreement at slow 0.005 and then 0.007 mV. Every other figure
    was the same. We did not find the cause. The README and the datasheet
