@@ -7,8 +7,6 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test signoff check run crossings gmid plots clean
-
 .PHONY: all test signoff check run crossings yield gmid plots clean
 
 GDS := build/gds/corbit_core.gds

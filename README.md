@@ -38,9 +38,10 @@ BENCH --corner C`, run on the schematic core before it was drawn. Extracted
 figures are from the whole `signoff run` of `bash .ci/run` in a fresh clone,
 in which every row simulated the extracted corbit_core with the other blocks
 as schematics (signoff labels those rows "met on the schematic" for that
-reason). Both sets were made on 2026-12-25. The last CI run took 24 minutes
-(1,424 s on 8 cores) and ended SIGNOFF PASS on both signoff/corbit.toml and
-signoff/corbit_core.toml, with nothing pending. Only the stretch noise row is
+reason). Both sets were made on 2026-12-25. The CI run that made the
+extracted figures took 24 minutes (1,424 s on 8 cores) and ended SIGNOFF
+PASS on both signoff/corbit.toml and signoff/corbit_core.toml, with nothing
+pending. Only the stretch noise row is
 missed, and it gates nothing. The model, logic and flow figures are from that
 run too.
 
