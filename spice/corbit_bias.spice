@@ -15,10 +15,11 @@ xrs ns VSS VSS sky130_fd_pr__res_high_po w=0.69 l=120 $ sets the current
 xp1 kick kick VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ gm/ID 16 at L 4, VSG 1.23 V at ss -40 C leaves 0.3 V for xn2
 xp2 vbn kick VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* fold source line, 1 uA into a copy of the amplifier's source stack
-xn3 vbp vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xs1 s1 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xs2 vbp vbp s1 VDD sky130_fd_pr__pfet_01v8 w=20 l=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* fold source line, 3 uA into a stack of the amplifier's fold source shape, twice as wide
+* Three units, so that vbp slews its 50 pF of gates about as fast as the tail turns on.
+xn3 vbp vbn VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=4 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xs1 s1 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=20 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xs2 vbp vbp s1 VDD sky130_fd_pr__pfet_01v8 w=80 l=20 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * pfet cascode line, 0.5 uA
 xn4 vbpc vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58

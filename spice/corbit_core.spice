@@ -15,6 +15,19 @@ x3 n2 n3 sub corbit_runit
 x4 n3 b sub corbit_runit
 .ends corbit_runit4
 
+* narrow unit for the curvature branch and the D0 shunt, 37.2 kohm at 27 C
+.subckt corbit_rnarrow a b sub
+xr a b sub sky130_fd_pr__res_high_po w=0.35 l=39
+.ends corbit_rnarrow
+
+* four narrow units in series
+.subckt corbit_rnarrow4 a b sub
+x1 a n1 sub corbit_rnarrow
+x2 n1 n2 sub corbit_rnarrow
+x3 n2 n3 sub corbit_rnarrow
+x4 n3 b sub corbit_rnarrow
+.ends corbit_rnarrow4
+
 .subckt corbit_core VDD VSS PD vbn vbnc vbp vbpc amp_out pgate vref ladtop vbe isense
 
 * power-down inverter
@@ -52,9 +65,9 @@ xr1c r1b r1c VSS corbit_runit4
 xr1d r1c vd1 VSS corbit_runit
 
 * output branch: R2 above the trim ladder, D2 below it
-* R2 is 100 units, from runs at tt and 27 C. With L 4 mirrors 100 units put code 8 at
-* 1.2085 V and 98 at 1.2002 V. The L 6 mirrors give PM2 2 % less current than PM1, so
-* 98 units fell to 1.1914 V, and R2 went back to 100.
+* R2 is 101 units, from runs at tt and 27 C, so that code 8 sits at 1.200 V with the
+* curvature branches in place. The mirror current there includes the part that Rp drains
+* from D0, and the 101st unit sits at ladtop.
 xr2_01 vref r2_01 VSS corbit_runit4
 xr2_02 r2_01 r2_02 VSS corbit_runit4
 xr2_03 r2_02 r2_03 VSS corbit_runit4
@@ -79,8 +92,51 @@ xr2_21 r2_20 r2_21 VSS corbit_runit4
 xr2_22 r2_21 r2_22 VSS corbit_runit4
 xr2_23 r2_22 r2_23 VSS corbit_runit4
 xr2_24 r2_23 r2_24 VSS corbit_runit4
-xr2_25 r2_24 ladtop VSS corbit_runit4
+xr2_25 r2_24 r2_25 VSS corbit_runit4
+xr2_26 r2_25 ladtop VSS corbit_runit
 xd2 VSS VSS vbe sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* Curvature correction
+* With D2 at a plain PTAT current the output has zero slope near 1.23 V, and
+* trimmed to 1.200 V it keeps about -0.1 mV/K. Two branches move the zero slope
+* to 1.200 V and take out most of the bow that is left there.
+*
+* Rp drains a VBE-proportional current from D0 alone. The loop then sets a
+* mirror current with less of the CTAT part of VBE in it, which lowers the
+* weight of VBE in VREF below one and tilts the trimmed output upward.
+*
+* D3 runs from a half-branch copy of the mirror with Rs3 taking about 65 % of
+* it at 27 C, so its current is affine in T rather than PTAT. VBE3 - VBE0 then
+* carries a concave term, and Rc feeds it into vb, where a current lowers VREF
+* by about 1.5 K R1 per ampere. The result is a convex term that cancels most
+* of D2's bow. Its linear part tilts VREF down, and Rp is sized against it.
+*
+* Slope and bow come from resistor ratios and diode laws only, so they hold
+* over the resistor corners. Sizes are from the nominal die at tt on the
+* schematic (see the design notes).
+xpm4 vd3 pgate VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=6 nf=15 ad=20.3 as=23.2 pd=144.06 ps=164.64 $ 2.5 uA, half a branch, same L as PM0 to PM2
+xd3 VSS VSS vd3 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* Rs3, 11 units: 409 kohm
+xrs3_1 vd3 rs3_1 VSS corbit_rnarrow4
+xrs3_2 rs3_1 rs3_2 VSS corbit_rnarrow4
+xrs3_3 rs3_2 rs3_3 VSS corbit_rnarrow
+xrs3_4 rs3_3 rs3_4 VSS corbit_rnarrow
+xrs3_5 rs3_4 VSS VSS corbit_rnarrow
+
+* Rc, 3 units: 112 kohm
+xrc_1 vd3 rc_1 VSS corbit_rnarrow
+xrc_2 rc_1 rc_2 VSS corbit_rnarrow
+xrc_3 rc_2 vb VSS corbit_rnarrow
+
+* Rp, 22 units: 819 kohm. One unit more or less moves the trimmed slope by about 15 uV/K.
+xrp_1 va rp_1 VSS corbit_rnarrow4
+xrp_2 rp_1 rp_2 VSS corbit_rnarrow4
+xrp_3 rp_2 rp_3 VSS corbit_rnarrow4
+xrp_4 rp_3 rp_4 VSS corbit_rnarrow4
+xrp_5 rp_4 rp_5 VSS corbit_rnarrow4
+xrp_6 rp_5 rp_6 VSS corbit_rnarrow
+xrp_7 rp_6 VSS VSS corbit_rnarrow
 
 * error amplifier: + on the R1 side, so pgate rises when the branch current is high
 xamp VDD VSS vb va amp_out vbn vbnc vbp vbpc corbit_amp
