@@ -1,7 +1,7 @@
-* Corbit test pin against internal VREF in test mode
+* Corbit test pin in test mode against VREF with the test mux open
 .include ../spice/corbit.spice
 
-* supply ramp; fuse code 8; every pin through 1 kohm
+* supply ramp, fuse code 8, every pin through 1 kohm
 vdd vdd 0 pwl(0 0 10u {vdd})
 vpd pd_src 0 0
 rpd pd_src pd 1k
@@ -10,13 +10,15 @@ r2 t2 0 1k
 r1 t1 0 1k
 r0 t0 0 1k
 
-* one frame at 1 MHz from 20 us: sel 01 (VREF), override, code 8, 5 ns edges
+* tester port
+* Two frames at 1 MHz with 5 ns edges, each clocked by its own pulse source in series:
+* sel 00 (TEST open), override, code 8, ending at 22.5 us, and then sel 01 (VREF to TEST),
+* override, code 8, ending at 46.5 us. TDI moves on the falling TCK edges.
 vten ten_src 0 pwl(0 0 15u 0 15.005u {vdd})
-vtck tck_src 0 pwl(0 0 20.500u 0 20.505u {vdd} 21.000u {vdd} 21.005u 0 21.500u 0 21.505u {vdd}
-+ 22.000u {vdd} 22.005u 0 22.500u 0 22.505u {vdd} 23.000u {vdd} 23.005u 0 23.500u 0 23.505u {vdd}
-+ 24.000u {vdd} 24.005u 0 24.500u 0 24.505u {vdd} 25.000u {vdd} 25.005u 0 25.500u 0 25.505u {vdd}
-+ 26.000u {vdd} 26.005u 0 26.500u 0 26.505u {vdd} 27.000u {vdd} 27.005u 0)
-vtdi tdi_src 0 pwl(0 0 21.000u 0 21.005u {vdd} 24.000u {vdd} 24.005u 0)
+vframe1 tck_mid 0 pulse(0 {vdd} 16.5u 5n 5n 495n 1u 7)
+vframe2 tck_src tck_mid pulse(0 {vdd} 40.5u 5n 5n 495n 1u 7)
+vtdi tdi_src 0 pwl(0 0 18.000u 0 18.005u {vdd} 20.000u {vdd} 20.005u 0
++ 41.000u 0 41.005u {vdd} 44.000u {vdd} 44.005u 0)
 rten ten_src ten 1k
 rtck tck_src tck 1k
 rtdi tdi_src tdi 1k
@@ -24,12 +26,15 @@ rtdi tdi_src tdi 1k
 xdut vdd 0 pd t3 t2 t1 t0 ten tck tdi vref test corbit
 
 * loads: VREF's own, and the tester on TEST
+* The tester's capacitor starts empty, so TEST sits near 0 V while the mux is open, and the
+* open switch then leaks from VREF. VREF is read in that state, as a tester would find it.
 cvref vref 0 2p
 rtester test tester 1k
 ctester tester 0 10p
 .save v(vref) v(test)
-* Gear integration with tight relative and truncation-error tolerances: with the
-* defaults the flip-flops of the logic took wrong values at clock edges (see the design notes).
+* Gear integration with tight relative and truncation-error tolerances, because with the
+* defaults the logic's flip-flops took wrong values at clock edges (design notes, "Logic at
+* transistor level").
 .option method=gear reltol=1e-4 trtol=1 klu
 
 .control

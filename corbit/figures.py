@@ -248,13 +248,26 @@ def current(folder):
     return {"idd_ua": -window_mean(time, column(table, "i(vdd)"), time[-1] - 10e-6, time[-1]) * 1e6}
 
 
+# Read windows of the test pin bench, which shifts a frame with the mux open (sel 00) that
+# ends at 22.5 us and one with VREF on TEST (sel 01) that ends at 46.5 us.
+OPEN_WINDOW = (35e-6, 40e-6)
+TEST_WINDOW = (75e-6, 80e-6)
+OPEN_PIN_MAX_V = 0.1
+
+
 def testpin(folder):
     table = read_wrdata(folder / "testpin.txt")
     time = column(table, "time")
-    start, stop = time[-1] - 5e-6, time[-1]
-    vref = window_mean(time, column(table, "v(vref)"), start, stop)
-    regulating(vref, "the test-mode run")
-    test = window_mean(time, column(table, "v(test)"), start, stop)
+    vref = window_mean(time, column(table, "v(vref)"), *OPEN_WINDOW)
+    regulating(vref, "the window with the test mux open")
+
+    # The tester's capacitor starts empty, so an open mux leaves TEST near 0 V.
+    open_pin = window_mean(time, column(table, "v(test)"), *OPEN_WINDOW)
+    if open_pin > OPEN_PIN_MAX_V:
+        raise MeasureError(f"TEST reads {open_pin:.4f} V while VREF is read, so the mux "
+                           f"was not open then")
+
+    test = window_mean(time, column(table, "v(test)"), *TEST_WINDOW)
     return {"error_mv": abs(test - vref) * 1e3}
 
 

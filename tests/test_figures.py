@@ -76,6 +76,10 @@ def drop_vector(path, name):
     write_table(path, list(table), np.column_stack(list(table.values())))
 
 
+def drop_last_rows(path, count):
+    path.write_text("\n".join(path.read_text().splitlines()[:-count]) + "\n")
+
+
 def garble(path):
     lines = path.read_text().splitlines()
     words = lines[2].split()
@@ -98,8 +102,7 @@ def test_steps_smallest_and_largest(case, smallest, largest):
 
 def test_steps_need_all_sixteen_codes(tmp_path):
     folder = make_case(tmp_path, "steps", "late_wide")
-    path = folder / "steps.txt"
-    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    drop_last_rows(folder / "steps.txt", 1)
     with pytest.raises(MeasureError, match="15 codes"):
         figures.steps(folder)
 
@@ -179,12 +182,43 @@ def test_current_over_the_last_ten_microseconds():
     assert result == {"idd_ua": pytest.approx(42.0, rel=1e-6)}
 
 
-def test_testpin_error_on_either_side(tmp_path):
-    result = figures.testpin(CASES / "testpin" / "test_low")
+# VREF is read at 35 to 40 us with the mux open and TEST at 75 to 80 us with VREF on it.
+# In the case, VREF reads 1.1930 V in the first window and 1.1925 V in the second, and TEST
+# 1.1928 V, so the right figure is 0.2 mV and either same-window pair gives 0.3 mV.
+
+def set_window(path, name, start, stop, volts):
+    table = read_wrdata(path)
+    inside = (table["time"] >= start) & (table["time"] <= stop)
+    table[name] = np.where(inside, volts, table[name])
+    write_table(path, list(table), np.column_stack(list(table.values())))
+
+
+def test_testpin_against_vref_with_the_mux_open():
+    result = figures.testpin(CASES / "testpin" / "two_frames")
     assert result == {"error_mv": pytest.approx(0.2, rel=1e-6)}
-    folder = make_case(tmp_path, "testpin", "test_low")
-    set_vector(folder / "testpin.txt", "v(test)", 1.2006)
-    assert figures.testpin(folder) == {"error_mv": pytest.approx(0.3, rel=1e-6)}
+
+
+def test_testpin_error_on_either_side(tmp_path):
+    folder = make_case(tmp_path, "testpin", "two_frames")
+    set_window(folder / "testpin.txt", "v(test)", 75e-6, 80e-6, 1.1934)
+    assert figures.testpin(folder) == {"error_mv": pytest.approx(0.4, rel=1e-6)}
+
+
+def test_testpin_with_the_frames_swapped_is_refused(tmp_path):
+    # VREF on TEST in the first window and the mux open in the second
+    folder = make_case(tmp_path, "testpin", "two_frames")
+    path = folder / "testpin.txt"
+    set_window(path, "v(test)", 30e-6, 41e-6, 1.1930)
+    set_window(path, "v(test)", 75e-6, 80e-6, 0.02)
+    with pytest.raises(MeasureError, match="mux was not open"):
+        figures.testpin(folder)
+
+
+def test_testpin_run_cut_short_is_refused(tmp_path):
+    folder = make_case(tmp_path, "testpin", "two_frames")
+    drop_last_rows(folder / "testpin.txt", 2)
+    with pytest.raises(MeasureError, match="outside the run"):
+        figures.testpin(folder)
 
 
 # Refused inputs of every bench
@@ -195,7 +229,7 @@ FILE_CASES = [
     ("loop", "two_poles", "loop_current.txt"),
     ("startup", "restart", "startup.txt"),
     ("current", "settled", "current.txt"),
-    ("testpin", "test_low", "testpin.txt"),
+    ("testpin", "two_frames", "testpin.txt"),
 ]
 
 DEAD_CORES = [
@@ -204,7 +238,7 @@ DEAD_CORES = [
     ("loop", "two_poles", "loop_op.txt", "v(vref)"),
     ("startup", "restart", "startup.txt", "v(vref)"),
     ("current", "settled", "current.txt", "v(vref)"),
-    ("testpin", "test_low", "testpin.txt", "v(vref)"),
+    ("testpin", "two_frames", "testpin.txt", "v(vref)"),
 ]
 
 
