@@ -5,7 +5,13 @@ import csv
 import math
 import sys
 
-from corbit.regulation import REGULATING_V
+COMMAND = "python3 -m corbit.procedure"
+
+# Run as a file, Python puts corbit/ itself on the path, and the package cannot be imported.
+if not __package__:
+    sys.exit(f"run the procedure from the project's root as: {COMMAND} TABLE")
+
+from corbit.regulation import REGULATING_V  # noqa: E402
 
 TARGET_V = 1.200
 CODES = range(16)
@@ -103,7 +109,7 @@ def read_table(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
     parser.add_argument("table", help="CSV of code,volts from the tester")
     parser.add_argument("--target", type=float, default=TARGET_V)
     args = parser.parse_args(argv)

@@ -98,13 +98,18 @@ tester should change TDI, TEN and PD on the falling edge of TCK, which is
 what the flow's timing constraints assume.
 
 To trim a part, the tester shifts one frame for each code with sel 01 and
-override set, reads TEST after it settles, and passes the table of 16
-readings to the production procedure (``corbit/procedure.py``). The procedure
-picks the code whose reading is nearest 1.200 V. It refuses a table with a
-missing, repeated or non-numeric reading, a reading outside 0.9 to 1.5 V,
-readings that do not rise with the code, or a step outside 3 to 13 mV, so
-that a dead part or a garbled frame never gets a code. The picked code is then
-blown into the fuses.
+override set, reads TEST after it settles, and writes the 16 readings to a
+table of ``code,volts`` lines. The production procedure is then run from the
+project's root, with the table's path in place of TABLE::
+
+   python3 -m corbit.procedure TABLE
+
+It prints the code whose reading is nearest 1.200 V and exits with status 0.
+It refuses a table with a missing, repeated or non-numeric reading, a reading
+outside 0.9 to 1.5 V, readings that do not rise with the code, or a step
+outside 3 to 13 mV, so that a dead part or a garbled frame never gets a code.
+A refused table exits with status 1 and the reason on standard error. The
+picked code is then blown into the fuses.
 
 Results
 -------

@@ -1,11 +1,16 @@
 """Tests of the production trim procedure."""
 
+import os
+import shlex
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from corbit.procedure import TrimError, check_table, frame_bits, main, pick_code, read_table
+from corbit.procedure import (COMMAND, TrimError, check_table, frame_bits, main, pick_code,
+                              read_table)
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "procedure"
 
 
@@ -116,3 +121,36 @@ def test_frame_bits():
         frame_bits(16)
     with pytest.raises(ValueError):
         frame_bits(3, select="test")
+
+
+# The documented command, run as a tester would from the project's root
+
+def run_as_tester(command):
+    environment = {name: value for name, value in os.environ.items() if name != "PYTHONPATH"}
+    return subprocess.run(shlex.split(command), cwd=ROOT, env=environment, capture_output=True,
+                          text=True, timeout=60)
+
+
+@pytest.mark.parametrize("document", ["README.md", "doc/datasheet.rst"])
+def test_documents_give_the_command(document):
+    assert f"{COMMAND} TABLE" in (ROOT / document).read_text()
+
+
+def test_command_prints_the_code():
+    result = run_as_tester(f"{COMMAND} tests/cases/procedure/nominal.csv")
+    assert (result.returncode, result.stdout, result.stderr) == (0, "9\n", "")
+
+
+@pytest.mark.parametrize("name", ["dead.csv", "swapped.csv", "garbled.csv", "absent.csv"])
+def test_command_refuses_a_bad_table(name):
+    result = run_as_tester(f"{COMMAND} tests/cases/procedure/{name}")
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("trim refused:")
+
+
+def test_procedure_run_as_a_file_names_the_command():
+    result = run_as_tester("python3 corbit/procedure.py tests/cases/procedure/nominal.csv")
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert f"{COMMAND} TABLE" in result.stderr

@@ -164,15 +164,23 @@ frame is 7 bits: sel[1:0], override, code[3:0]. The outputs change on the 7th
 edge only. The ladder sees the frame's code when override is set, else the fuse
 code. sel 01 routes VREF to TEST, 10 routes vbe, and 00 or 11 leave TEST open.
 
-The production procedure (`corbit/procedure.py`) shifts one frame a code,
-reads TEST, and picks the code nearest 1.200 V. It first checks the table in
-code order, whatever the order of its rows, and gives no code to a table with a
-missing, repeated or non-numeric reading, a reading outside 0.9 to 1.5 V (the
-window in which the core regulates), readings that do not rise with the code,
-or a step outside 3 to 13 mV. That band is the specification's 0.5 to 1.5
-times the nominal 8 mV, widened by the test pin's 0.5 mV on each of the two
-readings of a step. A dead part, a swapped pair or a slipped frame is refused
-with a message that names the code.
+In production the tester shifts one frame a code, reads TEST, and writes the
+16 readings to a table of `code,volts` lines (a header line is allowed). The
+production procedure then picks the code nearest 1.200 V. It is run from the
+project's root with the table's path in place of TABLE:
+
+    python3 -m corbit.procedure TABLE
+
+It prints the picked code and exits with status 0. A table that it refuses
+gets no code. The reason goes to standard error, and the status is 1.
+
+The procedure checks the table in code order, whatever the order of its rows.
+It refuses a missing, repeated or non-numeric reading, a reading outside 0.9 to
+1.5 V (the window in which the core regulates), readings that do not rise with
+the code, and a step outside 3 to 13 mV. That band is the specification's 0.5
+to 1.5 times the nominal 8 mV, widened by the test pin's 0.5 mV on each of the
+two readings of a step. A dead part, a swapped pair or a slipped frame is
+refused with a message that names the code.
 
 ## Running and checking
 
