@@ -14,6 +14,13 @@ ANNOTATION = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drive
 SETUP_WARNING = re.compile(r"^Warning: There (?:are|is) \d+ ")
 ROUTE_VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?\s*$")
 
+# flow/ctrl_sta.tcl prints every check type of report_check_types, violators only, between
+# these two lines. With nothing violated, OpenSTA prints an empty path table and no other line.
+VIOLATORS_BEGIN = "== violators"
+VIOLATORS_END = "== end of violators"
+EMPTY_PATH_TABLE = "No paths found."
+CLEAN_LINES = [re.compile(r"^Group\s+Slack$"), re.compile(r"^-+$"), re.compile(r"^No paths found\.$")]
+
 
 def read_text(path):
     path = Path(path)
@@ -64,6 +71,49 @@ def worst_slack(path, check):
     if len(values) != 1:
         raise ReportError(f"{path} holds {len(values)} 'worst slack {check}' lines, not one")
     return values[0]
+
+
+def violators(path):
+    """Lines of the violator section of an OpenSTA report that are not its empty path table.
+
+    Each is a violation (a path group with its slack, or a slew, capacitance, fanout, pulse
+    width, period or skew check), or a line that this reader does not know, and both must fail.
+    """
+    lines = [line.strip() for line in read_text(path).splitlines()]
+    begins = [index for index, line in enumerate(lines) if line == VIOLATORS_BEGIN]
+    ends = [index for index, line in enumerate(lines) if line == VIOLATORS_END]
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise ReportError(f"{path} has {len(begins)} starts and {len(ends)} ends of the violator "
+                          f"section, not one whole section")
+    section = [line for line in lines[begins[0] + 1:ends[0]] if line]
+    found = [line for line in section if not any(pattern.match(line) for pattern in CLEAN_LINES)]
+    if not found and EMPTY_PATH_TABLE not in section:
+        raise ReportError(f"{path}: the violator section holds no path table")
+    return found
+
+
+def corner_slack(path):
+    """Worst setup and hold slack in ns of one corner's report, which must list no violator."""
+    listed = violators(path)
+    if listed:
+        raise ReportError(f"{path} lists {len(listed)} violator lines: " + " | ".join(listed[:4]))
+    flagged = [line.strip() for line in read_text(path).splitlines() if "VIOLATED" in line]
+    if flagged:
+        raise ReportError(f"{path}: {flagged[0]}")
+    return worst_slack(path, "max"), worst_slack(path, "min")
+
+
+def timing_figures(reports):
+    """Setup and hold slack of each corner and the worst of each, from {corner: report}."""
+    if not reports:
+        raise ReportError("no timing report was given")
+    setup, hold = {}, {}
+    for corner, path in reports.items():
+        setup[corner], hold[corner] = corner_slack(path)
+    figures = [("setup_slack_ns", min(setup.values())), ("hold_slack_ns", min(hold.values()))]
+    figures += [(f"setup_slack_{corner}_ns", value) for corner, value in setup.items()]
+    figures += [(f"hold_slack_{corner}_ns", value) for corner, value in hold.items()]
+    return figures
 
 
 def route_violations(log_path, drc_path):

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 sys.path.insert(0, str(ROOT / "benches"))
 
-from corbit.flow_reports import ReportError, route_violations, worst_slack  # noqa: E402
+from corbit.flow_reports import ReportError, route_violations, timing_figures  # noqa: E402
 from corbit.logic import LogicError  # noqa: E402
 import logic as logic_bench  # noqa: E402
 
@@ -86,10 +86,10 @@ def snapshot(folder):
     return state
 
 
-def timing(corner, liberty, results, work):
+def timing(corner, liberty, results, work, sdc=SDC):
     report = work / f"sta_{corner}.rpt"
     environment = dict(os.environ, CTRL_LIBERTY=liberty, CTRL_ODB=str(results / "6_final.odb"),
-                       CTRL_SPEF=str(results / "6_final.spef"), CTRL_SDC=str(SDC))
+                       CTRL_SPEF=str(results / "6_final.spef"), CTRL_SDC=str(sdc))
     with open(report, "w") as output:
         status = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1",
                                  str(STA)], env=environment, stdout=output,
@@ -138,9 +138,11 @@ def main():
         raise FlowError(f"the flow wrote into {flow_home}: {', '.join(changed[:5])}")
     print(f"flow: make took {wall:.0f} s, results in {results}")
 
-    # Sign-off timing, one corner loaded at a time, with the extracted SPEF
-    setup = worst_slack(timing("slow", slow, results, work), "max")
-    hold = worst_slack(timing("fast", fast, results, work), "min")
+    # Sign-off timing, setup and hold at each corner, one corner loaded at a time, with the
+    # extracted SPEF
+    timing_reports = {corner: timing(corner, liberty, results, work)
+                      for corner, liberty in (("slow", slow), ("fast", fast))}
+    slacks = timing_figures(timing_reports)
     violations = route_violations(logs / "5_2_route.log", reports / "5_route_drc.rpt")
 
     # The routed netlist must behave as the synthesised one in the logic bench.
@@ -149,8 +151,8 @@ def main():
     # The routed netlist is copied last, so that make sees it only after a whole run.
     shutil.copyfile(results / "6_final.v", work / "corbit_ctrl_routed.v")
 
-    print(f"setup_slack_ns = {setup:.4f}")
-    print(f"hold_slack_ns = {hold:.4f}")
+    for name, value in slacks:
+        print(f"{name} = {value:.4f}")
     print(f"route_violations = {violations}")
     print(f"routed_failures = {routed['failures']}")
     print(f"routed_reset_unknowns = {routed['reset_unknowns']}")

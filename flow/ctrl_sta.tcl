@@ -15,4 +15,12 @@ report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap} -digits 4
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap} -digits 4
-report_check_types -max_slew -max_capacitance -max_fanout -violators
+
+# Violators of every check type
+# corbit/flow_reports.py reads the lines between the two markers, and any line there but the
+# empty path table fails the flow.
+puts "== violators"
+report_check_types -violators -digits 4 -max_delay -min_delay -recovery -removal \
+  -clock_gating_setup -clock_gating_hold -max_slew -min_slew -max_fanout -min_fanout \
+  -max_capacitance -min_capacitance -min_pulse_width -min_period -max_skew
+puts "== end of violators"
