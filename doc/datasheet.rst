@@ -371,6 +371,80 @@ Loop, noise and output
 The noise is flicker noise throughout the band. Contributors add as powers,
 so the diodes set the total.
 
+Supply rejection and the fuse code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures of this section are not from the CI run. Each comes from one run
+of its bench, ``signoff sim signoff/corbit.toml BENCH --corner C`` with C = tt,
+slow and fast, in which the drawn corbit_core was simulated as Magic extracted
+it and the other blocks as schematics.
+
+The psrr bench puts a small signal on VDD and reads it at VREF, with code 8,
+the test mux open and VREF loaded by its 2 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply rejection of VREF
+     - tt
+     - slow
+     - fast
+     - Source
+   * - at 10 Hz
+     - 58.6 dB
+     - 54.3 dB
+     - 60.9 dB
+     - extracted, psrr
+   * - at 1 kHz
+     - 52.6 dB
+     - 50.3 dB
+     - 54.2 dB
+     - extracted, psrr
+   * - at 100 kHz
+     - 18.2 dB
+     - 18.1 dB
+     - 18.6 dB
+     - extracted, psrr
+   * - at 1 MHz
+     - 17.2 dB
+     - 17.2 dB
+     - 17.2 dB
+     - extracted, psrr
+
+Above the loop's unity-gain frequency, about 65 kHz, the rejection flattens at
+17 to 18 dB, so supply noise in that range reaches VREF divided by only about 7.
+
+The fuse code is static in the application. It is blown once after trim and
+must not change while the part runs. The fuse_change bench shows why. It
+powers the whole IP up with TEN low and the fuse pins at code 7, and at 40 µs
+moves all four pins to code 8 at once, with 5 ns edges through 1 kΩ. VREF
+leaves its level by about 0.1 V before it settles at the new one. At tt the
+excursion is a dip below the new level, deepest 0.1 µs after the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fuse code 7 to 8 while running
+     - tt
+     - slow
+     - fast
+     - Source
+   * - Settled step from code 7 to code 8
+     - 8.71 mV
+     - 6.76 mV
+     - 10.50 mV
+     - extracted, fuse_change
+   * - Largest excursion of VREF beyond its new level
+     - 99.1 mV
+     - 92.0 mV
+     - 95.0 mV
+     - extracted, fuse_change
+   * - Time from the change until VREF stays within 1 % of its new level
+     - 0.64 µs
+     - 0.69 µs
+     - 0.55 µs
+     - extracted, fuse_change
+
 Model
 ~~~~~
 
