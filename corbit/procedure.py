@@ -80,7 +80,7 @@ def check_table(table):
 
 
 def pick_code(table, target=TARGET_V):
-    """Return the code nearest the target; a tie goes to the lower code."""
+    """Return the code nearest the target, or the lower of two codes that tie."""
     readings = check_table(table)
     return min(CODES, key=lambda code: (abs(readings[code] - target), code))
 

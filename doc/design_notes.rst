@@ -168,40 +168,43 @@ Procedure that trimmed a dead part
    The trimmed figures are exactly those recorded before the change, and no
    die was refused.
 
-Figures against the plan
-------------------------
+Noise and line regulation
+-------------------------
 
 Noise
    ``signoff sim signoff/corbit.toml noise --corner tt`` gives 60.3 µV rms from
-   0.1 to 10 Hz, against the 20 µV stretch goal and the plan's estimate of
-   45 µV for the diodes alone. The diodes' share is 53.3 µV. Their base current
-   at tt is about 0.33 µA, not the 0.26 µA of the plan, and the flicker noise
-   grows with it. The amplifier adds 19.7 µV (15.2 µV of it from the input
-   pair) and the mirrors 12.9 µV. The row is a stretch goal and gates nothing.
+   0.1 to 10 Hz on the schematic, three times the 20 µV stretch goal. The
+   diodes give 53.3 µV of it. Our hand estimate of their base-current flicker
+   noise was 45 µV, for a base current of 0.26 µA at tt. The simulated base
+   current is about 0.33 µA, and the flicker noise grows with it. The amplifier
+   adds 19.7 µV (15.2 µV of it from the input pair) and the mirrors 12.9 µV.
+   The row is a stretch goal and gates nothing.
 
 Line regulation at the fast corner
    With PM0 to PM2 at W/L = 200/4, ``signoff sim signoff/corbit.toml line
-   --corner fast`` gave 1.96, 3.35 and 5.34 mV/V at codes 0, 8 and 15, a miss
-   of 0.34 mV/V at code 15. An operating-point run at ff, 85 C, code 15 showed
-   that the amplifier's input moved by only 23 µV/V. PM2's current rose by
-   0.28 % over 1.62 to 1.98 V while PM0's rose by 0.01 %. PM2's drain is VREF,
-   so it runs at 0.36 to 0.72 V of VSD against more than 1 V for PM0 and PM1,
-   and at L = 4 µm its output conductance there was 1.5 times theirs.
+   --corner fast`` gave 1.96, 3.35 and 5.34 mV/V at codes 0, 8 and 15, which
+   missed the specification's 5 mV/V by 0.34 mV/V at code 15. An
+   operating-point run at ff, 85 C, code 15 showed that the amplifier's input
+   moved by only 23 µV/V. PM2's current rose by 0.28 % over 1.62 to 1.98 V,
+   while PM0's rose by 0.01 %. PM2's drain is VREF, so it runs at 0.36 to
+   0.72 V of VSD against more than 1 V for PM0 and PM1, and at L = 4 µm its
+   output conductance there was 1.5 times theirs.
 
-   The mirrors are now W/L = 300/6, the same inversion level with 2.25 times the
-   gate area. At L = 6 µm the output conductance of these devices is nearly the
-   same at both drain voltages (within 4 % in an operating-point run at tt,
-   code 8), so VDD moves all three
-   currents together. The worst code now gives 2.25, 1.69 and 2.91 mV/V at
-   tt, slow and fast (``line --corner C``). The new mirrors give
-   PM2 about 2 % less current than PM1 at tt, which moved code 8 from 1.2002 to
-   1.1914 V in the same operating-point run, so R2 went from 98 to 100 units to put code 8 back at 1.200 V. The
-   larger pgate capacitance lowers the loop's unity-gain frequency from 143 to
-   65 kHz at tt and raises the phase margin from 72 to 81 degrees
-   (``loop --corner tt``). Start-up
-   after the held bias is let go at the slow corner takes 59 µs instead of
-   42 µs, still inside 100 µs (``held_bias --corner slow``). The mirror noise
-   share fell from 19.5 to 12.9 µV rms (``noise --corner tt``).
+   The mirrors are now W/L = 300/6, the same inversion level with 2.25 times
+   the gate area. At L = 6 µm the output conductance of these devices is
+   nearly the same at both drain voltages (within 4 % in an operating-point
+   run at tt, code 8), so VDD moves all three currents together. The worst
+   code now gives 2.25, 1.69 and 2.91 mV/V at tt, slow and fast (``line
+   --corner C``).
+
+   The new mirrors give PM2 about 2 % less current than PM1 at tt, which moved
+   code 8 from 1.2002 to 1.1914 V in the same operating-point run. R2 went
+   from 98 to 100 units to put code 8 back at 1.200 V. The larger pgate
+   capacitance lowers the loop's unity-gain frequency from 143 to 65 kHz at tt
+   and raises the phase margin from 72 to 81 degrees (``loop --corner tt``).
+   Start-up after the held bias is let go at the slow corner takes 59 µs
+   instead of 42 µs, still inside 100 µs (``held_bias --corner slow``). The
+   mirror noise share fell from 19.5 to 12.9 µV rms (``noise --corner tt``).
 
 Trim ladder
 -----------
@@ -793,9 +796,21 @@ Whole run
    the flow about 70 s.
 
    Two such runs of the same sources, with the same seeds, did not give
-   exactly the same figures. At the fast corner the worst start-up settling
-   read 17.36 and then 17.11 µs, the worst restart 9.44 and then 9.51 µs, and
-   the model's agreement at slow 0.005 and then 0.007 mV. Every other figure
-   was the same. We did not find the cause. The README and the datasheet
-   quote the second run, which took 1,424 s and 7,560 core-seconds and
-   also ended SIGNOFF PASS on both configurations.
+   exactly the same figures. Of the figures that the README and the datasheet
+   quote, four moved. At the fast corner the worst start-up settling read
+   17.36 and then 17.11 µs, and the worst restart 9.44 and then 9.51 µs. The
+   model's agreement on the nominal die read 0.056 and then 0.055 mV at tt,
+   and 0.005 and then 0.007 mV at slow. The other quoted figures were the
+   same, and the rest of the two runs' figures were not compared. The README
+   and the datasheet quote the second run, which took 1,424 s and 7,560
+   core-seconds and also ended SIGNOFF PASS on both configurations.
+
+   Each run extracts the core afresh, and the extraction is not the same from
+   one build to the next. Two builds of the same GDS, each made with ``make -B
+   build/pex/corbit_core.spice`` and compared line by line, held the same 922
+   capacitors with the same values, in another order and under other names,
+   and were otherwise identical. ngspice then loads its matrix in another
+   order, and the rounding of a long transient moves with it. We did not rerun
+   the whole check to show that this alone explains the four figures. Sorting
+   and renaming the capacitors when the extraction is reduced would give every
+   build the same netlist.

@@ -58,7 +58,8 @@ def trimmed_vref(run, out):
     axes.axhline(TARGET_V * 1e3, color="k", lw=0.6, ls="--")
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("Trimmed VREF (mV)")
-    axes.set_title("Trimmed VREF, 30 samples, tt, 1.80 V", fontsize=10)
+    axes.set_title(f"Trimmed VREF, 30 samples, tt, 1.80 V\ncorbit_core extracted, signoff run {run}",
+                   fontsize=9)
     save(plot, out / "trimmed_vref_temperature.png")
 
 
@@ -76,6 +77,8 @@ def untrimmed(run, out):
         spread.hist(errors, bins=bins, histtype="step", lw=1.2, label=corner)
         counts = np.bincount(picked, minlength=16)
         codes.bar(np.arange(16) + offset, counts, width=0.25, label=corner)
+    plot.suptitle(f"Untrimmed VREF and picked codes, 30 samples a corner, 27 C, 1.80 V\n"
+                  f"corbit_core extracted, signoff run {run}", fontsize=9)
     spread.set_xlabel(f"VREF - 1.200 V at code {UNTRIMMED_CODE} (mV)")
     spread.set_ylabel("Samples")
     codes.set_xlabel("Picked code")
@@ -95,6 +98,8 @@ def startup(run, out):
         time = column(table, "time") * 1e6
         vref.plot(time, column(table, "v(vref)"), lw=0.9, label=corner)
         supply.plot(time, -column(table, "i(vdd)") * 1e6, lw=0.9, label=corner)
+    vref.set_title(f"Start-up, power-down and restart, sample 1 of each corner, 1.62 V\n"
+                   f"corbit_core extracted, signoff run {run}", fontsize=9)
     vref.set_ylabel("VREF (V)")
     supply.set_ylabel("Supply current (uA)")
     supply.set_ylim(-5, 60)
@@ -112,7 +117,8 @@ def noise(run, out):
     axes.loglog(column(table, "frequency").real, np.abs(column(table, "onoise_spectrum")) * 1e9)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("VREF noise (nV/rtHz)")
-    axes.set_title("Output noise density, tt", fontsize=10)
+    axes.set_title(f"Output noise density of VREF, tt (.noise estimate)\n"
+                   f"corbit_core extracted, signoff run {run}", fontsize=9)
     save(plot, out / "noise_density.png")
 
 

@@ -1,4 +1,4 @@
-# corbit_ctrl through the stock flow on sky130hd; CORBIT_ROOT is set by flow/ctrl_flow.py
+# corbit_ctrl through the stock flow on sky130hd, with CORBIT_ROOT set by flow/ctrl_flow.py
 
 export DESIGN_NAME = corbit_ctrl
 export DESIGN_NICKNAME = corbit_ctrl

@@ -1,8 +1,8 @@
-// Tester port of Corbit, which picks the trim code and the route to the TEST pin.
-// TEN low or PD high holds every register cleared, so the fuse code drives the ladder and TEST is open.
-// With TEN high, TDI is shifted in on each rising TCK edge, and a 7-bit frame
-// (sel[1:0], override, code[3:0]) reaches the update register on its 7th edge, so the
-// outputs change once a frame and never while bits are shifting.
+// The tester port lets the production tester override the fuse code and route VREF or the
+// diode voltage to the test pin. Frames of seven bits are shifted in on the tester clock, and
+// a counter loads them into the update register on each frame's last edge, so the outputs
+// never move while bits are shifting. Outside test mode and in power-down every register is
+// held cleared, which leaves the fuse code on the ladder and the test pin open.
 
 `timescale 1ns / 1ps
 

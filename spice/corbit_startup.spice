@@ -1,11 +1,7 @@
 * corbit_startup: current-sensing start-up for the bias and the core
 *
-* isense (a tenth of a core branch, from PM3) and bsense (half a bias branch, from the
-* bias block) each flow into a sink that copies the block's own small reference current.
-* A sense node rises to VDD only when its current beats the sink. Injection pulls pgate
-* and kick low until both nodes are high, so a core that conducts while the bias is still
-* dead keeps the injector on. PD high stops the reference and the injection, and clears
-* both sense nodes.
+* The injector lets go only when both the core and the bias carry current. A core that
+* conducts while the self-biased bias is still dead would otherwise stop the injection.
 
 .subckt corbit_startup VDD VSS PD isense bsense kick pgate
 

@@ -19,7 +19,7 @@ def table(name):
 
 
 def test_known_answer():
-    # code 9 is +3.1 mV off and code 8 -3.8 mV; dropping the absolute value or
+    # code 9 is +3.1 mV off and code 8 -3.8 mV, and dropping the absolute value or
     # flipping the sign of the error would pick code 0
     assert pick_code(table("nominal.csv")) == 9
 

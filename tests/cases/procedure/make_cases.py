@@ -25,14 +25,14 @@ def with_step(code, step_mv):
 
 
 def main():
-    # 8.1 mV steps; code 9 reads +3.1 mV and code 8 reads -3.8 mV, so 9 is nearest
+    # 8.1 mV steps, with code 9 at +3.1 mV and code 8 at -3.8 mV, so 9 is nearest
     nominal = [1.1342 + 0.0081 * code for code in range(16)]
     nominal[8] = 1.1962
     nominal[9] = 1.2031
     rows = [(code, f"{volts:.4f}") for code, volts in enumerate(nominal)]
     write("nominal.csv", rows)
 
-    # steps from 4.3 to 12.4 mV; code 8 reads -2.3 mV and code 9 +4.3 mV
+    # steps from 4.3 to 12.4 mV, with code 8 at -2.3 mV and code 9 at +4.3 mV
     steps_mv = [5.1, 11.3, 6.2, 9.8, 7.0, 12.4, 4.3, 10.1, 6.6, 8.9, 11.8, 5.4, 9.2, 7.7, 6.0]
     write("uneven.csv", from_steps(1.1315, steps_mv))
 
