@@ -2,8 +2,9 @@ Design notes
 ============
 
 These notes keep each design failure met while building Corbit, with its cause
-and its fix, and the one-off runs that the plan asks for. Every figure is from
-the schematic and names the command that made it. All runs were made on
+and its fix, and the one-off runs that the design calls for. Every figure names
+the command that made it and says whether the core was simulated from its
+schematic or from the drawn layout, extracted. All runs were made on
 2026-12-25.
 
 Start-up
@@ -205,6 +206,190 @@ Line regulation at the fast corner
    Start-up after the held bias is let go at the slow corner takes 59 µs
    instead of 42 µs, still inside 100 µs (``held_bias --corner slow``). The
    mirror noise share fell from 19.5 to 12.9 µV rms (``noise --corner tt``).
+
+Curvature correction
+--------------------
+
+Before this step the output branch had its zero slope near 1.23 V, and a die
+trimmed to 1.200 V kept about −0.08 mV/K. The nominal die at tt read 64.9 to
+66.2 ppm/C over the three supplies, at code 8 (``signoff sim
+signoff/corbit.toml trim --corner tt --samples 0``, on the extracted core and on
+the schematic alike). The table gives its VREF at 1.80 V, from the ``tc_1.txt``
+table of that run and of the runs named below.
+
+.. list-table:: Nominal die at tt, trimmed, VDD 1.80 V
+   :header-rows: 1
+
+   * - Core
+     - −40 C
+     - 0 C
+     - 27 C
+     - 50 C
+     - 85 C
+     - tc_ppm, 1.62 to 1.98 V
+   * - Before, code 8
+     - 1.2022 V
+     - 1.2013 V
+     - 1.1994 V
+     - 1.1971 V
+     - 1.1925 V
+     - 64.9 to 66.2
+   * - Rs of 10 units (0.35 × 39.5 µm) on D2, R2 at 103 units, code 8
+     - 1.1966 V
+     - 1.1997 V
+     - 1.2002 V
+     - 1.1998 V
+     - 1.1978 V
+     - 23.2 to 23.9
+   * - Rp and the D3 branch, as built, code 8
+     - 1.2002 V
+     - 1.2000 V
+     - 1.2004 V
+     - 1.2005 V
+     - 1.2002 V
+     - 4.48 to 5.36
+
+The first and last rows are ``signoff sim signoff/corbit.toml trim --corner tt
+--samples 0 --schematic`` on the commit before and after this step. The middle
+row is the same command on a copy of the project with Rs added. The sweeps
+quoted below, which searched sizes, were DC temperature sweeps of corbit_analog
+at codes 4, 8 and 12 with the trim interpolated between codes to exactly
+1.200 V. They were run outside the project and are not reproduced by any
+target.
+
+Rs on D2 left the bow
+   A resistor Rs from vbe to VSS moves D2's current from PTAT to nearly linear
+   in T, and so moves the zero slope down to 1.200 V. With ten 0.35 × 42 µm
+   units (400 kΩ, 38 % of D2's current) the sweeps put the trimmed slope at
+   +1 µV/K, but the box stayed at 2.9 mV (19.6 ppm/C), and all of it was bow.
+   The reason is that with VREF = VBE + PTAT the zero-slope voltage is
+   EG + c VT, where c is the weight of the T ln T term. With the kit's EG of
+   1.125 V, zero slope at 1.200 V needs c ≈ 2.9, whatever sets it, so Rs can
+   only trade slope for bow. An affine current in D2 also bends VBE2 further,
+   which is why the bow grew from 2.45 to 2.9 mV.
+
+A resistor from vbe into the core did not help
+   We then tried Rc from vbe to va and to vb, with D2's affine current as the
+   curvature source. The correction's linear part is about ten times its
+   curvature, and since D2 carries both Rs and Rc, Rs then tilts VREF the wrong
+   way through Rc. Into va, with Rc of 20 and 50 kΩ, the bow read 2.64 to
+   2.70 mV with the slope within 8 µV/K of zero. Into vb, with Rc of 20 kΩ, no
+   Rs from 400 kΩ to 1.9 MΩ brought the trimmed slope above −78 µV/K.
+
+What was built
+   Two changes break the tie between slope and bow. Rp, from va to VSS, drains
+   a VBE-proportional current from D0 alone. The loop answers with a mirror
+   current that holds less of VBE's CTAT part, so the weight of VBE in VREF
+   falls below one and the trimmed slope turns upward. Alone, Rp reached zero
+   slope at about 2.5 MΩ with 2.5 mV of bow, no better than Rs, but it gives
+   the slope knob that the curvature branch needs. D3 runs from PM4, a
+   half-branch copy of the mirror, with Rs3 taking about 65 % of its current,
+   so its current is affine in T and would reach zero well below −40 C. The
+   log of an affine current is concave in T, so VBE3 − VBE0 then
+   carries a concave term. Rc feeds it into vb, where a current lowers VREF by
+   about 1.5 K R1 per ampere, so VREF gains a convex term. Its linear part
+   tilts VREF down, and Rp is sized against it. Scans of the narrow unit's
+   length and of the unit counts of Rs3, Rc and Rp gave:
+
+   .. list-table:: Sweeps at tt, trimmed to 1.200 V at 1.80 V (outside the project)
+      :header-rows: 1
+
+      * - Unit, Rs3, Rc, Rp
+        - Slope
+        - Box
+      * - 40 µm, 12, 3, 25
+        - −2.7 µV/K
+        - 1.18 mV (7.8 ppm/C)
+      * - 40 µm, 11, 3, 22
+        - +4.7 µV/K
+        - 1.11 mV (7.4 ppm/C)
+      * - 40 µm, 10, 3, 20
+        - −8.9 µV/K
+        - 1.42 mV (9.5 ppm/C)
+      * - 39 µm, 11, 3, 22
+        - −0.9 µV/K
+        - 0.69 mV (4.6 ppm/C)
+      * - 38 µm, 11, 3, 22
+        - −7.4 µV/K
+        - 0.93 mV (6.2 ppm/C)
+
+   The 39 µm unit with 11, 3 and 22 units was built. Every new resistor is
+   res_high_po like R1 and R2, so the slope and bow come from resistor ratios
+   and diode laws and hold over the resistor corners. A short Python model of
+   the kit's PNP and resistor equations, run outside the project, puts the
+   effect of a 1 % error in PM4, Rs3 or Rp at 3 to 5 µV/K of trimmed slope,
+   against about 6 µV/K for each 0.2 mV of input offset. The mirror and
+   resistor mismatch of the kit is a fraction of that 1 %.
+
+   The trim bench on the nominal die (``signoff sim signoff/corbit.toml trim
+   --corner C --samples 0 --schematic``) gives code 8 at every corner, and
+   tc_ppm of 4.48 to 5.36 at tt, 6.40 to 7.91 at slow and 9.40 to 10.60 at
+   fast. Over 30 samples a corner (the same command with 30 samples) the worst
+   die reads 23.2 ppm/C at tt, 30.6 at slow and 29.7 at fast, against the
+   project's own limit of 40.
+
+Offset
+   Each 0.1 mV of input offset, trimmed out by the PTAT term, leaves about
+   3 µV/K of slope, so the amplifier was resized for an input-referred σ near
+   0.2 mV. The shares below are hand estimates from the kit's threshold
+   mismatch (5.46 mV·µm for nfet_01v8_lvt, 5.86 for pfet_01v8, 3.36 for
+   nfet_01v8) and the gm/ID tables. The pair runs at 1 µA a side instead of
+   0.5, which halves the share of every device behind it. The pair devices are
+   4,000 µm² each (0.12 mV), the fold sources 1,600 µm² a side (0.11 mV), and
+   the nfet mirror is unchanged (0.04 mV). PM0 against PM1 adds about 0.09 mV,
+   for 0.19 mV in all, against 0.37 mV before. With the earlier amplifier and
+   the first D3 sizes (12, 3 and 25 units of 40 µm), 30 samples at tt read up
+   to 39.8 ppm/C.
+
+Pair and fold sources longer than the kit's bins
+   The first resized pair was nfet_01v8_lvt of L = 40 µm, and the first fold
+   sources pfet_01v8 of L = 24 µm. ngspice stopped with no valid model,
+   because every MOS bin of the kit ends at L = 20.2 µm. The pair is now
+   W = 200, L = 20 µm, and each fold source two L = 20 µm devices in series.
+
+Amplifier collapsed after a late bias release
+   With three L = 20 µm devices in each fold source (2,700 µm² a side, for
+   0.09 mV), held_bias at slow gave no release figure: VREF was still at VDD
+   80 µs after the bias was let go. While the bias is held off, the injector
+   drives pgate to VSS and vb rises to 1.59 V. At release the tail turned on
+   within a few µs, but vbp had to slew about 60 pF of fold-source gates with
+   one bias unit (0.67 µA at slow), so the tail pulled the tail and both fold
+   nodes down to 0.19 V. The pair then sat in triode with its 70 pF of
+   channel on those nodes, the cascodes were off, and only the 0.66 µA
+   difference between the fold sources and the tail was left to lift them.
+   The bench's own deck at slow, run by hand on copies of the cells with
+   other sizes, gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Fold sources, vbp line
+        - release_settle_us
+      * - 3 × (45 µm × 20 µm), one unit
+        - none within the 80 µs window
+      * - 3 × (45 µm × 20 µm), two units
+        - none within the 80 µs window
+      * - 2 × (40 µm × 20 µm), two units
+        - 69.6 and 77.5
+      * - 2 × (40 µm × 20 µm), three units
+        - 57.9 and 65.7
+      * - Before this step
+        - 55.5 and 59.3
+
+   The fold sources are two 40 µm × 20 µm devices a side, and the vbp line
+   runs at three units with a reference stack twice their width. held_bias
+   then gives 40.9 to 65.7 µs over tt, slow and fast, and the start-up and
+   restart settle in 8.1 to 23.8 µs over 4 samples a corner (``signoff sim
+   signoff/corbit.toml startup held_bias --corner tt,slow,fast --schematic
+   --samples 4``).
+
+Loop and current
+   The pair's doubled gm raised the loop's crossover from about 65 kHz to 93
+   to 131 kHz, and the phase margin fell from 81° to 63.3 to 64.4° over the
+   three corners (``signoff sim signoff/corbit.toml loop --corner
+   tt,slow,fast --schematic``), still clear of 45°. The supply current at tt
+   rose from 21.1 to 26.4 µA: 2.5 µA in PM4, 1 µA more in the amplifier and
+   2 µA more in the vbp line (``current --corner tt --schematic``).
 
 Trim ladder
 -----------
