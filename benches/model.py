@@ -12,13 +12,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from corbit import ngspice  # noqa: E402
-from corbit.figures import device_noise, regulating  # noqa: E402
+from corbit.figures import regulating  # noqa: E402
 from corbit.measure import MeasureError, column, read_wrdata  # noqa: E402
 from corbit.procedure import TARGET_V, TrimError, pick_code  # noqa: E402
 from corbit.trimdeck import circuit, header, search  # noqa: E402
 from model.blocks import (BlockPlan, DiodeCurve, amplifier_offset, diode_ratio,  # noqa: E402
                           diode_tables, ladder_resistances, ladder_units, mirror_ratios,
-                          operating_gate, resistance)
+                          noise_record, operating_gate, resistance)
 from model.corbit_model import ROOM_C, CorbitModel  # noqa: E402
 
 # The diode sweep is nested in an even temperature sweep, which restarts the solver less often.
@@ -37,7 +37,6 @@ INPUT_STEP = 0.004
 RAMP_STEP = 0.02
 R1_UNITS = 13
 SAME_DIE_V = 1e-6
-NOISE_FLOOR_V = 1e-9       # devices that do not reach a node still report a few fV
 
 FORCED = {"pgate": "xdut.pgate", "va": "xdut.xcore.va", "vb": "xdut.xcore.vb",
           "vd1": "xdut.xcore.vd1", "vref": "vref", "ladtop": "xdut.ladtop", "vbe": "xdut.vbe",
@@ -235,34 +234,6 @@ def noise_control(record):
     return "\n".join(steps)
 
 
-def noise_record(folder):
-    """Integrated 0.1 to 10 Hz noise of each contributor at the node where it acts.
-
-    va and vb carry an error between the amplifier's inputs; vref is the output itself.
-    """
-    groups = {}
-    for node, _ in NOISE_NODES:
-        at = "output" if node == "vref" else "input"
-        for device, value in device_noise(read_wrdata(folder / f"noise_{node}.txt")).items():
-            if value < NOISE_FLOOR_V:
-                continue
-            if device.startswith("q"):
-                name = "diodes"
-            elif device.startswith("r"):
-                name = "resistors"
-            elif ".xtrim." in device or ".xtestmux." in device:
-                name = "switches"
-            elif device.startswith("m"):
-                name = "mirrors"
-            else:
-                raise MeasureError(f"noise of {device} at {node} belongs to no contributor")
-            key = f"{name}_{at}"
-            groups[key] = math.hypot(groups.get(key, 0.0), value)
-    amplifier = read_wrdata(folder / "noise_amplifier.txt")
-    groups["amplifier_input"] = float(np.real(column(amplifier, "inoise_total")[0]))
-    return {name: {"at": name.rsplit("_", 1)[1], "v_rms": value} for name, value in groups.items()}
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -285,7 +256,7 @@ def main():
         ngspice.run(deck("Corbit model: block noise", code, noise_control(record)), folder, "noise",
                     ["check_reading.txt", "noise_amplifier.txt"] + [f"noise_{n}.txt" for n, _ in NOISE_NODES])
         check_same_die(folder, readings, code)
-        record["noise"] = noise_record(folder)
+        record["noise"] = noise_record(folder, [name for name, _ in NOISE_NODES])
     (folder / "model.json").write_text(json.dumps(record, indent=1))
     model = CorbitModel(record)
 

@@ -1,9 +1,11 @@
 """Fits of the block runs: diodes, resistors and switches, mirrors and the amplifier's offset."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 
+from corbit.figures import device_noise
 from corbit.measure import MeasureError, column, read_wrdata
 
 BOLTZMANN = 1.380649e-23
@@ -321,3 +323,41 @@ def diode_tables(path, temps):
     volts = {name: column(table, vector).reshape(count, -1)
              for name, vector in (("va", "v(xdut.xcore.va)"), ("vd1", "v(xdut.xcore.vd1)"), ("vbe", "v(xdut.vbe)"))}
     return currents[0], volts
+
+
+# devices that do not reach a node still report a few fV
+NOISE_FLOOR_V = 1e-9
+
+
+def noise_group(device):
+    """Contributor of one device of a noise run (q.xdut.xcore.x90.qMODEL, m.xdut.xtrim.xn2.mMODEL)."""
+    if device.startswith("q"):
+        return "diodes"
+    if device.startswith("r"):
+        return "resistors"
+    if ".xtrim." in device or ".xtestmux." in device:
+        return "switches"
+    if device.startswith("m"):
+        return "mirrors"
+    raise MeasureError(f"noise of {device} belongs to no contributor")
+
+
+def noise_record(folder, nodes):
+    """Integrated 0.1 to 10 Hz noise of each contributor at the node where it acts.
+
+    Each node's run (noise_NODE.txt) holds every device's share. va and vb carry an
+    error between the amplifier's inputs, vref is the output itself, and the amplifier's
+    own noise is its input-referred total (noise_amplifier.txt). Shares of one
+    contributor add as powers.
+    """
+    groups = {}
+    for node in nodes:
+        at = "output" if node == "vref" else "input"
+        for device, value in device_noise(read_wrdata(Path(folder) / f"noise_{node}.txt")).items():
+            if value < NOISE_FLOOR_V:
+                continue
+            key = f"{noise_group(device)}_{at}"
+            groups[key] = math.hypot(groups.get(key, 0.0), value)
+    amplifier = read_wrdata(Path(folder) / "noise_amplifier.txt")
+    groups["amplifier_input"] = float(np.real(column(amplifier, "inoise_total")[0]))
+    return {name: {"at": name.rsplit("_", 1)[1], "v_rms": value} for name, value in groups.items()}

@@ -177,14 +177,18 @@ class CorbitModel:
         act at VREF directly.
         """
         record = self.die.get("noise")
-        if not record:
+        if not record or not isinstance(record, dict):
             raise MeasureError("the parameter record holds no noise runs")
         terms = self.terms(code, ROOM_C)
-        input_gain = float(terms["ptat_gain"]) + OFFSET_GAIN_VBE2
+        gains = {"input": float(terms["ptat_gain"]) + OFFSET_GAIN_VBE2, "output": 1.0}
         referred = {}
         for name, entry in record.items():
-            gain = input_gain if entry["at"] == "input" else 1.0
-            referred[name] = entry["v_rms"] * gain
+            if not isinstance(entry, dict) or entry.get("at") not in gains:
+                raise MeasureError(f"noise entry {name} does not say whether it acts at the input or the output")
+            value = entry.get("v_rms")
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise MeasureError(f"noise entry {name} has no rms voltage")
+            referred[name] = value * gains[entry["at"]]
         total = math.sqrt(sum(value ** 2 for value in referred.values()))
         return referred, total
 
