@@ -67,10 +67,14 @@ RUN ?= build/signoff/corbit
 plots: doc/corbit_core_layout.png
 	$(PYTHON) doc/plot_datasheet.py $(RUN) doc/plots
 
-# trimmed yield and TC spread from the model over 10,000 dice, outside CI;
-# it runs the model bench over 30 samples at tt first (about 4 minutes on 2 cores)
+# Trim headroom and TC tail from the model over 10,000 dice, with the model's TC beside
+# the trim bench's for each sample, outside CI. It runs the model bench on the nominal die
+# and over 30 samples at tt, and the trim bench over the same samples (about 8 minutes on
+# 2 cores). YIELD_RUNS can name runs made already, for example
+# YIELD_RUNS="--model build/signoff/corbit --trim build/signoff/corbit" for a whole run.
+YIELD_RUNS ?=
 yield: all
-	$(PYTHON) model/yield_prediction.py
+	$(PYTHON) model/yield_prediction.py $(YIELD_RUNS)
 
 # gm/ID tables quoted by the size comments
 gmid:
