@@ -370,12 +370,13 @@ Model
 ~~~~~
 
 The model (``model/corbit_model.py``) writes VREF(code, T) from the equation
-at the top of this sheet, with an offset term Vos · (K + 1/ln 8). Its
-parameters come from block runs of the same die inside one command bench:
-the diodes at forced currents and five temperatures, R1, R2 and the ladder
-between forced nodes at every code, the mirrors with forced drains and the
-amplifier's offset. It is compared with the transistors at the code that
-the production procedure picked on them.
+at the top of this sheet, with an offset term Vos · (K + 1/ln 8). Vos is the
+amplifier's offset plus VT ln(PM0/PM1), because PM0 feeds D0 and PM1 feeds
+D1 and R1. Its parameters come from block runs of the same die inside one
+command bench: the diodes at forced currents and five temperatures, R1, R2
+and the ladder between forced nodes at every code, the mirrors with forced
+drains and the amplifier's offset. It is compared with the transistors at
+the code that the production procedure picked on them.
 
 .. list-table::
    :header-rows: 1
@@ -386,17 +387,17 @@ the production procedure picked on them.
      - slow
      - fast
      - Source
-   * - Model against transistors, trimmed VREF at 27 C, 1.80 V, nominal die
+   * - Model against transistors, trimmed VREF at 27 C, 1.80 V, worst of 30 samples
      - ≤ 3 mV
-     - 0.055 mV
-     - 0.007 mV
-     - 0.122 mV
-     - model and extracted, model
-   * - The same over 30 samples, largest
-     -
-     - 0.25 mV
+     - 0.26 mV (median 0.070 mV)
      - 0.19 mV
      - 0.34 mV
+     - model and extracted, model
+   * - The same on the nominal die
+     -
+     - 0.058 mV
+     - 0.007 mV
+     - 0.122 mV
      - model and extracted, model
    * - Fitted diode ratio exp(ΔVBE / VT), 30 samples
      - 7.7 to 8.8 (project's own)
@@ -417,30 +418,63 @@ the production procedure picked on them.
      -
      - model
 
-In this run the model picked the transistors' code on all 90 samples. With
-``make yield``, run once on 2026-12-25, it drew 10,000 dice at tt from the
-sigmas of the fitted parameters over 30 samples (seed 1), trimmed each with
-the production procedure on its model readings, and judged it at 27 C and
-1.80 V and over −40 to 85 C.
+The tt figures of the agreement rows are from ``signoff sim
+signoff/corbit.toml model --corner tt --samples 30`` and ``--samples 0`` on
+2026-12-25, with the core extracted, and the slow and fast figures from the
+CI run. In both the model picked the transistors' code on every sample.
 
-.. list-table:: Predicted yield, model, tt, 10,000 dice
+Trim headroom and TC spread
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make yield`` draws 10,000 dice at tt around the nominal die and trims
+each with the production procedure on its model readings. The dice come
+from the joint covariance of six fitted parameters over the 30 samples of the
+model bench (VBE2 and ΔVBE at 5 µA, R2/R1, the ladder unit, PM2/PM1 and Vos),
+so that parameters which share a device (R2/R1 and the ladder unit share R1)
+keep their correlation. We do not take the 30 samples' σ as exact. Every σ is
+raised to its 95 % one-sided upper confidence bound, s · √(29 / χ²₀.₀₅,₂₉),
+which is 1.28 times the sample's σ.
+
+A die's trimmed error is capped at half a step at the trim point, so the
+±10 mV row cannot show a loss of yield there. What can fail is the trim
+range, so the headroom is given in σ at each end. At the low end code 15
+must still reach 1.200 V, and at the high end code 0 must. The TC tail is
+given against the specification's 150 ppm/C and the 40 ppm/C that the
+curvature-corrected core aims at.
+
+.. list-table:: Trim headroom and TC spread, model, tt, 10,000 dice (seed 1)
    :header-rows: 1
 
    * - Figure
      - Result
-   * - Trimmed yield, ±10 mV and ≤ 150 ppm/C
-     - 100.00 % (no die refused by the procedure)
-   * - Worst trimmed error
-     - 4.43 mV
+   * - Headroom of code 15 (VREF too low), model dice
+     - 7.7 σ
+   * - Headroom of code 0 (VREF too high), model dice
+     - 11.5 σ
+   * - The same from the 30 transistor searches, σ at its bound
+     - 7.9 σ and 11.1 σ
+   * - Dice refused by the procedure
+     - 0
+   * - TC, median and worst
+     - 64.0 and 131.6 ppm/C
+   * - Dice over 150 ppm/C
+     - 0 of 10,000
+   * - Dice over 40 ppm/C
+     - 9,627 of 10,000
    * - Untrimmed at code 8
-     - −0.71 mV mean, σ 4.75 mV, −19.5 to +18.4 mV
-   * - Temperature coefficient, median and worst
-     - 64.6 and 116.1 ppm/C
+     - −0.76 mV mean, σ 6.35 mV
    * - Codes picked (code: dice)
-     - 6: 29, 7: 1361, 8: 5980, 9: 2526, 10: 103, 11: 1
+     - 5: 4, 6: 182, 7: 1904, 8: 4714, 9: 2734, 10: 443, 11: 19
 
-The model has no supply term, so its yield is judged at 1.80 V only, and the
-dice are independent Gaussian draws around the nominal die.
+These figures are from ``python3 model/yield_prediction.py`` on the runs of
+the agreement rows above and on ``signoff sim signoff/corbit.toml trim
+--corner tt --samples 30`` of the same day. The model has no supply term,
+so it judges each die at 1.80 V only, and it covers mismatch at tt and no
+process spread.
+
+The same script prints the model's TC beside the trim bench's for every
+sample, both at the picked code and 1.80 V. At tt the model reads 0.97 to
+1.79 ppm/C above the transistors, on every sample.
 
 Logic
 ~~~~~
