@@ -50,22 +50,25 @@ class DiodeCurve:
     """
 
     def __init__(self, temps, currents, volts):
+        """currents are one list for every temperature, or one row for each."""
         temps = np.asarray(temps, dtype=float)
-        currents = np.asarray(currents, dtype=float)
         volts = np.asarray(volts, dtype=float)
-        if volts.shape != (temps.size, currents.size):
+        currents = np.asarray(currents, dtype=float)
+        if currents.ndim == 1:
+            currents = np.tile(currents, (temps.size, 1))
+        if volts.shape != currents.shape or volts.shape[0] != temps.size:
             raise MeasureError(f"diode table of shape {volts.shape} for {temps.size} temperatures "
-                               f"and {currents.size} currents")
-        if currents.size <= LOG_DEGREE or np.any(currents <= 0):
+                               f"and currents of shape {currents.shape}")
+        if currents.shape[1] <= LOG_DEGREE or np.any(currents <= 0) or not np.all(np.isfinite(currents)):
             raise MeasureError(f"the diode needs {LOG_DEGREE + 1} or more positive currents")
         if not np.all(np.isfinite(volts)):
             raise MeasureError("a diode voltage is not finite")
-        for row, temp in zip(volts, temps):
-            if np.any(np.diff(row) <= 0):
+        for row, flow, temp in zip(volts, currents, temps):
+            if np.any(np.diff(row) <= 0) or np.any(np.diff(flow) <= 0):
                 raise MeasureError(f"VBE does not rise with the current at {temp:g} C")
-        x = np.log(currents / I_REF)
         per_temp = []
-        for row, temp in zip(volts, temps):
+        for row, flow, temp in zip(volts, currents, temps):
+            x = np.log(flow / I_REF)
             fit = np.polyfit(x, row, LOG_DEGREE)
             worst = float(np.max(np.abs(np.polyval(fit, x) - row)))
             if worst > DIODE_RESIDUAL_V:
@@ -215,6 +218,8 @@ def ladder_resistances(plan, table):
 # PM1 is read within a factor of two of its operating current, clear of the leakage at the
 # ramp's top and of the start-up's release near 1 uA
 USEFUL_CURRENT = 2
+# drains of PM0, PM1, PM2 and the half-branch PM4, each held by a forcer with an ammeter
+MIRROR_DRAINS = ("va", "vb", "vref", "vd3")
 MIN_GATE_STEP = 1e-3
 NEAR_GATE = 0.05
 AMPLIFIER_LINEARITY = 0.05
@@ -229,7 +234,7 @@ def ramp_rows(plan, table, index):
     rows = plan.window(table, "on", index)
     off = plan.window(table, "off", index)
     currents = {node: float(np.mean(column(off, f"i(vmeter_{node})"))) - column(rows, f"i(vmeter_{node})")
-                for node in ("va", "vb", "vref")}
+                for node in MIRROR_DRAINS}
     currents["pgate"] = column(rows, "i(vmeter_pgate)")
     gate = column(rows, "v(set_pgate)")
     order = np.argsort(gate)
@@ -268,8 +273,8 @@ def operating_gate(plan, table, target_a):
 
 
 def mirror_ratios(plan, table, gate):
-    """PM0 / PM1 at the middle setting and PM2 / PM1 at each drain, with the gate at gate."""
-    pm0, pm2 = None, []
+    """PM0 / PM1 and PM4 / PM1 at the middle setting, PM2 / PM1 at each drain, with the gate at gate."""
+    pm0, pm4, pm2 = None, None, []
     for index in range(plan.drains.size):
         gates, currents = ramp_rows(plan, table, index)
         near, pm1 = steady_pm1(gates, currents, gate - NEAR_GATE, gate + NEAR_GATE)
@@ -279,7 +284,8 @@ def mirror_ratios(plan, table, gate):
         pm2.append(float(np.interp(gate, near, currents["vref"][rows] / pm1)))
         if index == plan.middle:
             pm0 = float(np.interp(gate, near, currents["va"][rows] / pm1))
-    return pm0, np.array(pm2)
+            pm4 = float(np.interp(gate, near, currents["vd3"][rows] / pm1))
+    return pm0, np.array(pm2), pm4
 
 
 def amplifier_offset(plan, table, gate):
@@ -307,10 +313,11 @@ def amplifier_offset(plan, table, gate):
     return float(offset)
 
 
-def diode_tables(path, temps):
-    """D0, D1 and D2 voltages against the forced current, from one sweep nested in temperature.
+def diode_tables(path, temps, nodes):
+    """Node voltages against the forced current, from one sweep nested in temperature.
 
-    Returns the currents and, for each diode, a table of volts by temperature and current.
+    nodes maps a name to its vector. Returns the swept currents and, for each name, a
+    table of volts by temperature and current.
     """
     table = read_wrdata(path)
     sweep = column(table, "i-sweep")
@@ -320,10 +327,36 @@ def diode_tables(path, temps):
     currents = sweep.reshape(count, -1)
     if not np.allclose(currents, currents[0], rtol=1e-9, atol=0):
         raise MeasureError(f"{path} sweeps other currents at some temperature")
-    volts = {name: column(table, vector).reshape(count, -1)
-             for name, vector in (("va", "v(xdut.xcore.va)"), ("vd1", "v(xdut.xcore.vd1)"), ("vbe", "v(xdut.vbe)"))}
+    volts = {name: column(table, vector).reshape(count, -1) for name, vector in nodes.items()}
     return currents[0], volts
 
+
+def shunt_resistances(table):
+    """Rp, Rs3 and Rc from a run with D0 and D3 off and vb at vd1, so that R1 carries nothing.
+
+    The vb forcer takes back what Rc brings from vd3, and the vd3 forcer feeds Rs3 and Rc.
+    """
+    va, vd3, vb = (column(table, f"v(xdut.xcore.{node})")[0] for node in ("va", "vd3", "vb"))
+    rc_current = -column(table, "i(vmeter_vb)")[0]
+    return {"rp_ohm": float(resistance(va, 0.0, column(table, "i(vmeter_va)")[0])),
+            "rc_ohm": float(resistance(vd3, vb, rc_current)),
+            "rs3_ohm": float(resistance(vd3, 0.0, column(table, "i(vmeter_vd3)")[0] - rc_current))}
+
+
+def diode_currents(swept, volts, temps, d3_share, conductance, shunts):
+    """Each diode's own current in the diode sweep, by temperature and sweep point.
+
+    D0 and D3 get the forced current (D3 a share of it) plus the cancelling conductances,
+    less Rp, Rs3 and Rc at their fitted values (shunts, temperature fits). vb follows vd1
+    in the sweep, so D1 and D2 take the forced current as it is.
+    """
+    temps = np.asarray(temps, dtype=float)[:, None]
+    rp, rs3, rc = (at_temperature(shunts[name], temps) for name in ("rp", "rs3", "rc"))
+    forced = np.tile(np.asarray(swept, dtype=float), (temps.size, 1))
+    rc_current = (volts["vd3"] - volts["vb"]) * (conductance["rc"] - 1 / rc)
+    return {"d0": forced + volts["va"] * (conductance["rp"] - 1 / rp),
+            "d1": forced, "d2": forced,
+            "d3": d3_share * forced + volts["vd3"] * (conductance["rs3"] - 1 / rs3) + rc_current}
 
 # devices that do not reach a node still report a few fV
 NOISE_FLOOR_V = 1e-9

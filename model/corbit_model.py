@@ -1,16 +1,24 @@
-"""Corbit's trimmed reference as an equation, with every parameter taken from block runs.
+"""Corbit's trimmed reference as equations, with every parameter taken from block runs.
 
-    VREF(code, T) = VBE2(T) + (R2 + Rladder(code) + Ron(code, T)) / R1 * dVBE(T) * (PM2 / PM1)
-                    + Vos * (K + 1 / ln 8)
+PM2 mirrors PM1's current I1 into the output branch:
 
-K is the PTAT gain (R2 + Rladder + Ron) / R1 * PM2 / PM1. dVBE is D0 against the eight D1
-at the core's current, which solves I = dVBE(I) / R1, and VBE2 is D2 at that current times
-PM2 / PM1. Vos is the amplifier's input offset plus PM0 against PM1 referred to the input.
+    VREF(code, T) = VBE2(PM2/PM1 I1) + (R2 + Rladder(code) + Ron(code, T)) PM2/PM1 I1
+
+I1 is set by the core loop. The amplifier holds vb at va plus its offset Vamp, and the
+curvature branches load va and vb:
+
+    va  = VBE0(PM0/PM1 I1 - va / Rp)
+    vd3 = VBE3(PM4/PM1 I1 - vd3 / Rs3 - Ic),   Ic = (vd3 - vb) / Rc
+    vb  = va + Vamp = VBE1(IR1) + R1 IR1,      IR1 = I1 + Ic
+
+Rp takes a VBE-proportional share of D0's current, which sets the slope. Rs3 takes most
+of PM4's current, so D3 runs on a current affine in T, and VBE3 - VBE0 carries a T ln T
+part that Rc feeds into vb (the curvature current Ic).
 """
 
 import json
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -21,7 +29,8 @@ from model.blocks import KELVIN, DiodeCurve, at_temperature, ladder_units, tempe
 
 ROOM_C = 27.0
 TC_TEMPS = np.arange(-40.0, 85.0 + 1e-9, 5.0)
-OFFSET_GAIN_VBE2 = 1.0 / math.log(8)
+DIODES = ("d0", "d1", "d2", "d3")
+RESISTORS = ("r1", "r2", "rp", "rs3", "rc")
 
 
 @dataclass
@@ -33,14 +42,39 @@ class Deviation:
     """
     vbe2_v: float = 0.0
     delta_vbe_v: float = 0.0
+    vbe3_v: float = 0.0
     r2_relative: float = 0.0
     unit_relative: float = 0.0
+    rp_relative: float = 0.0
+    rs3_relative: float = 0.0
+    rc_relative: float = 0.0
     mirror_relative: float = 0.0
+    pm4_relative: float = 0.0
     vos_v: float = 0.0
 
 
 def ptat(temp_c):
     return (np.asarray(temp_c, dtype=float) + KELVIN) / (ROOM_C + KELVIN)
+
+
+def loaded_diode(curve, supply, conductance, temp_c, shift=0.0):
+    """V at a node where a diode and a conductance to ground share a supply current.
+
+    Solves VBE(I) + shift = (supply - I) / G for the diode's current I by Newton's method,
+    each step kept between a tenth of I and halfway to the supply.
+    """
+    supply = np.asarray(supply, dtype=float)
+    resistance = 1 / np.asarray(conductance, dtype=float)
+    current = supply / 2
+    for _ in range(60):
+        error = curve.voltage(current, temp_c) + shift - (supply - current) * resistance
+        new = current - error / (curve.slope(current, temp_c) / current + resistance)
+        new = np.clip(new, current / 10, current + (supply - current) / 2)
+        done = np.all(np.abs(new - current) < 1e-13 * supply)
+        current = new
+        if done:
+            return curve.voltage(current, temp_c) + shift
+    raise MeasureError("a diode node did not settle")
 
 
 class CorbitModel:
@@ -50,15 +84,13 @@ class CorbitModel:
         self.die = die
         self.deviation = deviation or Deviation()
         temps = np.asarray(die["diode_temps"], dtype=float)
-        currents = np.asarray(die["diode_currents"], dtype=float)
-        self.d0 = DiodeCurve(temps, currents, die["vbe"]["d0"])
-        self.d1 = DiodeCurve(temps, currents, die["vbe"]["d1"])
-        self.d2 = DiodeCurve(temps, currents, die["vbe"]["d2"])
+        diodes = die["diodes"]
+        self.d0, self.d1, self.d2, self.d3 = (
+            DiodeCurve(temps, diodes[name]["currents"], diodes[name]["volts"]) for name in DIODES)
 
         # resistors, switches, mirrors and the amplifier, read at fewer temperatures
         blocks = np.asarray(die["block_temps"], dtype=float)
-        self.r1 = temperature_fit(blocks, die["r1_ohm"], 2)
-        self.r2 = temperature_fit(blocks, die["r2_ohm"], 2)
+        self.resistors = {name: temperature_fit(blocks, die[f"{name}_ohm"], 2) for name in RESISTORS}
         ladder = np.asarray(die["ladder_ohm"], dtype=float)
         if ladder.shape != (blocks.size, len(CODES)):
             raise MeasureError(f"the ladder table has shape {ladder.shape}, not "
@@ -66,6 +98,7 @@ class CorbitModel:
         self.ladder = [temperature_fit(blocks, ladder[:, code], 2) for code in CODES]
         self.unit = temperature_fit(blocks, ladder[:, CODES[-1]] / ladder_units(CODES[-1]), 2)
         self.pm0 = temperature_fit(blocks, die["pm0_ratio"], 2)
+        self.pm4 = temperature_fit(blocks, die["pm4_ratio"], 2)
         drains = np.asarray(die["pm2_drains"], dtype=float)
         ratios = np.asarray(die["pm2_ratio"], dtype=float)
         if drains.shape != ratios.shape or drains.shape[0] != blocks.size:
@@ -78,17 +111,22 @@ class CorbitModel:
     # block parameters at a temperature
 
     def delta_vbe(self, current, temp_c):
+        """D0 against the eight D1 at equal currents."""
         return (self.d0.voltage(current, temp_c) - self.d1.voltage(current, temp_c)
                 + self.deviation.delta_vbe_v * ptat(temp_c))
 
     def vbe2(self, current, temp_c):
         return self.d2.voltage(current, temp_c) + self.deviation.vbe2_v * ptat(temp_c)
 
+    def resistor_ohm(self, name, temp_c):
+        relative = getattr(self.deviation, f"{name}_relative", 0.0)
+        return at_temperature(self.resistors[name], temp_c) * (1 + relative)
+
     def r1_ohm(self, temp_c):
-        return at_temperature(self.r1, temp_c)
+        return self.resistor_ohm("r1", temp_c)
 
     def r2_ohm(self, temp_c):
-        return at_temperature(self.r2, temp_c) * (1 + self.deviation.r2_relative)
+        return self.resistor_ohm("r2", temp_c)
 
     def rladder_ohm(self, code, temp_c):
         units = np.vectorize(ladder_units)(code)
@@ -110,44 +148,99 @@ class CorbitModel:
         slope = at_temperature(self.pm2_slope, temp_c)
         return (level + slope * (np.asarray(drain_v) - 1.2)) * (1 + self.deviation.mirror_relative)
 
+    def pm4_ratio(self, temp_c):
+        return at_temperature(self.pm4, temp_c) * (1 + self.deviation.pm4_relative)
+
+    def amplifier_offset(self, temp_c):
+        return at_temperature(self.offset, temp_c) + self.deviation.vos_v
+
+    # the core loop
+
+    def core_nodes(self, current, temp_c):
+        """va, vb, vd3 and the branch currents for a PM1 current, with the loop closed on va and vb."""
+        rp = self.resistor_ohm("rp", temp_c)
+        rs3 = self.resistor_ohm("rs3", temp_c)
+        rc = self.resistor_ohm("rc", temp_c)
+        va = loaded_diode(self.d0, at_temperature(self.pm0, temp_c) * current, 1 / rp, temp_c,
+                          self.deviation.delta_vbe_v * ptat(temp_c))
+        vb = va + self.amplifier_offset(temp_c)
+        vd3 = loaded_diode(self.d3, self.pm4_ratio(temp_c) * current + vb / rc, 1 / rs3 + 1 / rc, temp_c,
+                           self.deviation.vbe3_v * ptat(temp_c))
+        curvature = (vd3 - vb) / rc
+        return {"va": va, "vb": vb, "vd3": vd3, "rp_current": va / rp, "rs3_current": vd3 / rs3,
+                "pm4_current": self.pm4_ratio(temp_c) * current,
+                "curvature_current": curvature, "r1_current": current + curvature}
+
+    def loop_error(self, current, temp_c):
+        """D1 and R1 at their current, against vb: zero where the loop settles."""
+        nodes = self.core_nodes(current, temp_c)
+        r1_current = nodes["r1_current"]
+        if np.any(r1_current <= 0):
+            raise MeasureError("R1 carries no current")
+        return self.d1.voltage(r1_current, temp_c) + self.r1_ohm(temp_c) * r1_current - nodes["vb"]
+
     def core_current(self, temp_c):
-        """Branch current of D0 and D1, from I = dVBE(I) / R1."""
-        current = np.full(np.shape(temp_c), 5e-6, dtype=float)
-        for _ in range(50):
-            new = self.delta_vbe(current, temp_c) / self.r1_ohm(temp_c)
-            if np.any(new <= 0):
-                raise MeasureError("dVBE is not positive, so the core has no PTAT current")
-            done = np.all(np.abs(new - current) < 1e-12 * np.abs(new))
-            current = new
-            if done:
-                return current
+        """PM1's current I1 at which the loop settles, by the secant method."""
+        shape = np.shape(temp_c)
+        low, high = np.full(shape, 4e-6), np.full(shape, 6e-6)
+        error_low, error_high = self.loop_error(low, temp_c), self.loop_error(high, temp_c)
+        for _ in range(60):
+            if np.any(error_high == error_low):
+                break
+            new = high - error_high * (high - low) / (error_high - error_low)
+            new = np.clip(new, 0.2 * high, 5 * high)
+            low, error_low = high, error_high
+            high, error_high = new, self.loop_error(new, temp_c)
+            if np.all(np.abs(high - low) < 1e-12 * np.abs(high)):
+                return high
+        if np.all(np.abs(error_high) < 1e-12):
+            return high
         raise MeasureError("the core current did not settle")
 
     def equivalent_offset(self, current, temp_c):
-        """Amplifier offset plus PM0 against PM1, both as a voltage between va and vb."""
-        pm0 = at_temperature(self.pm0, temp_c)
-        mirrors = self.d0.voltage(pm0 * current, temp_c) - self.d0.voltage(current, temp_c)
-        return at_temperature(self.offset, temp_c) + mirrors + self.deviation.vos_v
+        """Amplifier offset plus PM0 against PM1, as a voltage between va and vb."""
+        rp = self.resistor_ohm("rp", temp_c)
+        matched = loaded_diode(self.d0, current, 1 / rp, temp_c)
+        mirrors = loaded_diode(self.d0, at_temperature(self.pm0, temp_c) * current, 1 / rp, temp_c) - matched
+        return self.amplifier_offset(temp_c) + mirrors
 
     # the equation
 
     def terms(self, code, temp_c):
         """Every term of VREF(code, T), by name."""
         current = self.core_current(temp_c)
-        delta_vbe = self.delta_vbe(current, temp_c)
+        nodes = self.core_nodes(current, temp_c)
         r1 = self.r1_ohm(temp_c)
         r_out = self.r2_ohm(temp_c) + self.rladder_ohm(code, temp_c) + self.ron_ohm(code, temp_c)
-        vos = self.equivalent_offset(current, temp_c)
         vref = np.full(np.broadcast(r_out, temp_c).shape, 1.2)
-        # PM2's ratio depends on its drain, VREF, so the equation is solved a few times
-        for _ in range(4):
+        # PM2's ratio depends on its drain, VREF
+        for _ in range(30):
             ratio = self.mirror_ratio(temp_c, vref)
-            gain = r_out / r1 * ratio
-            vbe2 = self.vbe2(current * ratio, temp_c)
-            vref = vbe2 + gain * delta_vbe + vos * (gain + OFFSET_GAIN_VBE2)
-        return {"vref": vref, "vbe2": vbe2, "ptat_gain": gain, "delta_vbe": delta_vbe,
-                "core_current": current, "mirror_ratio": ratio, "vos": vos, "r1": r1,
-                "r_out": r_out}
+            output = current * ratio
+            vbe2 = self.vbe2(output, temp_c)
+            new = vbe2 + r_out * output
+            done = np.all(np.abs(new - vref) < 1e-10)
+            vref = new
+            if done:
+                break
+        else:
+            raise MeasureError("VREF did not settle against PM2's drain")
+        return {"vref": vref, "vbe2": vbe2, "ptat_gain": r_out / r1 * ratio,
+                "delta_vbe": self.delta_vbe(current, temp_c), "core_current": current,
+                "mirror_ratio": ratio, "vos": self.equivalent_offset(current, temp_c), "r1": r1,
+                "r_out": r_out, **nodes}
+
+    def offset_gain(self, code, temp_c=ROOM_C, step=1e-4):
+        """dVREF / dVos, how an error between the amplifier's inputs reaches VREF."""
+        kept = self.deviation
+        try:
+            volts = []
+            for sign in (1, -1):
+                self.deviation = replace(kept, vos_v=kept.vos_v + sign * step)
+                volts.append(float(self.vref(code, temp_c)))
+        finally:
+            self.deviation = kept
+        return (volts[0] - volts[1]) / (2 * step)
 
     def vref(self, code, temp_c=ROOM_C):
         return self.terms(code, temp_c)["vref"]
@@ -171,16 +264,15 @@ class CorbitModel:
 
         The densities come from .noise runs of the blocks, so from the kit's own noise
         models, and ngspice integrates them. Those runs hold pgate, so va and vb carry the
-        noise of D0, D1, R1, PM0 and PM1 as the loop sees it, an error between the
-        amplifier's inputs, which reaches VREF with the offset gain K + 1/ln 8. The
-        amplifier's noise is read at its input. D2, R2, the ladder, its switches and PM2
-        act at VREF directly.
+        noise of D0, D1, D3, R1, the curvature resistors, PM0, PM1 and PM4 as the loop
+        sees it, an error between the amplifier's inputs, which reaches VREF with the
+        model's own dVREF/dVos (about K + 1/ln 8). The amplifier's noise is read at its
+        input. D2, R2, the ladder, its switches and PM2 act at VREF directly.
         """
         record = self.die.get("noise")
         if not record or not isinstance(record, dict):
             raise MeasureError("the parameter record holds no noise runs")
-        terms = self.terms(code, ROOM_C)
-        gains = {"input": float(terms["ptat_gain"]) + OFFSET_GAIN_VBE2, "output": 1.0}
+        gains = {"input": self.offset_gain(code), "output": 1.0}
         referred = {}
         for name, entry in record.items():
             if not isinstance(entry, dict) or entry.get("at") not in gains:
