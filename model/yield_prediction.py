@@ -36,9 +36,14 @@ TRIM_SUPPLY = 1.80
 PARAMETERS = {
     "vbe2_5ua_mv": ("vbe2_v", 1e-3, False),
     "delta_vbe_5ua_mv": ("delta_vbe_v", 1e-3, False),
+    "vbe3_1ua_mv": ("vbe3_v", 1e-3, False),
     "r2_over_r1": ("r2_relative", 1.0, True),
     "ladder_unit_ratio": ("unit_relative", 1.0, True),
+    "rp_over_r1": ("rp_relative", 1.0, True),
+    "rs3_over_r1": ("rs3_relative", 1.0, True),
+    "rc_over_r1": ("rc_relative", 1.0, True),
     "mirror_ratio": ("mirror_relative", 1.0, True),
+    "pm4_ratio": ("pm4_relative", 1.0, True),
     "vos_mv": ("vos_v", 1e-3, False),
 }
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -245,9 +250,9 @@ def worst_difference(rows):
 
 # runs
 
-def simulate(bench, samples, out, jobs):
+def simulate(bench, samples, out, jobs, schematic):
     command = ["signoff", "sim", "signoff/corbit.toml", bench, "--corner", "tt", "--samples", str(samples),
-               "-j", str(jobs), "--out", str(out)]
+               "-j", str(jobs), "--out", str(out)] + (["--schematic"] if schematic else [])
     print("$ " + " ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL)
     if done.returncode != 0:
@@ -322,12 +327,13 @@ def main(argv=None):
     parser.add_argument("--nominal", type=Path, help="run folder of the model bench on the nominal die at tt")
     parser.add_argument("--model", type=Path, help="run folder of the model bench over 30 samples")
     parser.add_argument("--trim", type=Path, help="run folder of the trim bench over 30 samples")
+    parser.add_argument("--schematic", action="store_true", help="simulate the schematic core, not the extracted one")
     parser.add_argument("-j", "--jobs", type=int, default=2)
     args = parser.parse_args(argv)
 
-    nominal = args.nominal or simulate("model", 0, args.out / "nominal", args.jobs)
-    model_run = args.model or simulate("model", SAMPLES, args.out / "model", args.jobs)
-    trim_run = args.trim or simulate("trim", SAMPLES, args.out / "trim", args.jobs)
+    nominal = args.nominal or simulate("model", 0, args.out / "nominal", args.jobs, args.schematic)
+    model_run = args.model or simulate("model", SAMPLES, args.out / "model", args.jobs, args.schematic)
+    trim_run = args.trim or simulate("trim", SAMPLES, args.out / "trim", args.jobs, args.schematic)
 
     folders = sample_folders(model_run, "model")
     model = load(nominal_record(nominal))

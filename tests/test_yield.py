@@ -16,9 +16,14 @@ MODEL_LOG = """code = {code}
 model_code = {model_code}
 vbe2_5ua_mv = {vbe2}
 delta_vbe_5ua_mv = {delta_vbe}
+vbe3_1ua_mv = {vbe3}
 r2_over_r1 = {r2}
 ladder_unit_ratio = {unit}
+rp_over_r1 = {rp}
+rs3_over_r1 = {rs3}
+rc_over_r1 = {rc}
 mirror_ratio = {mirror}
+pm4_ratio = {pm4}
 vos_mv = {vos}
 model_tc_ppm = {tc}
 """
@@ -62,8 +67,11 @@ def write_samples(run, values, bench="model", template=MODEL_LOG, where=WHERE):
 def model_figures(k, code=8, tc=60.0):
     # vos falls as the mirror ratio rises, as when PM1 is the strong device of the three
     return {"code": code, "model_code": code, "vbe2": 721.8 + 0.1 * (k % 3 - 1), "delta_vbe": 54.6 + 0.01 * (k % 2),
-            "r2": 7.69 * (1 + 0.002 * ((k % 5) - 2)), "unit": 1 + 0.001 * ((k % 4) - 1.5),
-            "mirror": 0.978 * (1 + 0.004 * math.sin(k)), "vos": -0.5 * math.sin(k) + 0.1 * math.cos(3 * k), "tc": tc}
+            "vbe3": 679.6 + 0.05 * math.cos(k), "r2": 7.69 * (1 + 0.002 * ((k % 5) - 2)),
+            "unit": 1 + 0.001 * ((k % 4) - 1.5), "rp": 81.4 * (1 + 0.002 * math.sin(2 * k)),
+            "rs3": 40.7 * (1 + 0.003 * math.cos(5 * k)), "rc": 11.1 * (1 + 0.005 * math.sin(7 * k)),
+            "mirror": 0.978 * (1 + 0.004 * math.sin(k)), "pm4": 0.5 * (1 + 0.004 * math.cos(2 * k)),
+            "vos": -0.5 * math.sin(k) + 0.1 * math.cos(3 * k), "tc": tc}
 
 
 def test_sample_deviations_known_answer(tmp_path):
@@ -71,8 +79,8 @@ def test_sample_deviations_known_answer(tmp_path):
     rows = sample_deviations(write_samples(tmp_path, values))
     assert rows.shape == (30, len(PARAMETERS))
     mirror = np.array([v["mirror"] for v in values])
-    assert rows[:, 4] == pytest.approx(mirror / mirror.mean() - 1, abs=1e-12)
-    assert rows[:, 5] == pytest.approx([v["vos"] * 1e-3 for v in values], abs=1e-12)
+    assert rows[:, 8] == pytest.approx(mirror / mirror.mean() - 1, abs=1e-12)
+    assert rows[:, 10] == pytest.approx([v["vos"] * 1e-3 for v in values], abs=1e-12)
     assert rows[:, 0] == pytest.approx([v["vbe2"] * 1e-3 for v in values], abs=1e-12)
 
 
@@ -208,7 +216,7 @@ def test_judge_trims_each_die_on_its_own_readings():
     model = CorbitModel(synthetic_record())
     # the third die's R2 is 3 % high, which moves its untrimmed VREF up and its code down
     rows = np.zeros((3, len(PARAMETERS)))
-    rows[2, 2] = 0.03
+    rows[2, 3] = 0.03
     dice = judge(model, rows)
     ideal = model.trimmed_code()
     assert dice["code"][:2] == [ideal, ideal]
