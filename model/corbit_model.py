@@ -185,16 +185,15 @@ class CorbitModel:
         low, high = np.full(shape, 4e-6), np.full(shape, 6e-6)
         error_low, error_high = self.loop_error(low, temp_c), self.loop_error(high, temp_c)
         for _ in range(60):
-            if np.any(error_high == error_low):
-                break
-            new = high - error_high * (high - low) / (error_high - error_low)
-            new = np.clip(new, 0.2 * high, 5 * high)
+            # a point already on its root has error_high == error_low and stays put
+            with np.errstate(divide="ignore", invalid="ignore"):
+                slope = np.where(error_high == error_low, np.inf, (error_high - error_low) / (high - low))
+            new = np.clip(high - error_high / slope, 0.2 * high, 5 * high)
             low, error_low = high, error_high
             high, error_high = new, self.loop_error(new, temp_c)
-            if np.all(np.abs(high - low) < 1e-12 * np.abs(high)):
+            # the nodes are solved to about 1e-13 of their current, so the error floor is near 1e-12 V
+            if np.all((np.abs(high - low) < 1e-10 * np.abs(high)) | (np.abs(error_high) < 1e-11)):
                 return high
-        if np.all(np.abs(error_high) < 1e-12):
-            return high
         raise MeasureError("the core current did not settle")
 
     def equivalent_offset(self, current, temp_c):
