@@ -71,7 +71,8 @@ plots: doc/corbit_core_layout.png
 # the trim bench's for each sample, outside CI. It runs the model bench on the nominal die
 # and over 30 samples at tt, and the trim bench over the same samples (about 8 minutes on
 # 2 cores). YIELD_RUNS can name runs made already, for example
-# YIELD_RUNS="--model build/signoff/corbit --trim build/signoff/corbit" for a whole run.
+# YIELD_RUNS="--model build/signoff/corbit --trim build/signoff/corbit" for a whole run,
+# or ask for the schematic core with YIELD_RUNS=--schematic.
 YIELD_RUNS ?=
 yield: all
 	$(PYTHON) model/yield_prediction.py $(YIELD_RUNS)
