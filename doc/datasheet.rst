@@ -448,14 +448,37 @@ excursion is a dip below the new level, deepest 0.1 µs after the change.
 Model
 ~~~~~
 
-The model (``model/corbit_model.py``) writes VREF(code, T) from the equation
-at the top of this sheet, with an offset term Vos · (K + 1/ln 8). Vos is the
-amplifier's offset plus VT ln(PM0/PM1), because PM0 feeds D0 and PM1 feeds
-D1 and R1. Its parameters come from block runs of the same die inside one
-command bench: the diodes at forced currents and five temperatures, R1, R2
-and the ladder between forced nodes at every code, the mirrors with forced
-drains and the amplifier's offset. It is compared with the transistors at
-the code that the production procedure picked on them.
+The model (``model/corbit_model.py``) writes VREF(code, T) as the circuit
+does. PM2 mirrors PM1's current I1 into the output branch, so VREF =
+VBE2(PM2/PM1 · I1) + (R2 + Rladder + Ron) · PM2/PM1 · I1. The loop sets I1:
+the amplifier holds vb at va plus its offset, with these loads on its inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Equation
+   * - va
+     - va = VBE0(PM0/PM1 · I1 − va/Rp)
+   * - vd3
+     - vd3 = VBE3(PM4/PM1 · I1 − vd3/Rs3 − Ic), with Ic = (vd3 − vb)/Rc
+   * - vb
+     - vb = va + Vamp = VBE1(I1 + Ic) + R1 · (I1 + Ic)
+
+Rp takes a VBE-proportional share of D0's current, which puts the zero
+slope at 1.200 V. D3 runs on what Rs3 leaves of PM4's current, which is
+affine in T, so VBE3 − VBE0 carries a T ln T part, and Rc feeds it into vb as
+the curvature current Ic. On the nominal die at tt and 27 C, Rp takes
+0.82 µA, D3 carries 1.23 µA and Ic is −271 nA (it flows from vb into vd3).
+
+Every parameter comes from block runs of the same die inside one command
+bench. The diodes are swept at forced currents and five temperatures, with
+most of Rp, Rs3 and Rc cancelled by conductances and the rest taken out with
+their fitted values. R1, R2, Rp, Rs3, Rc and the ladder at every code are
+read between forced nodes. The mirrors PM0, PM2 and PM4 against PM1 are read
+with forced drains, and the amplifier's offset with its inputs forced. The
+model is compared with the transistors at the code that the production
+procedure picked on them.
 
 .. list-table::
    :header-rows: 1
@@ -468,58 +491,73 @@ the code that the production procedure picked on them.
      - Source
    * - Model against transistors, trimmed VREF at 27 C, 1.80 V, worst of 30 samples
      - ≤ 3 mV
-     - 0.26 mV (median 0.070 mV)
-     - 0.19 mV
-     - 0.34 mV
-     - model and extracted, model
+     - 0.099 mV
+     - 0.163 mV
+     - 0.105 mV
+     - model and schematic, model
+   * - The same, median of 30 samples
+     -
+     - 0.053 mV
+     - 0.118 mV
+     - 0.026 mV
+     - model and schematic, model
    * - The same on the nominal die
      -
-     - 0.058 mV
-     - 0.007 mV
-     - 0.122 mV
-     - model and extracted, model
+     - 0.053 mV
+     -
+     -
+     - model and schematic, model
    * - Fitted diode ratio exp(ΔVBE / VT), 30 samples
      - 7.7 to 8.8 (project's own)
+     - 8.20 to 8.31
      - 8.20 to 8.30
-     - 8.20 to 8.29
-     - 8.21 to 8.31
+     - 8.20 to 8.32
      - model, model
+   * - Curvature current Ic at 27 C, 30 samples
+     -
+     - −275 to −267 nA
+     - −254 to −246 nA
+     - −308 to −298 nA
+     - model
    * - PTAT gain K, nominal die
      -
-     - 8.75
+     - 8.82
      -
      -
      - model
    * - Equivalent input offset, σ over 30 samples
      -
-     - 0.46 mV
-     -
-     -
+     - 0.21 mV
+     - 0.21 mV
+     - 0.21 mV
      - model
 
-The tt figures of the agreement rows are from ``signoff sim
-signoff/corbit.toml model --corner tt --samples 30`` and ``--samples 0`` on
-2026-12-25, with the core extracted, and the slow and fast figures from the
-CI run. In both the model picked the transistors' code on every sample.
+These figures are from ``signoff sim signoff/corbit.toml model --corner C
+--samples 30 --schematic`` at each corner and ``--samples 0`` at tt, run on
+2026-12-25 with the curvature-corrected core as a schematic, because its
+layout was not drawn yet. The model picked the transistors' code on all 90
+samples. With seven D1 (the planted fault, applied to a copy of the project)
+the same run at tt fitted a diode ratio of 7.16 to 7.25 on all 30 samples,
+outside the row's window, while the model still agreed within 0.16 mV.
 
 Trim headroom and TC spread
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make yield`` draws 10,000 dice at tt around the nominal die and trims
 each with the production procedure on its model readings. The dice come
-from the joint covariance of six fitted parameters over the 30 samples of the
-model bench (VBE2 and ΔVBE at 5 µA, R2/R1, the ladder unit, PM2/PM1 and Vos),
-so that parameters which share a device (R2/R1 and the ladder unit share R1)
-keep their correlation. We do not take the 30 samples' σ as exact. Every σ is
-raised to its 95 % one-sided upper confidence bound, s · √(29 / χ²₀.₀₅,₂₉),
-which is 1.28 times the sample's σ.
+from the joint covariance of eleven fitted parameters over the 30 samples of
+the model bench (VBE2, ΔVBE and VBE3, R2, the ladder unit, Rp, Rs3 and Rc
+against R1, PM2/PM1, PM4/PM1 and Vos), so that parameters which share a
+device keep their correlation. The resistor ratios all share R1, for
+example, and correlate by 0.4 to 0.8. We do not take the 30 samples' σ as
+exact. Every σ is raised to its 95 % one-sided upper confidence bound,
+s · √(29 / χ²₀.₀₅,₂₉), which is 1.28 times the sample's σ.
 
 A die's trimmed error is capped at half a step at the trim point, so the
 ±10 mV row cannot show a loss of yield there. What can fail is the trim
 range, so the headroom is given in σ at each end. At the low end code 15
 must still reach 1.200 V, and at the high end code 0 must. The TC tail is
-given against the specification's 150 ppm/C and the 40 ppm/C that the
-curvature-corrected core aims at.
+given against the specification's 150 ppm/C and the project's 40 ppm/C.
 
 .. list-table:: Trim headroom and TC spread, model, tt, 10,000 dice (seed 1)
    :header-rows: 1
@@ -527,33 +565,34 @@ curvature-corrected core aims at.
    * - Figure
      - Result
    * - Headroom of code 15 (VREF too low), model dice
-     - 7.7 σ
+     - 15.4 σ
    * - Headroom of code 0 (VREF too high), model dice
-     - 11.5 σ
+     - 22.1 σ
    * - The same from the 30 transistor searches, σ at its bound
-     - 7.9 σ and 11.1 σ
+     - 15.1 σ and 21.7 σ
    * - Dice refused by the procedure
      - 0
    * - TC, median and worst
-     - 64.0 and 131.6 ppm/C
+     - 7.4 and 42.7 ppm/C
    * - Dice over 150 ppm/C
      - 0 of 10,000
    * - Dice over 40 ppm/C
-     - 9,627 of 10,000
+     - 1 of 10,000
    * - Untrimmed at code 8
-     - −0.76 mV mean, σ 6.35 mV
+     - +0.42 mV mean, σ 3.23 mV
    * - Codes picked (code: dice)
-     - 5: 4, 6: 182, 7: 1904, 8: 4714, 9: 2734, 10: 443, 11: 19
+     - 7: 1115, 8: 7911, 9: 974
 
-These figures are from ``python3 model/yield_prediction.py`` on the runs of
-the agreement rows above and on ``signoff sim signoff/corbit.toml trim
---corner tt --samples 30`` of the same day. The model has no supply term,
-so it judges each die at 1.80 V only, and it covers mismatch at tt and no
-process spread.
+These figures are from ``python3 model/yield_prediction.py`` on the
+schematic runs of the agreement rows above and on ``signoff sim
+signoff/corbit.toml trim --corner tt --samples 30 --schematic`` of the same
+day. The model has no supply term, so it judges each die at 1.80 V only,
+and it covers mismatch at tt and no process spread.
 
 The same script prints the model's TC beside the trim bench's for every
-sample, both at the picked code and 1.80 V. At tt the model reads 0.97 to
-1.79 ppm/C above the transistors, on every sample.
+sample, both at the picked code and 1.80 V. At tt the model reads 0.2 to
+2.0 ppm/C from the transistors on every sample, above on some dice and
+below on others (the trim bench's TC over 30 samples is 3.4 to 22.1 ppm/C).
 
 Logic
 ~~~~~
