@@ -9,11 +9,16 @@ share all four nets, model and length become one device with their summed width,
 nf and junction geometry. Devices with every terminal on one net (dummies) are
 dropped. Capacitors and every other device are kept as extracted. The subcircuit
 takes the schematic's name and port order.
+
+Magic writes the capacitors in another order on every extraction of the same
+layout, and ngspice's results then move with the order in which it loads the
+matrix. Every device and capacitor is therefore sorted and renamed, so that one
+GDS always gives the same netlist.
 """
 
+import math
 import re
 import sys
-from collections import OrderedDict
 from pathlib import Path
 
 JUNCTIONS = ("ad", "as", "pd", "ps")
@@ -45,8 +50,8 @@ def ports(schematic, cell):
 
 
 def reduce(lines, cell, port_names):
-    body = []
-    fingers = OrderedDict()
+    devices, capacitors = [], []
+    fingers = {}
     seen = set()
     inside = done = False
     for row, line in enumerate(lines, start=1):
@@ -71,7 +76,8 @@ def reduce(lines, cell, port_names):
         if keyword.startswith("c"):
             if len(nets) != 3:
                 raise NetlistError(f"line {row}: capacitor without two nets and a value")
-            body.append(f"{words[0]} {nets[0]} {nets[1]} {nets[2]}")
+            first, second = sorted(nets[:2])
+            capacitors.append((first, second, number(nets[2]), nets[2]))
             seen.update(nets[:2])
             continue
         if not keyword.startswith("x"):
@@ -81,7 +87,7 @@ def reduce(lines, cell, port_names):
             continue
         seen.update(nets)
         if "fet" not in model:
-            body.append(" ".join([words[0], *nets, model, *(f"{k}={v}" for k, v in values.items())]))
+            devices.append(" ".join([*nets, model, *(f"{k}={v}" for k, v in sorted(values.items()))]))
             continue
         if len(nets) != 4:
             raise NetlistError(f"line {row}: a transistor with {len(nets)} nets")
@@ -102,13 +108,15 @@ def reduce(lines, cell, port_names):
         raise NetlistError(f"ports {absent} are on no device or capacitor of the extraction")
 
     out = [f".subckt {cell} {' '.join(port_names)}"]
-    for index, ((model, length, drain, gate, source, bulk), group) in enumerate(fingers.items()):
-        width = sum(number(values["w"]) for values in group)
-        junctions = " ".join(f"{key}={sum(number(values[key]) for values in group):.6g}"
+    for index, ((model, length, drain, gate, source, bulk), group) in enumerate(sorted(fingers.items())):
+        width = math.fsum(number(values["w"]) for values in group)
+        junctions = " ".join(f"{key}={math.fsum(number(values[key]) for values in group):.6g}"
                              for key in JUNCTIONS)
         out.append(f"xm{index} {drain} {gate} {source} {bulk} {model} w={width:.6g} l={length} "
                    f"nf={len(group)} {junctions}")
-    out += body
+    out += [f"xd{index} {line}" for index, line in enumerate(sorted(devices))]
+    out += [f"c{index} {first} {second} {text}"
+            for index, (first, second, _, text) in enumerate(sorted(capacitors))]
     out.append(f".ends {cell}")
     return out
 
