@@ -8,6 +8,8 @@ from pathlib import Path
 
 import gdstk
 
+import checks
+
 GRID = 0.005
 
 # GDS layer and datatype, from the kit's Magic GDS style
@@ -306,43 +308,45 @@ def draw_powerdown(library):
     return cell, pads
 
 
-# Mirror pairs of each row: three devices, three pairs a row each. Every triple of
-# pair positions sums to 12, the centre of 0 to 8, so PM0, PM1 and PM2 all have
-# their centroid at the middle of the array in x and in y. Rows 3 and 4 are
-# rows 1 and 0 turned end for end.
-MIRROR_ROWS = [
-    {"va": (0, 4, 8), "vb": (1, 5, 6), "vref": (2, 3, 7)},
-    {"va": (1, 5, 6), "vb": (2, 3, 7), "vref": (0, 4, 8)},
-    {"va": (2, 3, 7), "vb": (0, 4, 8), "vref": (1, 5, 6)},
-    {"va": (2, 3, 7), "vb": (1, 5, 6), "vref": (0, 4, 8)},
-    {"va": (0, 4, 8), "vb": (2, 3, 7), "vref": (1, 5, 6)},
-]
+# Mirror pairs of each row: three devices, three pairs a row each, on one of the
+# triples (0, 4, 8), (1, 5, 6) and (2, 3, 7). The six rows give each device each
+# triple twice, so PM0, PM1 and PM2 hold every place equally often and share their
+# first and second moments in x and in y.
+TRIPLES = [(0, 4, 8), (1, 5, 6), (2, 3, 7)]
+MIRROR_ROWS = [dict(zip(("va", "vb", "vref"), (TRIPLES[a], TRIPLES[b], TRIPLES[c])))
+               for a, b, c in ((0, 1, 2), (1, 2, 0), (2, 0, 1), (2, 1, 0), (0, 2, 1), (1, 0, 2))]
+MIRROR_DEVICES = {"va": "PM0", "vb": "PM1", "vref": "PM2"}
 
 
 def draw_mirrors(library):
-    """PM0 to PM2 in five rows of 10 um fingers, with PM3 as one more column on the middle rows."""
+    """PM0 to PM2 in six rows of 8.335 um fingers, with PM3 beside the four middle rows."""
     cell = gdstk.Cell("corbit_core_mirrors")
     library.add(cell)
     pads = {}
 
-    finger, length = 10.0, 6.0
+    # 36 fingers of 8.335 make 300.06 um, within LVS's 1 % of the schematic's 300
+    finger, length = 8.335, 6.0
     pitch = length + STRIP
     pairs = 9
     columns = 2 * pairs + 2
-    sense_rows = (1, 2, 3)
+    sense_rows = (1, 2, 3, 4)
+    sense_finger = 7.5
 
     # Every p-diffusion must lie within 15 um of an n-tap, so ntap strips run
     # across the gaps above rows 1 and 3, and the poly stops at them: rows 0
-    # and 1, rows 2 and 3 and row 4 each have their own stripes and pgate bar.
+    # and 1, rows 2 and 3 and rows 4 and 5 each have their own stripes and pgate bar.
     tap_gap = 0.34 + RING + 0.19 + 0.17 + GATE_CONTACT
     x0, y0 = 3.4, 3.3
     row_y = [y0]
-    for gap in (BAR_GAP, tap_gap, BAR_GAP, tap_gap):
+    for gap in (BAR_GAP, tap_gap, BAR_GAP, tap_gap, BAR_GAP):
         row_y.append(row_y[-1] + finger + gap)
     top = row_y[-1] + finger
     taps = [row_y[1] + finger + 0.34, row_y[3] + finger + 0.34]
 
-    sense_strip = x0 + (columns + 1) * pitch
+    # PM3 is an island of its own after each middle row, shorter than the row
+    island_x = x0 + columns * pitch + STRIP + 0.27
+    sense_gate = island_x + STRIP
+    sense_strip = sense_gate + length
     column_x = sense_strip + 1.4
     ring_right = column_x + 3.9
     width = ring_right + RING + 0.18 + 1.5
@@ -367,17 +371,21 @@ def draw_mirrors(library):
         cuts(cell, "licon", 2.18 + 0.2, ty + 0.165, ring_right - 0.2, ty + 0.335)
 
     # rows: outer VDD strip, dummy, nine drain-sharing pairs, dummy, VDD strip, then PM3 on the middle rows
-    tracks = {"VDD": 0.6, "va": 3.1, "vb": 5.6, "vref": 8.1}
+    tracks = {"VDD": 0.3, "va": 2.35, "vb": 4.4, "vref": 6.45}
+    places = {device: [] for device in MIRROR_DEVICES.values()}
     for row, assignment in enumerate(MIRROR_ROWS):
         y = row_y[row]
-        owner = {pair: net for net, places in assignment.items() for pair in places}
+        owner = {pair: net for net, spots in assignment.items() for pair in spots}
         items = ["VDD", length, "VDD"]
         for pair in range(pairs):
             items += [length, owner[pair], length, "VDD"]
+            for gate in (1 + 2 * pair, 2 + 2 * pair):
+                places[MIRROR_DEVICES[owner[pair]]].append((gate_x(gate) + length / 2, y + finger / 2))
         items += [length, "VDD"]
+        strips, _, row_end = segment(cell, "p", x0, y, finger, items)
         if row in sense_rows:
-            items += [length, "isense"]
-        strips, _, _ = segment(cell, "p", x0, y, finger, items)
+            strips += segment(cell, "p", island_x, y, sense_finger, ["VDD", length, "isense"])[0]
+            rect(cell, "psdm", row_end, y - IMPLANT, island_x, y + sense_finger + IMPLANT)
         for net, sx0, sx1 in strips:
             if net in tracks:
                 ty = y + tracks[net]
@@ -401,9 +409,8 @@ def draw_mirrors(library):
     groups = [
         ((0, 1), row_y[0] + finger + GATE_CONTACT, (row_y[0] - GATE_CONTACT - 0.17, 1.68 + RING)),
         ((2, 3), row_y[2] + finger + GATE_CONTACT, (row_y[2] - GATE_CONTACT - 0.17, taps[0] + RING)),
-        ((4,), row_y[4] - GATE_CONTACT - 0.17, (top + GATE_CONTACT, ring_top)),
+        ((4, 5), row_y[4] + finger + GATE_CONTACT, (row_y[4] - GATE_CONTACT - 0.17, taps[1] + RING)),
     ]
-    sense_gate = gate_x(columns)
     for members, contact, (dummy_contact, dummy_edge) in groups:
         low, high = row_y[members[0]], row_y[members[-1]] + finger
         for column in range(columns):
@@ -419,7 +426,7 @@ def draw_mirrors(library):
         sense = [row for row in members if row in sense_rows]
         if sense:
             strap_end = sense_gate + length - 0.5
-            sense_low, sense_high = row_y[sense[0]], row_y[sense[-1]] + finger
+            sense_low, sense_high = row_y[sense[0]], row_y[sense[-1]] + sense_finger
             rect(cell, "poly", sense_gate, min(sense_low - 0.13, contact), sense_gate + length,
                  max(sense_high + 0.13, contact + 0.17))
             gate_bar(cell, sense_gate, sense_gate + length, contact, metal=(sense_gate, strap_end))
@@ -427,7 +434,7 @@ def draw_mirrors(library):
     rect(cell, "met1", pgate_x, groups[0][1] - 0.03, pgate_x + 0.6, top + 0.4)
 
     # PM3 drain runs up its strip to the top
-    sx = strip_x(columns + 1)
+    sx = sense_strip
     rect(cell, "met1", sx, row_y[sense_rows[0]], sx + STRIP, top + 0.4)
 
     # pads: signals along the top, supplies on both rings
@@ -450,7 +457,7 @@ def draw_mirrors(library):
         pad(cell, pads, "VSS", px, 0.3, px + 3.0, 3.3, landing=(0.45, 0.45, width - 0.45, 0.95))
         pad(cell, pads, "VSS", px, height - 3.3, px + 3.0, height - 0.3,
             landing=(0.45, height - 0.95, width - 0.45, height - 0.45))
-    return cell, pads
+    return cell, pads, places
 
 
 def draw_amp(library):
@@ -785,6 +792,7 @@ PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 # block margin and landing pads
 EDGE = 0.3
 PAD = 1.5
+RISER = 1.5
 
 
 def kit_cell(library, name):
@@ -894,29 +902,22 @@ def draw_diodes(library):
 
     pads = {"VSS": [], "va": [], "vd1": [], "vbe": []}
     top, bottom = height - EDGE, EDGE
-    riser = PAD / 2
 
-    # risers to the top edge: D0 in the middle, D1 from both top corners
-    cx, cy = centre((low_c + high_c) // 2, (low_r + high_r) // 2)
-    via_on_emitter((low_c + high_c) // 2, (low_r + high_r) // 2, riser)
-    rect(cell, "met2", cx - riser, cy - riser, cx + riser, top)
-    pads["va"].append((cx - riser, top - PAD, cx + riser, top))
-    for column in (low_c, high_c):
-        cx, cy = centre(column, high_r)
-        via_on_emitter(column, high_r, riser)
-        rect(cell, "met2", cx - riser, cy - riser, cx + riser, top)
-        pads["vd1"].append((cx - riser, top - PAD, cx + riser, top))
-
-    # D2 down to the bottom edge
+    # D0 up to the top edge, D1 from its lower right corner and D2 down to the
+    # bottom. D0's and D1's risers are wide, because they carry the core current.
+    middle = ((low_c + high_c) // 2, (low_r + high_r) // 2)
     d2_row = next(r for r, line in enumerate(PNP_PLAN) if "2" in line)
-    d2_column = PNP_PLAN[d2_row].index("2")
-    cx, cy = centre(d2_column, d2_row)
-    via_on_emitter(d2_column, d2_row, riser)
-    rect(cell, "met2", cx - riser, bottom, cx + riser, cy + riser)
-    pads["vbe"].append((cx - riser, bottom, cx + riser, bottom + PAD))
+    d2 = (PNP_PLAN[d2_row].index("2"), d2_row)
+    risers = [("va", middle, top, RISER), ("vd1", (high_c, low_r), bottom, RISER), ("vbe", d2, bottom, PAD / 2)]
+    for net, place, edge, size in risers:
+        cx, cy = centre(*place)
+        via_on_emitter(*place, size)
+        rect(cell, "met2", cx - size, min(cy - size, edge), cx + size, max(cy + size, edge))
+        land = (top - PAD, top) if edge == top else (bottom, bottom + PAD)
+        pads[net].append((cx - size, land[0], cx + size, land[1]))
 
     # VSS pads on dummy emitters clear of the risers
-    taken = {(d2_column, 0)} | {(c, rows - 1) for c in range(low_c, high_c + 1)}
+    taken = {(place[0], 0 if edge == bottom else rows - 1) for _, place, edge, _ in risers}
     for row in (0, rows - 1):
         for column in range(columns):
             if (column, row) in taken:
@@ -938,10 +939,13 @@ UNIT_LENGTH = UNIT_BODY + 2 * UNIT_HEAD
 UNIT_SLOTS = (0.265, 0.975, 1.685, 2.395)
 SLOT = (0.19, 2.0)
 UNIT_LI = 2.16
-UNIT_MET1 = (0.02, 0.06, 2.83, 2.105)  # bottom head, unit coordinates
-# 0.48 of poly between units (poly.9) in both directions
+# met1 of the bottom head, unit coordinates; it stops where the body starts
+UNIT_MET1 = (0.02, 0.06, 2.83, UNIT_HEAD)
+# 0.48 of poly between units (poly.9) across a row; rows are further apart to
+# leave room for R1's channels between their heads
+BAND_GAP = 2.0
 UNIT_PITCH_X = UNIT_WIDTH + 0.48
-UNIT_PITCH_Y = UNIT_LENGTH + 0.48
+UNIT_PITCH_Y = UNIT_LENGTH + BAND_GAP
 
 RING_GAP = 0.6
 RING_WIDTH = 0.6
@@ -949,29 +953,28 @@ PSDM_OVER_TAP = 0.125
 ARRAY_ORIGIN = EDGE + PSDM_OVER_TAP + RING_WIDTH + RING_GAP
 CORNER_PAD = 3.2
 
-# rows from the bottom, with R2 units as 2, R1 units as the letters a to m in
-# series order and dummies (both ends on VSS) as dots
-# R1's 13 units sit on a lattice that is symmetric about both axes of the
-# array, so R1 and R2 share their centroid. Row 2 gives up two units to dummies.
-# R1 ends at m, whose top head is the one in the top row free of R2's met2.
+# Rows from the bottom, with R2 units as 2, R1 units as the letters a to m in
+# series order and dummies (both ends on VSS) as dots. R1's lattice and the
+# two extra dummies are symmetric about the middle of the array, so R1 and R2
+# share their centroid. R1 enters at the top of a and leaves at the bottom of m.
 RES_PLAN = [
-    ".222a2222222b2222222c222.",
-    ".2222222e2222222d2222222.",
-    "..22f2222222g2222222h22..",
-    ".2222222j2222222i2222222.",
-    ".222k2222222m2222222l222.",
+    ".22222222222m2222222222..",
+    ".22222d22222e22222l22222.",
+    ".22222c22f22g22h22k22222.",
+    ".22222b22222i22222j22222.",
+    "..2222222222a22222222222.",
 ]
 R1_UNITS = "abcdefghijklm"
 
-# column of the met2 run that takes a chain from row r to row r + 1
-R2_TURNS = {0: 23, 1: 1, 2: 23}
-R1_TURNS = {0: 18, 1: 0, 2: 21, 3: 6}
-
-# R1 runs on two met2 tracks over the bodies of its own row, reached from a
-# bottom head by a met1 stub up to the lower track, from a top head down to the upper
-TRACK = {"bottom": 3.7, "top": 6.46}
-TRACK_HALF = 0.5
-JUMPER_HALF = 0.75
+# Distances from the body edge of a head: R2 crosses an R1 unit in met3 on the
+# inner lane, and R1's channels (met2 and met3) start at CHANNEL_FROM and reach
+# into the gap between the rows. A band holds two channels, one over each row
+# of heads, so that two R1 links can pass each other.
+LANE = (0.15, 0.85)
+CHANNEL_FROM = 1.15
+CHANNEL_SPACE = 0.3
+# x of R2's met2 runs from one row to the next, past the row ends over the ring
+SIDE = (0.45, 1.45)
 
 
 def mirror(box, width=None, height=None):
@@ -999,8 +1002,28 @@ def head_box(row, column, side, layer):
     return x + x0, y + y0, x + x1, y + y1
 
 
-def column_centre(column):
-    return unit_origin(0, column)[0] + UNIT_WIDTH / 2
+def outward(row, side, near, far):
+    """y span from near to far measured out of a head from its body edge."""
+    x, y = unit_origin(row, 0)
+    if side == "top":
+        edge = y + UNIT_HEAD + UNIT_BODY
+        return edge + near, edge + far
+    edge = y + UNIT_HEAD
+    return edge - far, edge - near
+
+
+def band_heads(band):
+    """(row, side) of the lower and the upper heads of a band; band k lies under row k."""
+    return (band - 1, "top"), (band, "bottom")
+
+
+def channel(band, upper):
+    """y span of a band's channel over its lower or its upper heads."""
+    (low_row, _), (high_row, _) = band_heads(band)
+    middle = (unit_origin(low_row, 0)[1] + UNIT_LENGTH + unit_origin(high_row, 0)[1]) / 2
+    if upper:
+        return middle + CHANNEL_SPACE / 2, outward(high_row, "bottom", CHANNEL_FROM, CHANNEL_FROM)[0]
+    return outward(low_row, "top", CHANNEL_FROM, CHANNEL_FROM)[0], middle - CHANNEL_SPACE / 2
 
 
 def draw_unit(cell, x, y):
@@ -1041,31 +1064,80 @@ def ptap_ring(cell, x0, y0, x1, y1, width):
     rect(cell, "psdm", x0 - PSDM_OVER_TAP, y0 - PSDM_OVER_TAP, x1 + PSDM_OVER_TAP, y1 + PSDM_OVER_TAP)
 
 
-def res_chains(plan):
-    """Units of R1 and R2 in series order, each with the head it is entered by and left by.
+FLIP = {"bottom": "top", "top": "bottom"}
 
-    R2 runs along the rows, turning at their ends, and its units in a row are
-    joined head to head, so a row of R2 is entered at the bottom and its sides
-    alternate. R1 is joined over the bodies and alternates sides throughout.
-    """
-    flip = {"bottom": "top", "top": "bottom"}
+
+def r1_chain(plan):
+    """R1's units in series order as (row, column, entry side), each entered in the band
+    that the one before it leaves by, the first from the top of the array."""
     found = {mark: (row, line.index(mark))
              for row, line in enumerate(plan) for mark in line if mark in R1_UNITS}
     if sorted(found) != sorted(R1_UNITS):
         raise SystemExit("every R1 unit must appear once in the plan")
-    chains = {"1": [], "2": []}
-    for index, mark in enumerate(R1_UNITS):
-        side = "bottom" if index % 2 == 0 else "top"
-        chains["1"].append((*found[mark], side, flip[side]))
-    for row, line in enumerate(plan):
-        columns = [column for column, mark in enumerate(line) if mark == "2"]
-        if row % 2:
+    chain = []
+    band = len(plan)
+    for mark in R1_UNITS:
+        row, column = found[mark]
+        if band == row + 1:
+            side = "top"
+        elif band == row:
+            side = "bottom"
+        else:
+            raise SystemExit(f"R1 unit {mark} has no head in band {band}")
+        chain.append((row, column, side))
+        band = row if side == "top" else row + 1
+    return chain
+
+
+def r2_rows(plan):
+    """R2's units row by row from the top, each row as [(column, entry side)].
+
+    A row is entered at its top heads from the end where the row above left off,
+    and its units are joined head to head, so their sides alternate.
+    """
+    rows = []
+    end = "left"
+    for row in reversed(range(len(plan))):
+        columns = [column for column, mark in enumerate(plan[row]) if mark == "2"]
+        if end == "right":
             columns.reverse()
-        side = "bottom"
+        side = "top"
+        units = []
         for column in columns:
-            chains["2"].append((row, column, side, flip[side]))
-            side = flip[side]
-    return chains
+            units.append((column, side))
+            side = FLIP[side]
+        rows.append((row, units))
+        end = "left" if end == "right" else "right"
+    return rows
+
+
+def band_of(row, side):
+    return row + 1 if side == "top" else row
+
+
+def assign_channels(links):
+    """Pick a channel for each R1 link so that no two links of a band touch.
+
+    links: [(band, (column, upper), (column, upper))]; upper tells which row of
+    heads of the band a head is in. A link holds its channel from one head's
+    column to the other's, and the other channel at each head that it must cross.
+    """
+    choices = []
+    for band in sorted({link[0] for link in links}):
+        members = [link for link in links if link[0] == band]
+        for pick in range(2 ** len(members)):
+            held = []
+            for index, (_, (c1, u1), (c2, u2)) in enumerate(members):
+                upper = bool(pick >> index & 1)
+                held.append((upper, min(c1, c2), max(c1, c2)))
+                held += [(not upper, c, c) for c, u in ((c1, u1), (c2, u2)) if u != upper]
+            if all(a[0] != b[0] or a[2] < b[1] or b[2] < a[1]
+                   for index, a in enumerate(held) for b in held[index + 1:]):
+                choices += [(link, bool(pick >> index & 1)) for index, link in enumerate(members)]
+                break
+        else:
+            raise SystemExit(f"R1's links in band {band} cannot be laid in two channels")
+    return choices
 
 
 def draw_resistors(library):
@@ -1086,12 +1158,12 @@ def draw_resistors(library):
     ring = EDGE + PSDM_OVER_TAP
     ptap_ring(cell, ring, ring, width - ring, height - ring, RING_WIDTH)
 
-    def head_via(row, column, side, half=None):
-        left, bottom, right, top = head_box(row, column, side, "met1")
-        if half is not None:
-            centre = column_centre(column)
-            left, right = centre - half, centre + half
-        return via(cell, left, bottom, right, top)
+    def head_via(row, column, side):
+        return via(cell, *head_box(row, column, side, "met1"))
+
+    def head_x(column):
+        left, _, right, _ = head_box(0, column, "bottom", "met1")
+        return left, right
 
     def bridge(row, column, side):
         """li and met1 from a head to the same head of the next unit to the right."""
@@ -1100,64 +1172,77 @@ def draw_resistors(library):
         left, bottom, right, top = head_box(row, column, side, "met1")
         rect(cell, "met1", right, bottom, right + 0.52, top)
 
-    def jumper(start, end, column):
-        """met2 from one head to another, along the head rows and up a column."""
-        a = head_via(*start, JUMPER_HALF)
-        b = head_via(*end, JUMPER_HALF)
-        centre = column_centre(column)
-        left, right = centre - JUMPER_HALF, centre + JUMPER_HALF
-        rect(cell, "met2", min(a[0], left), a[1], max(a[2], right), a[3])
-        rect(cell, "met2", left, min(a[1], b[1]), right, max(a[3], b[3]))
-        rect(cell, "met2", min(b[0], left), b[1], max(b[2], right), b[3])
+    def skip(row, left, right, side):
+        """met3 on the inner lane from one head over an R1 head to the next."""
+        low, high = outward(row, side, *LANE)
+        for column in (left, right):
+            x0, x1 = head_x(column)
+            via_stack(cell, "met1", "met3", x0, low, x1, high)
+        rect(cell, "met3", head_x(left)[0], low, head_x(right)[1], high)
 
-    def stub(row, column, side):
-        """met1 from a head into the body to its track, and a via up to met2."""
-        centre = column_centre(column)
-        track = unit_origin(row, column)[1] + TRACK[side]
-        left, bottom, right, top = head_box(row, column, side, "met1")
-        if side == "bottom":
-            rect(cell, "met1", centre - TRACK_HALF, top - 0.1, centre + TRACK_HALF, track + TRACK_HALF)
-        else:
-            rect(cell, "met1", centre - TRACK_HALF, track - TRACK_HALF, centre + TRACK_HALF, bottom + 0.1)
-        via(cell, centre - TRACK_HALF, track - TRACK_HALF, centre + TRACK_HALF, track + TRACK_HALF)
-        return centre, track
-
-    def run(a, b):
-        (xa, ya), (xb, yb) = a, b
-        rect(cell, "met2", min(xa, xb) - TRACK_HALF, min(ya, yb) - TRACK_HALF,
-             max(xa, xb) + TRACK_HALF, max(ya, yb) + TRACK_HALF)
-
-    chains = res_chains(RES_PLAN)
-
-    # R2, head to head
-    for (row, column, _, out), (row2, column2, entry, _) in zip(chains["2"], chains["2"][1:]):
-        if row == row2:
-            if out != entry or abs(column2 - column) not in (1, 2):
-                raise SystemExit(f"R2 cannot join ({row}, {column}) to ({row2}, {column2})")
+    # R2 along the rows, head to head
+    r2 = r2_rows(RES_PLAN)
+    for row, units in r2:
+        for (column, side), (column2, side2) in zip(units, units[1:]):
+            out = FLIP[side]
             if abs(column2 - column) == 1:
                 bridge(row, min(column, column2), out)
+            elif abs(column2 - column) == 2 and RES_PLAN[row][(column + column2) // 2] in R1_UNITS:
+                skip(row, min(column, column2), max(column, column2), out)
             else:
-                left = head_via(row, min(column, column2), out)
-                right = head_via(row, max(column, column2), out)
-                rect(cell, "met2", left[0], left[1], right[2], right[3])
-        elif out == "top" and entry == "bottom" and column == column2:
-            left, bottom, right, top = head_box(row, column, "top", "li")
-            rect(cell, "li", left, top, right, top + 0.48)
-            left, bottom, right, top = head_box(row, column, "top", "met1")
-            rect(cell, "met1", left, top, right, top + 0.6)
-        else:
-            jumper((row, column, out), (row2, column2, entry), R2_TURNS[row])
+                raise SystemExit(f"R2 cannot join ({row}, {column}) to ({row}, {column2})")
 
-    # R1 over the bodies
-    for (row, column, _, out), (row2, column2, entry, _) in zip(chains["1"], chains["1"][1:]):
-        a, b = stub(row, column, out), stub(row2, column2, entry)
-        if row == row2:
-            run(a, b)
-        else:
-            turn = column_centre(R1_TURNS[row])
-            run(a, (turn, a[1]))
-            run((turn, a[1]), (turn, b[1]))
-            run((turn, b[1]), b)
+    # R2 from row to row: straight across the band where the row below starts
+    # under the end of the row above, else along the band and past the row ends
+    for (row, units), (row2, units2) in zip(r2, r2[1:]):
+        column, side = units[-1]
+        column2, side2 = units2[0]
+        out = FLIP[side]
+        if out == "bottom" and column == column2:
+            _, _, _, top = head_box(row2, column2, "top", "met1")
+            left, bottom, right, _ = head_box(row, column, "bottom", "met1")
+            rect(cell, "met1", left, top, right, bottom)
+            continue
+        if out != "top" or column not in (column2, ) or column not in (1, columns - 2):
+            raise SystemExit(f"R2 cannot turn from row {row} to row {row2}")
+        side_x = SIDE if column == 1 else (width - SIDE[1], width - SIDE[0])
+        spans = []
+        for head_row, band in ((row, row + 1), (row2, row2 + 1)):
+            low, high = channel(band, upper=False)
+            head_via(head_row, column, "top")
+            x0, x1 = head_x(column)
+            rect(cell, "met2", min(x0, side_x[0]), low, max(x1, side_x[1]), high)
+            spans += [low, high]
+        rect(cell, "met2", side_x[0], min(spans), side_x[1], max(spans))
+
+    # R1 along the bands, head to head
+    chain = r1_chain(RES_PLAN)
+    links = []
+    for (row, column, side), (row2, column2, side2) in zip(chain, chain[1:]):
+        band = band_of(row, FLIP[side])
+        if band in (0, rows):
+            raise SystemExit(f"R1 link in the outer band {band}")
+        links.append((band, (column, row == band), (column2, row2 == band)))
+    for (band, *heads), upper in assign_channels(links):
+        low, high = channel(band, upper)
+        columns_used = [column for column, _ in heads]
+        left, right = head_x(min(columns_used))[0], head_x(max(columns_used))[1]
+        via_stack(cell, "met2", "met3", left, low, right, high)
+        for column, head_upper in heads:
+            row = band if head_upper else band - 1
+            side = "bottom" if head_upper else "top"
+            head_via(row, column, side)
+            near = outward(row, side, CHANNEL_FROM, CHANNEL_FROM)[0]
+            x0, x1 = head_x(column)
+            if head_upper != upper:
+                # the strip crosses the other channel; its via2 stop short of the
+                # link's own, which a second array would overlap
+                low, high = channel(band, upper)
+                far = high if head_upper else low
+                rect(cell, "met2", x0, min(near, far), x1, max(near, far))
+                rect(cell, "met3", x0, min(near, far), x1, max(near, far))
+                edge = high + 0.1 if head_upper else low - 0.1
+                cuts(cell, "via2", x0 + 0.085, min(near, edge) + 0.085, x1 - 0.085, max(near, edge) - 0.085)
 
     # dummies to the ring
     ring_inner = ring + RING_WIDTH
@@ -1176,22 +1261,22 @@ def draw_resistors(library):
                 else:
                     bridge(row, column, side)
 
-    # pads: chain ends run to the nearer edge, VSS at the corners
+    # pads: R2 and R1 enter at the top edge and leave at the bottom
     pads = {"VSS": [], "vb": [], "vd1": [], "vref": [], "ladtop": []}
-    top_edge = height - EDGE
-    for net, chain, index in (("vref", "2", 0), ("vb", "1", 0), ("ladtop", "2", -1), ("vd1", "1", -1)):
-        row, column, entry, out = chains[chain][index]
-        side = entry if index == 0 else out
-        if row == 0 and side == "bottom":
-            left, bottom, right, top = head_via(row, column, side)
-            pads[net].append(rect(cell, "met2", left, EDGE, right, top))
-        elif row == rows - 1 and side == "top":
-            left, bottom, right, top = head_via(row, column, side)
-            pads[net].append(rect(cell, "met2", left, bottom, right, top_edge))
-        elif row == rows - 1:
-            left, bottom, right, top = head_via(row, column, side, JUMPER_HALF)
-            rect(cell, "met2", left, bottom, right, top_edge)
-            pads[net].append((left, top_edge - PAD, right, top_edge))
+    (first_row, (first_column, first_side)), (last_row, (last_column, last_side)) = \
+        (r2[0][0], r2[0][1][0]), (r2[-1][0], r2[-1][1][-1])
+    ends = [("vref", first_row, first_column, first_side), ("ladtop", last_row, last_column, FLIP[last_side]),
+            ("vb", chain[0][0], chain[0][1], chain[0][2]), ("vd1", chain[-1][0], chain[-1][1], FLIP[chain[-1][2]])]
+    for net, row, column, side in ends:
+        # the pad keeps clear of the inner lane, where R2 may cross in met3
+        left, bottom, right, top = head_via(row, column, side)
+        clear = outward(row, side, CHANNEL_FROM, CHANNEL_FROM)[0]
+        if row == rows - 1 and side == "top":
+            rect(cell, "met2", left, bottom, right, height - EDGE)
+            pads[net].append((left, clear, right, height - EDGE))
+        elif row == 0 and side == "bottom":
+            rect(cell, "met2", left, EDGE, right, top)
+            pads[net].append((left, EDGE, right, clear))
         else:
             raise SystemExit(f"{net} has no way out from ({row}, {column}) {side}")
 
@@ -1218,12 +1303,18 @@ def draw_resistors(library):
 #
 # Blocks keep met3 and met4 free. Each net of the core gets one horizontal met4
 # track, and each pad that the net uses gets a met3 stub straight up or down to
-# that track. The placement and the tracks below are chosen by hand; the script
-# only refuses a plan in which two stubs or two tracks of different nets touch.
+# that track. vd1 is the exception: R1's end and the D1 emitters are joined by
+# one wide met3 strap under the blocks, so that its resistance, which is in
+# series with R1, stays near an ohm. The placement and the tracks below are
+# chosen by hand; the script only refuses a plan in which two stubs or two
+# tracks of different nets touch.
 
 WIRE = 0.5          # met3 stubs and met4 tracks
-POWER_WIRE = 1.2
 WIRE_SPACE = 0.3
+# The core current flows through va, vb and vd1 between the amplifier's inputs
+# and the diodes, so these nets get wide stubs and tracks with many vias.
+WIDTH = {"VDD": 1.2, "VSS": 1.2, "va": 1.5, "vb": 1.5, "vd1": 2.0}
+STRAPS = ["vd1"]
 
 PORTS = ["VDD", "VSS", "PD", "vbn", "vbnc", "vbp", "vbpc", "amp_out", "pgate", "vref",
          "ladtop", "vbe", "isense"]
@@ -1248,40 +1339,66 @@ def place(top, cell, x, y, flip=False):
 
 
 def overlaps(a, b, space):
+    space -= 1e-6
     return (a[0] < b[2] + space and b[0] < a[2] + space
             and a[1] < b[3] + space and b[1] < a[3] + space)
 
 
-def wire(top, pads, tracks, width):
+def band(start, nets):
+    """Tracks stacked upwards from start, each as wide as its net's wire, a space apart."""
+    tracks = {}
+    y = start
+    for net in nets:
+        half = WIDTH.get(net, WIRE) / 2
+        tracks[net] = y + half
+        y += 2 * half + WIRE_SPACE
+    return tracks
+
+
+def wire(top, pads, tracks):
     """Stubs from every (net, pad) to the net's track, and the tracks themselves."""
     stubs = []
     spans = {}
     for net, (x0, y0, x1, y1) in pads:
         x = snap((x0 + x1) / 2)
         y = snap((y0 + y1) / 2)
-        half = WIRE / 2
+        half = min(WIDTH.get(net, WIRE), x1 - x0) / 2
         track = tracks[net]
         via_stack(top, "met2", "met3", x - half, y - half, x + half, y + half)
         stub = (x - half, min(y, track) - half, x + half, max(y, track) + half)
         rect(top, "met3", *stub)
         stubs.append((net, stub))
-        via_stack(top, "met3", "met4", x - half, track - half, x + half, track + half)
+        if net not in STRAPS:
+            via_stack(top, "met3", "met4", x - half, track - half, x + half, track + half)
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x - half), max(high, x + half))
 
     lines = []
     for net, (low, high) in spans.items():
-        half = width.get(net, WIRE) / 2
-        line = (0.0 if net in PORTS + PROBES else low, tracks[net] - half, high, tracks[net] + half)
-        rect(top, "met4", *line)
-        lines.append((net, line))
+        half = WIDTH.get(net, WIRE) / 2
+        line = (0.0 if net in PORTS else low, tracks[net] - half, high, tracks[net] + half)
+        rect(top, "met3" if net in STRAPS else "met4", *line)
+        (stubs if net in STRAPS else lines).append((net, line))
 
     for shapes, layer in ((stubs, "met3"), (lines, "met4")):
         for index, (net, box) in enumerate(shapes):
             for other, other_box in shapes[index + 1:]:
                 if net != other and overlaps(box, other_box, WIRE_SPACE):
                     raise SystemExit(f"{layer} of {net} at {box} touches {other} at {other_box}")
-    return dict(lines)
+    return dict(lines + [(net, box) for net, box in stubs if net in STRAPS])
+
+
+def check(top, places):
+    """Metal over the resistor bodies and the mirror moments, measured on the finished cell."""
+    flat = top.copy("corbit_core_flat").flatten()
+    bodies, cover = checks.body_cover(flat)
+    checks.check_body_cover(bodies, cover)
+    summary = ", ".join(f"{name} {max(fractions):.1%}" for name, fractions in cover.items())
+    print(f"resistor bodies: {len(bodies)} alike, greatest cover {summary}")
+    found = checks.check_moments(places)
+    pitch = 2 * (6.0 + STRIP)
+    for device, (_, _, xx, yy) in sorted(found.items()):
+        print(f"{device}: second moments {xx / pitch ** 2:.1f} in x (pair pitches squared), {yy:.1f} um^2 in y")
 
 
 def main(argv):
@@ -1291,17 +1408,19 @@ def main(argv):
     top = gdstk.Cell("corbit_core")
     library.add(top)
 
-    mirrors, mirror_pads = draw_mirrors(library)
+    mirrors, mirror_pads, places = draw_mirrors(library)
     amp, amp_pads = draw_amp(library)
     powerdown, powerdown_pads = draw_powerdown(library)
     resistors, resistor_pads = draw_resistors(library)
     diodes, diode_pads = draw_diodes(library)
 
-    # Floorplan: diodes and resistors along the bottom, the amplifier above them
-    # with the power-down devices to its right, the mirrors on top. The amplifier
-    # and the mirrors are mirrored left to right, so that the mirror drains land
+    # Floorplan: diodes and resistors along the bottom, over a channel for the
+    # tracks that leave them downwards, the amplifier above them with the
+    # power-down devices to its right, the mirrors on top. The amplifier and
+    # the mirrors are mirrored left to right, so that the mirror drains land
     # over the diode and resistor ends and pgate over the power-down clamp.
     gap = 2.0
+    bottom = 5.0
     pads = []
 
     def use(move, block_pads, choice):
@@ -1310,13 +1429,13 @@ def main(argv):
             for index in indices:
                 pads.append((name, move(block_pads[net][index])))
 
-    move = place(top, diodes, 0, 0)
-    use(move, diode_pads, {"vbe": [0], "va": [0], "vd1": [1], "VSS": [4]})
+    move = place(top, diodes, 0, bottom)
+    use(move, diode_pads, {"vbe": [0], "va": [0], "vd1": [0], "VSS": [3]})
     x = diodes.bounding_box()[1][0] + gap
-    move = place(top, resistors, x, 0)
+    move = place(top, resistors, x, bottom)
     use(move, resistor_pads, {"vref": [0], "vb": [0], "vd1": [0], "ladtop": [0], "VSS": [1, 3]})
 
-    y = max(diodes.bounding_box()[1][1], resistors.bounding_box()[1][1]) + gap
+    y = bottom + max(diodes.bounding_box()[1][1], resistors.bounding_box()[1][1]) + gap
     move = place(top, amp, 0, y, flip=True)
     use(move, amp_pads, {"inn": ("va", [0]), "inp": ("vb", [0]), "out": ("amp_out", [0]),
                          "vbn": [0], "vbnc": [0], "vbp": [0], "vbpc": [0],
@@ -1324,27 +1443,30 @@ def main(argv):
     move = place(top, powerdown, amp.bounding_box()[1][0] + 1.0, y)
     use(move, powerdown_pads, {"PD": [0], "pgate": [0], "vref": [0], "VDD": [0], "VSS": [0]})
 
+    amp_y = y
     y += amp.bounding_box()[1][1] + gap
     move = place(top, mirrors, 0, y, flip=True)
     use(move, mirror_pads, {"pgate": [0], "isense": [0], "va": [0], "vb": [0], "vref": [0],
                             "VDD": [0, 2], "VSS": [0]})
 
-    # tracks: supplies in the gaps between rows, signals in a band over the amplifier
-    rows = y
-    tracks = {"vbe": 1.05, "VSS": rows - amp.bounding_box()[1][1] - gap / 2, "VDD": rows - gap / 2}
-    band = ["PD", "vbn", "vbnc", "vbpc", "vbp", "amp_out", "ladtop", "vd1", "va", "vb", "vref",
-            "isense", "pgate"]
-    for index, net in enumerate(band):
-        tracks[net] = 76.0 + index
-    lines = wire(top, pads, tracks, {"VDD": POWER_WIRE, "VSS": POWER_WIRE})
+    # tracks: the bottom channel, supplies in the gaps between rows, signals in a band over the amplifier
+    tracks = {"VSS": amp_y - gap / 2, "VDD": y - gap / 2}
+    tracks.update(band(0.3, ["vbe", "ladtop", "vd1"]))
+    tracks.update(band(amp_y + 18.0, ["PD", "vbn", "vbnc", "vbpc", "vbp", "amp_out", "va", "vb",
+                                      "vref", "isense", "pgate"]))
+    lines = wire(top, pads, tracks)
 
     for net in PORTS + PROBES:
         x0, y0, x1, y1 = lines[net]
-        label(top, "met4", net, x0 + 0.3, (y0 + y1) / 2)
+        label(top, "met3" if net in STRAPS else "met4", net, x0 + 0.3, (y0 + y1) / 2)
+    check(top, places)
     library.write_gds(out)
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"corbit_core: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um^2")
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    try:
+        main(sys.argv)
+    except checks.LayoutError as error:
+        raise SystemExit(f"corbit_core: {error}")

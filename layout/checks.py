@@ -1,0 +1,107 @@
+"""Checks of the drawn core that DRC and LVS do not make: metal over resistor bodies and mirror moments."""
+
+import gdstk
+
+POLYRES = (66, 13)
+METALS = {"li": (67, 20), "met1": (68, 20), "met2": (69, 20), "met3": (70, 20), "met4": (71, 20)}
+# layers that no routing may run over a body on
+NO_TRACKS = ("met2", "met3", "met4")
+TOLERANCE = 1e-6
+
+
+class LayoutError(ValueError):
+    """A drawn layout that breaks one of these checks."""
+
+
+def flat_polygons(cell, layer):
+    number, datatype = layer
+    return cell.get_polygons(layer=number, datatype=datatype)
+
+
+def overlap_area(box, polygons):
+    """Area of the union of polygons that lies inside an axis-aligned box."""
+    (x0, y0), (x1, y1) = box
+    near = []
+    for polygon in polygons:
+        (left, bottom), (right, top) = polygon.bounding_box()
+        if left < x1 and right > x0 and bottom < y1 and top > y0:
+            near.append(polygon)
+    if not near:
+        return 0.0
+    window = gdstk.rectangle((x0, y0), (x1, y1))
+    merged = gdstk.boolean(near, [], "or")
+    return sum(piece.area() for piece in gdstk.boolean(merged, window, "and"))
+
+
+def resistor_bodies(cell):
+    """Boxes of every resistor body (the polyres marker), bottom row first."""
+    polygons = flat_polygons(cell, POLYRES)
+    bodies = [polygon.bounding_box() for polygon in polygons]
+    for box, polygon in zip(bodies, polygons):
+        (x0, y0), (x1, y1) = box
+        if abs(polygon.area() - (x1 - x0) * (y1 - y0)) > TOLERANCE:
+            raise LayoutError(f"resistor body at {box} is not a rectangle")
+    if not bodies:
+        raise LayoutError("no resistor body in the layout")
+    return sorted(bodies, key=lambda box: (round(box[0][1], 3), round(box[0][0], 3)))
+
+
+def body_cover(cell, layers=METALS):
+    """Fraction of each resistor body under each layer, as {layer: [fraction of each body]}."""
+    bodies = resistor_bodies(cell)
+    cover = {}
+    for name, layer in layers.items():
+        polygons = flat_polygons(cell, layer)
+        cover[name] = []
+        for box in bodies:
+            (x0, y0), (x1, y1) = box
+            cover[name].append(overlap_area(box, polygons) / ((x1 - x0) * (y1 - y0)))
+    return bodies, cover
+
+
+def check_body_cover(bodies, cover):
+    """Every body must carry the same cover on every layer, and none a track above met1."""
+    faults = []
+    for name, fractions in cover.items():
+        low, high = min(fractions), max(fractions)
+        if high - low > TOLERANCE:
+            worst = bodies[fractions.index(high)][0]
+            faults.append(f"{name} covers {low:.1%} to {high:.1%} of the bodies ({high:.1%} at {worst})")
+        if name in NO_TRACKS and high > TOLERANCE:
+            crossed = sum(1 for fraction in fractions if fraction > TOLERANCE)
+            faults.append(f"{name} crosses {crossed} of {len(fractions)} bodies")
+    if faults:
+        raise LayoutError("resistor bodies: " + "; ".join(faults))
+
+
+def moments(places):
+    """First and second moments of each device's places about the centre of all of them.
+
+    places: {device: [(x, y), ...]}. Returns {device: (x, y, x squared, y squared)}, summed.
+    """
+    every = [point for points in places.values() for point in points]
+    if not every:
+        raise LayoutError("no places to take moments of")
+    centre_x = sum(x for x, _ in every) / len(every)
+    centre_y = sum(y for _, y in every) / len(every)
+    result = {}
+    for device, points in places.items():
+        dx = [x - centre_x for x, _ in points]
+        dy = [y - centre_y for _, y in points]
+        result[device] = (sum(dx), sum(dy), sum(d * d for d in dx), sum(d * d for d in dy))
+    return result
+
+
+def check_moments(places, tolerance=1e-6):
+    """Each device must have as many places as the others and equal first and second moments."""
+    counts = {device: len(points) for device, points in places.items()}
+    if len(set(counts.values())) != 1:
+        raise LayoutError(f"devices have {counts} places")
+    found = moments(places)
+    reference = next(iter(found.values()))
+    for device, values in found.items():
+        if any(abs(value) > tolerance for value in values[:2]):
+            raise LayoutError(f"{device} is off the common centroid by {values[:2]}")
+        if any(abs(value - other) > tolerance for value, other in zip(values[2:], reference[2:])):
+            raise LayoutError(f"second moments differ: {found}")
+    return found

@@ -1,0 +1,121 @@
+"""Tests of the drawn core's own checks: metal over resistor bodies and mirror moments."""
+
+import sys
+from pathlib import Path
+
+import gdstk
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+
+import checks  # noqa: E402
+import corbit_core  # noqa: E402
+from checks import LayoutError  # noqa: E402
+
+BODY = (66, 13)
+MET1 = (68, 20)
+MET2 = (69, 20)
+
+
+def cell_with(*shapes):
+    cell = gdstk.Cell("cell")
+    for (layer, datatype), corner, far in shapes:
+        cell.add(gdstk.rectangle(corner, far, layer=layer, datatype=datatype))
+    return cell
+
+
+def two_bodies(*metal):
+    return cell_with((BODY, (0, 0), (2, 6)), (BODY, (4, 0), (6, 6)), *metal)
+
+
+# cover of a body
+
+
+def test_cover_of_a_half_covered_body():
+    bodies, cover = checks.body_cover(two_bodies((MET2, (0, 0), (1, 6)), (MET2, (0.5, 0), (1, 3))))
+    assert bodies == [((0, 0), (2, 6)), ((4, 0), (6, 6))]
+    # overlapping shapes count once
+    assert cover["met2"] == pytest.approx([0.5, 0.0])
+    assert cover["met1"] == [0.0, 0.0]
+
+
+def test_equal_cover_below_met2_passes():
+    metal = [(MET1, (0, 0), (2, 1)), (MET1, (4, 5), (6, 6)), (MET1, (3, 0), (3.5, 6))]
+    checks.check_body_cover(*checks.body_cover(two_bodies(*metal)))
+
+
+@pytest.mark.parametrize("metal, words", [
+    ([(MET1, (0, 0), (2, 1))], "met1 covers 0.0% to 16.7%"),
+    ([(MET2, (0, 3), (6, 3.5))], "met2 crosses 2 of 2 bodies"),
+])
+def test_unequal_or_crossed_bodies_fail(metal, words):
+    with pytest.raises(LayoutError, match=words):
+        checks.check_body_cover(*checks.body_cover(two_bodies(*metal)))
+
+
+def test_a_layout_without_bodies_or_with_a_bent_one_is_refused():
+    with pytest.raises(LayoutError, match="no resistor body"):
+        checks.body_cover(cell_with((MET1, (0, 0), (1, 1))))
+    bent = gdstk.Cell("bent")
+    bent.add(gdstk.Polygon([(0, 0), (2, 0), (2, 6), (1, 6), (1, 3), (0, 3)], layer=66, datatype=13))
+    with pytest.raises(LayoutError, match="not a rectangle"):
+        checks.body_cover(bent)
+
+
+# mirror moments
+
+
+def plan_places(rows):
+    places = {}
+    for row, assignment in enumerate(rows):
+        for net, spots in assignment.items():
+            places.setdefault(net, []).extend((spot, row) for spot in spots)
+    return places
+
+
+def test_five_rows_give_pm1_a_smaller_second_moment():
+    five = [corbit_core.MIRROR_ROWS[index] for index in (0, 1, 2, 3, 4)]
+    five[3:] = [{"va": (2, 3, 7), "vb": (1, 5, 6), "vref": (0, 4, 8)},
+                {"va": (0, 4, 8), "vb": (2, 3, 7), "vref": (1, 5, 6)}]
+    found = checks.moments(plan_places(five))
+    assert [round(found[net][2]) for net in ("va", "vb", "vref")] == [106, 88, 106]
+    with pytest.raises(LayoutError, match="second moments differ"):
+        checks.check_moments(plan_places(five))
+
+
+def test_six_rows_give_every_device_every_place_twice():
+    found = checks.check_moments(plan_places(corbit_core.MIRROR_ROWS))
+    for values in found.values():
+        assert values == pytest.approx((0, 0, 120, 52.5))
+
+
+def test_an_off_centre_device_fails_in_either_order():
+    spots = {"a": [(0, 0), (1, 0)], "b": [(2, 0), (3, 0)]}
+    for order in (("a", "b"), ("b", "a")):
+        with pytest.raises(LayoutError, match=f"{order[0]} is off the common centroid"):
+            checks.check_moments({name: spots[name] for name in order})
+
+
+def test_unequal_counts_and_no_places_fail():
+    with pytest.raises(LayoutError, match="places"):
+        checks.check_moments({"a": [(0, 0)], "b": [(1, 0), (2, 0)]})
+    with pytest.raises(LayoutError, match="no places"):
+        checks.moments({"a": [], "b": []})
+
+
+# R1's channels
+
+
+def test_links_that_cannot_pass_are_refused():
+    crossing = [(2, (3, False), (9, False)), (2, (5, True), (7, True)), (2, (4, False), (8, True))]
+    with pytest.raises(SystemExit, match="band 2"):
+        corbit_core.assign_channels(crossing)
+    two = corbit_core.assign_channels(crossing[:2])
+    assert sorted(upper for _, upper in two) == [False, True]
+
+
+def test_the_drawn_core_passes_its_checks(tmp_path, capsys):
+    corbit_core.main(["corbit_core.py", str(tmp_path / "core.gds")])
+    printed = capsys.readouterr().out
+    assert "resistor bodies: 125 alike" in printed
+    assert (tmp_path / "core.gds").stat().st_size > 0
