@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
 
 import checks  # noqa: E402
 import corbit_core  # noqa: E402
+import wire_resistance  # noqa: E402
 from checks import LayoutError  # noqa: E402
 
 BODY = (66, 13)
@@ -119,3 +120,44 @@ def test_the_drawn_core_passes_its_checks(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "resistor bodies: 125 alike" in printed
     assert (tmp_path / "core.gds").stat().st_size > 0
+
+
+# wire resistance of R1's path
+
+WIRES = Path(__file__).parent / "cases" / "extracted" / "wires.spice"
+
+
+def wire_figures(lines):
+    figures = wire_resistance.r1_path(*wire_resistance.read(lines))
+    return {name: round(value, 4) for name, value in figures.items()}
+
+
+def test_each_part_of_the_path_has_its_known_resistance():
+    figures = wire_figures(WIRES.read_text().splitlines())
+    # vb is read at the gate, whose own 10 ohm carry no current
+    assert figures["vb_ohm"] == pytest.approx(3.0)
+    assert figures["r1_links_ohm"] == pytest.approx(1.5)
+    # the two D1 emitters share the current
+    assert figures["vd1_ohm"] == pytest.approx(2.0)
+    assert figures["va_ohm"] == pytest.approx(0.5)
+    assert figures["r1_path_ohm"] == pytest.approx(6.0)
+    assert figures["r2_link_mean_ohm"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("R1 vb.n1 vb.t1 3", "R1 vb.n1 vb.t1 3x", "not a resistance"),
+    ("R3 n1.t0 n1.t1 1.5", "R3 n1.t0 vd1.t1 1.5", "between nets"),
+    ("R3 n1.t0 n1.t1 1.5", "L3 n1.t0 n1.t1 1.5", "unexpected element"),
+    ("X5 n1.t1 vd1.t0 VSS", "X5 n2.t1 vd1.t0 VSS", "net n1 has 0 further"),
+    ("R8 va.n1 va.t1 0.5", "R8 va.n1 va.n2 0.5", "not joined"),
+])
+def test_a_garbled_or_broken_extraction_is_refused(old, new, words):
+    text = WIRES.read_text()
+    assert old in text
+    with pytest.raises(wire_resistance.WireError, match=words):
+        wire_figures(text.replace(old, new).splitlines())
+
+
+def test_a_layout_that_magic_cannot_read_fails(tmp_path):
+    with pytest.raises(SystemExit, match="wire_resistance"):
+        wire_resistance.main(["wire_resistance.py", str(tmp_path / "absent.gds")])
