@@ -216,16 +216,85 @@ Drawn core
 ----------
 
 layout/corbit_core.py draws corbit_core with gdstk: the PM0 to PM3 mirrors in
-five rows of 10 µm fingers, the amplifier with its lvt pair in an isolated
+six rows of 8.335 µm fingers, the amplifier with its lvt pair in an isolated
 p-well, the power-down devices, a 5 by 7 array of the kit's pnp_05v5 cell with
-D0 amid the eight D1, and 125 res_high_po units with R1 spread through R2. The
-blocks use metal up to met2. Every net then gets one met4 track and every pad a
-met3 stub straight to it, so the wiring between blocks is a table of pads and
-track heights, and the script stops if two nets' stubs or tracks touch.
-``signoff run signoff/corbit_core.toml`` gave 144.10 by 180.74 µm
-(26,045 µm²), no DRC error in Magic or KLayout, an LVS match of 146 devices and
-13 ports, and a core loop phase margin of 80.7 to 81.6 degrees with the core
-extracted.
+D0 amid the eight D1, and 125 res_high_po units with R1 on a lattice through
+R2. The blocks use metal up to met2, and the resistor array met3 as well for
+R1's channels. Every net then gets one met4 track and every pad a met3 stub
+straight to it, so the wiring between blocks is a table of pads and track
+heights, and the script stops if two nets' stubs or tracks touch or a stub
+comes near the array's met3. vd1 is the exception, on a 2 µm met3 strap under
+the blocks. ``signoff run signoff/corbit_core.toml -j 2`` on this layout
+(outside CI) gave 144.10 by 192.17 µm (27,692 µm²), no DRC error in Magic or
+KLayout, an LVS match of 146 devices and 13 ports, 3,585 fF of wiring
+capacitance and a core loop phase margin of 80.7 to 81.6 degrees with the
+core extracted.
+
+The script measures two things on every build that DRC and LVS do not see,
+and stops if either is off (layout/checks.py). The first is the cover of
+every resistor body by li and by each metal, which must be the same for every
+unit, and zero for met2 to met4. Metal over poly shifts its sheet resistance
+and its drift, so a cover that differed between R1 and R2 would move R2/R1
+by an amount that no simulation shows and that trim removes only at 27 C. On
+this layout li covers 2.7 % of every body (the heads' li reaches 0.08 µm into
+it) and no metal covers any. The second is the first and second moments of
+the mirror fingers about their common centroid, which must be equal for PM0,
+PM1 and PM2, so that a parabolic gradient moves all three alike.
+
+Metal over the resistor bodies
+   The first array joined R1 through met1 stubs into the bodies and met2
+   tracks along them, turned R2 between rows on met2 runs up a column, and let
+   the top cell's met3 stubs cross it. Measured on its GDS with the cover
+   check, met1 covered 13 to 25 % of each R1 unit against 0.8 % of R2's and
+   the dummies', met2 covered 12 to 29 % of R1's units and up to 53 % of 85 of
+   R2's, and met3 crossed 3 units of R1, 6 of R2 and a dummy. The array now
+   has 2 µm between its rows. R1 is joined head to head, in met2 and met3
+   channels between the rows, two to a gap so that links can pass each other,
+   and R2 crosses an R1 unit in met3 over the inner edge of the heads. R2 turns
+   between rows straight across a gap or past the row ends, and the pads of
+   vref and vb leave at the top edge, those of ladtop and vd1 at the bottom.
+   The array grew from 56 to 62 µm in height.
+
+PM1 off the second moment
+   With five rows, each device took each of the triples (0, 4, 8),
+   (1, 5, 6) and (2, 3, 7) of pair places once or twice, and PM1 took (0, 4, 8)
+   only once, so its summed squared distance from the centre was 88 pair
+   pitches squared against 106 for PM0 and PM2. Six rows give each device each
+   triple twice. PM0, PM1 and PM2 each need 300 µm of width in 36 fingers, so
+   a finger is 8.335 µm (300.06 µm in all, within LVS's 1 %), and PM3, whose
+   30 µm no longer fits the rows, is an island of 7.5 µm beside each of the
+   four middle rows. The first island failed KLayout's psdm.1 (0.38 µm)
+   because its p+ implant stopped 0.02 µm from the row's. The implant now
+   spans the gap.
+
+Wire in R1's path
+   The extracted netlist has no wire resistance, yet every ohm between the
+   amplifier's inputs and the diodes that is not matched on the va side adds
+   to R1, with met3's and met4's 3.9e-3/K in place of the poly's 0.51e-3/K.
+   ``python3 layout/wire_resistance.py build/gds/corbit_core.gds`` runs
+   Magic's resistance extraction of the core and reads vb and va at the
+   amplifier's gates. On the first layout it gave 20.1 Ω for vb, 162.9 Ω for
+   R1's twelve inner links (10.3 to 15.9 Ω each, where R2's averaged 8.6 Ω),
+   30.1 Ω for vd1 and 35.9 Ω for va. Most of R1's path went up to the met4
+   band and back through one-cut vias. With R1 joined in its channels, vd1 on
+   the strap and va and vb on 1.5 µm stubs and tracks, it gives 2.5 Ω for vb,
+   22.0 Ω for the links (1.83 Ω each on average, R2's 1.51 Ω), 6.7 Ω for vd1
+   and 26.7 Ω for va. Most of va's figure and part of vd1's are the emitter
+   contacts inside the kit's PNP cells, one emitter for D0 against eight in
+   parallel for D1. The figures are Magic's tile-by-tile estimate, and the
+   same li and met1 bridges of R2 read 6 to 11 Ω in the first layout and
+   1.1 to 1.2 Ω in this one, so they compare better within a layout than
+   between two.
+
+Capacitors in another order on every extraction
+   Magic writes the same capacitors in another order on every extraction,
+   ngspice then loads its matrix in another order, and the rounding moves
+   transients: the fast start-up's settling read 17.36, 17.38 and 17.09 µs on
+   three builds of one GDS, while one build run twice was bit-identical.
+   flow/reduce_extracted.py now sorts every device and capacitor by its nets
+   and values and renames them, so every build of one GDS gives the same
+   netlist byte for byte. Two extractions of this layout reduced to identical
+   files.
 
 Cut arrays off the grid
    The first resistor array failed KLayout's DRC with 181 mcon spacing errors

@@ -1301,7 +1301,8 @@ def draw_resistors(library):
 
 # Top cell
 #
-# Blocks keep met3 and met4 free. Each net of the core gets one horizontal met4
+# Blocks keep met4 free, and met3 too but for the resistor array's channels,
+# which no stub may come near. Each net of the core gets one horizontal met4
 # track, and each pad that the net uses gets a met3 stub straight up or down to
 # that track. vd1 is the exception: R1's end and the D1 emitters are joined by
 # one wide met3 strap under the blocks, so that its resistance, which is in
@@ -1355,8 +1356,11 @@ def band(start, nets):
     return tracks
 
 
-def wire(top, pads, tracks):
-    """Stubs from every (net, pad) to the net's track, and the tracks themselves."""
+def wire(top, pads, tracks, blocked):
+    """Stubs from every (net, pad) to the net's track, and the tracks themselves.
+
+    blocked holds the boxes of met3 drawn inside the blocks.
+    """
     stubs = []
     spans = {}
     for net, (x0, y0, x1, y1) in pads:
@@ -1380,6 +1384,10 @@ def wire(top, pads, tracks):
         rect(top, "met3" if net in STRAPS else "met4", *line)
         (stubs if net in STRAPS else lines).append((net, line))
 
+    for net, box in stubs:
+        for other in blocked:
+            if overlaps(box, other, WIRE_SPACE):
+                raise SystemExit(f"met3 of {net} at {box} touches a block's met3 at {other}")
     for shapes, layer in ((stubs, "met3"), (lines, "met4")):
         for index, (net, box) in enumerate(shapes):
             for other, other_box in shapes[index + 1:]:
@@ -1396,9 +1404,8 @@ def check(top, places):
     summary = ", ".join(f"{name} {max(fractions):.1%}" for name, fractions in cover.items())
     print(f"resistor bodies: {len(bodies)} alike, greatest cover {summary}")
     found = checks.check_moments(places)
-    pitch = 2 * (6.0 + STRIP)
-    for device, (_, _, xx, yy) in sorted(found.items()):
-        print(f"{device}: second moments {xx / pitch ** 2:.1f} in x (pair pitches squared), {yy:.1f} um^2 in y")
+    moments = ", ".join(f"{device} {xx:.0f} and {yy:.0f}" for device, (_, _, xx, yy) in sorted(found.items()))
+    print(f"mirror fingers on one centroid, second moments in x and y (um^2): {moments}")
 
 
 def main(argv):
@@ -1434,6 +1441,9 @@ def main(argv):
     x = diodes.bounding_box()[1][0] + gap
     move = place(top, resistors, x, bottom)
     use(move, resistor_pads, {"vref": [0], "vb": [0], "vd1": [0], "ladtop": [0], "VSS": [1, 3]})
+    number, datatype = LAYER["met3"]
+    blocked = [move((*low, *high)) for low, high in
+               (polygon.bounding_box() for polygon in resistors.get_polygons(layer=number, datatype=datatype))]
 
     y = bottom + max(diodes.bounding_box()[1][1], resistors.bounding_box()[1][1]) + gap
     move = place(top, amp, 0, y, flip=True)
@@ -1454,7 +1464,7 @@ def main(argv):
     tracks.update(band(0.3, ["vbe", "ladtop", "vd1"]))
     tracks.update(band(amp_y + 18.0, ["PD", "vbn", "vbnc", "vbpc", "vbp", "amp_out", "va", "vb",
                                       "vref", "isense", "pgate"]))
-    lines = wire(top, pads, tracks)
+    lines = wire(top, pads, tracks, blocked)
 
     for net in PORTS + PROBES:
         x0, y0, x1, y1 = lines[net]

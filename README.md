@@ -100,16 +100,21 @@ held off:
 | held_bias_release | ≤ 100 µs | 46.4 µs | 59.5 µs | 36.9 µs | 46.2 µs | 59.5 µs | 37.1 µs | held_bias, 1.62 V |
 | ctrl_frames | 0 | 0 | 0 | 0 | 0 | 0 | 0 | ctrl_frame |
 
-The drawn core on its own (signoff/corbit_core.toml, the same CI run):
+The drawn core on its own, with the core extracted, from
+`signoff run signoff/corbit_core.toml -j 2` on the present layout (a run
+outside CI), and from `python3 layout/wire_resistance.py` for the wire:
 
 | Check | Result |
 |---|---|
-| Area | 144.10 × 180.74 µm, 26,045 µm² (goal ≤ 40,000 µm²) |
+| Area | 144.10 × 192.17 µm, 27,692 µm² (goal ≤ 40,000 µm²) |
 | DRC, Magic full rules and KLayout | no violation |
 | LVS, netgen | 146 devices and 13 ports match |
-| Wiring capacitance, Magic | 3,480 fF |
+| Wiring capacitance, Magic | 3,585 fF |
 | core_loop_phase_margin, extracted | 81.2°, 81.6° and 80.7° at tt, slow and fast |
-| fault_layout (vias left out of R2) | caught by LVS |
+| Metal over the 125 resistor bodies | none from met1 to met4; li covers 2.7 % of every body |
+| Mirror fingers, second moments about the centroid | equal for PM0, PM1 and PM2 |
+| Wire in R1's path, Magic's estimate | vb 2.5 Ω, R1's links 22.0 Ω, vd1 6.7 Ω; va 26.7 Ω |
+| fault_layout (vias left out of R2's row turns) | caught by LVS |
 
 The stretch noise goal is missed because of the diodes' base-current flicker
 noise, which the 1:8 ratio of the specification fixes. The datasheet
@@ -121,20 +126,46 @@ with their plots, the model's predicted yield and the known limits.
 ![corbit_core layout](doc/corbit_core_layout.png)
 
 `layout/corbit_core.py` draws corbit_core with gdstk. The mirrors PM0 to PM3
-are on top, in five rows of 10 µm fingers with PM0, PM1 and PM2 on one
-centroid. The folded-cascode amplifier sits below them, with its lvt input
-pair common-centroid in an isolated p-well, and the power-down devices to its
-right. Along the bottom are a 5 by 7 array of the kit's pnp_05v5 cell, with D0
-amid the eight D1 and D2 on the centre column, and 125 res_high_po units with
-R1's 13 spread through R2's 100 and dummies at every row end. The blocks use
-metal up to met2. Each net between them gets one met4 track, and each pad a
-met3 stub to it. The GDS is built by `make` and never committed. The plot is
-made by `make doc/corbit_core_layout.png`.
+are on top. PM0, PM1 and PM2 share six rows of 8.335 µm fingers, in which each
+of them holds every place of a row exactly twice, so the three have the same
+first and second moments about one centroid. PM3 sits beside the four middle
+rows. The folded-cascode amplifier sits below them, with its lvt input pair
+common-centroid in an isolated p-well, and the power-down devices to its right.
+Along the bottom are a 5 by 7 array of the kit's pnp_05v5 cell, with D0 amid
+the eight D1 and D2 on the centre column, and 125 res_high_po units with R1's
+13 on a lattice through R2's 100 that is symmetric about both axes, and
+dummies at every row end.
+
+Every resistor unit, dummies included, carries the same metal: li and met1 on
+its heads and nothing over its body. R1 and R2 are both joined head to head.
+R1's links run in met2 and met3 channels in the 2 µm gaps between the rows, and
+R2 crosses an R1 unit in met3 on the inner edge of the heads. vref and vb enter
+at the top edge of the array, ladtop and vd1 leave at the bottom, and a 2 µm
+met3 strap under the blocks takes vd1 to the D1 emitters. On every build the
+script measures each layer's cover of every body and the moments of the
+mirror fingers, and it stops if two units differ, if any met2, met3 or met4
+crosses a body, or if the moments differ.
+
+The blocks use metal up to met2, and the resistor array met3 as well for its
+channels. Each net between the blocks gets one met4 track, and each pad a met3
+stub to it, with wide stubs and tracks for va and vb, whose current passes the
+amplifier's inputs. The script stops if a stub comes near another net's stub
+or the array's met3. To the right of the resistor array, 22 by 62 µm are left
+free for the curvature correction's resistors. The GDS is built by `make` and
+never committed. The plot is made by `make doc/corbit_core_layout.png`.
+
+`python3 layout/wire_resistance.py build/gds/corbit_core.gds` runs Magic's
+resistance extraction of the core and prints the wire resistance of each part
+of the core current's path between the amplifier's inputs and the diodes,
+read at the amplifier's gates.
 
 For simulation, `make` extracts the core with Magic (`flow/extract_core.tcl`)
 and merges the fingers of each device (`flow/reduce_extracted.py`), keeping
-every capacitor. Both sign-off configurations simulate that netlist, and
-signoff holds it to the schematic and to Magic's own capacitance.
+every capacitor. Magic writes the capacitors in another order on every
+extraction, so the merge sorts and renames every device and capacitor, and
+every build of one GDS gives the same netlist byte for byte. Both sign-off
+configurations simulate that netlist, and signoff holds it to the schematic
+and to Magic's own capacitance.
 
 | Core port | Net |
 |---|---|
