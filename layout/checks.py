@@ -60,14 +60,20 @@ def body_cover(cell, layers=METALS):
 
 
 def check_body_cover(bodies, cover):
-    """Every body must carry the same cover on every layer, and none a track above met1."""
+    """Bodies of one size must carry the same cover on every layer, and none a track above met1."""
+    sizes = {}
+    for index, ((x0, y0), (x1, y1)) in enumerate(bodies):
+        sizes.setdefault((round(x1 - x0, 3), round(y1 - y0, 3)), []).append(index)
     faults = []
     for name, fractions in cover.items():
-        low, high = min(fractions), max(fractions)
-        if high - low > TOLERANCE:
-            worst = bodies[fractions.index(high)][0]
-            faults.append(f"{name} covers {low:.1%} to {high:.1%} of the bodies ({high:.1%} at {worst})")
-        if name in NO_TRACKS and high > TOLERANCE:
+        for (width, length), members in sorted(sizes.items()):
+            values = [fractions[index] for index in members]
+            low, high = min(values), max(values)
+            if high - low > TOLERANCE:
+                worst = bodies[members[values.index(high)]][0]
+                faults.append(f"{name} covers {low:.1%} to {high:.1%} of the {width:g} by {length:g} bodies "
+                              f"({high:.1%} at {worst})")
+        if name in NO_TRACKS and max(fractions) > TOLERANCE:
             crossed = sum(1 for fraction in fractions if fraction > TOLERANCE)
             faults.append(f"{name} crosses {crossed} of {len(fractions)} bodies")
     if faults:

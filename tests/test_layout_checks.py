@@ -45,8 +45,19 @@ def test_equal_cover_below_met2_passes():
     checks.check_body_cover(*checks.body_cover(two_bodies(*metal)))
 
 
+def test_bodies_of_two_sizes_are_compared_within_each_size():
+    cell = two_bodies((MET1, (0, 0), (2, 1)), (MET1, (4, 0), (6, 1)),
+                      (BODY, (8, 0), (8.35, 20)), (BODY, (9, 0), (9.35, 20)))
+    bodies, cover = checks.body_cover(cell)
+    assert cover["met1"] == pytest.approx([1 / 6, 1 / 6, 0, 0])
+    checks.check_body_cover(bodies, cover)
+    cell.add(gdstk.rectangle((9, 0), (9.35, 1), layer=68, datatype=20))
+    with pytest.raises(LayoutError, match="met1 covers 0.0% to 5.0% of the 0.35 by 20"):
+        checks.check_body_cover(*checks.body_cover(cell))
+
+
 @pytest.mark.parametrize("metal, words", [
-    ([(MET1, (0, 0), (2, 1))], "met1 covers 0.0% to 16.7%"),
+    ([(MET1, (0, 0), (2, 1))], "met1 covers 0.0% to 16.7% of the 2 by 6"),
     ([(MET2, (0, 3), (6, 3.5))], "met2 crosses 2 of 2 bodies"),
 ])
 def test_unequal_or_crossed_bodies_fail(metal, words):
