@@ -460,6 +460,57 @@ def draw_mirrors(library):
     return cell, pads, places
 
 
+def draw_curvature_mirror(library):
+    """PM4, the half-branch copy for D3: nine rows of two 8.335 um fingers in an n-well of their own."""
+    cell = gdstk.Cell("corbit_core_pm4")
+    library.add(cell)
+    pads = {}
+    # PM4 has the fingers of PM0 to PM2, so that its width per finger, and with it
+    # the ratio of the currents, is theirs: 18 of 8.335 um make 150.03 um.
+    finger, length, rows, row_gap = 8.335, 6.0, 9, 0.6
+    well = 1.0
+    ring_x0 = well + 0.18
+    x0 = ring_x0 + RING + RING_TO_DIFF
+    y0 = x0
+    for row in range(rows):
+        y = y0 + row * (finger + row_gap)
+        strips, gates, x1 = segment(cell, "p", x0, y, finger, ["VDD", length, "vd3", length, "VDD"])
+        # outer sources to the ring in li
+        rect(cell, "li", ring_x0 + RING - 0.1, y + 1.0, strips[0][1] + 0.2, y + 2.0)
+        rect(cell, "li", strips[2][2] - 0.2, y + 1.0, x1 + RING_TO_DIFF + 0.1, y + 2.0)
+    top = y + finger
+    rect(cell, "psdm", x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, top + IMPLANT)
+    contact = top + GATE_CONTACT
+    ring_right = x1 + RING_TO_DIFF + RING
+    ring_top = contact + 0.22 + 0.6 + RING
+    width = ring_right + 0.18 + well
+    height = ring_top + 0.18 + well
+    rect(cell, "boundary", 0, 0, width, height)
+    rect(cell, "nwell", well, well, width - well, height - well)
+    ring(cell, "n", ring_x0, ring_x0, ring_right, ring_top, metal=("top",))
+
+    # both stripes run through every row to one bar, strapped in met1
+    for gx0, gx1 in gates:
+        rect(cell, "poly", gx0, y0 - 0.13, gx1, contact + 0.22)
+    gate_bar(cell, gates[0][0], gates[-1][1], contact, metal=(gates[0][0] + 0.04, gates[-1][1] - 0.04))
+
+    # the drains joined in met1 down their column, then up in met2 over the bar
+    _, drain0, drain1 = strips[1]
+    rect(cell, "met1", drain0, y0, drain1, top)
+    via(cell, drain0 - 0.015, top - 1.2, drain1 + 0.015, top - 0.2)
+    middle = (drain0 + drain1) / 2
+    pad(cell, pads, "vd3", middle - 0.6, height - 1.5, middle + 0.6, height - 0.3)
+    rect(cell, "met2", middle - 0.16, top - 1.2, middle + 0.16, height - 1.5)
+    left = gates[0][0] + 1.0
+    rect(cell, "met1", left, contact - 0.03, left + 0.6, ring_top - RING - 0.2)
+    pad(cell, pads, "pgate", left - 0.3, contact - 0.03, left + 0.9, contact + 1.17,
+        landing=(left, contact - 0.03, left + 0.6, contact + 0.57))
+    right = gates[-1][1] - 3.0
+    pad(cell, pads, "VDD", right - 0.5, ring_top - RING, right + 1.5, height - 0.3,
+        landing=(right - 0.5, ring_top - RING, right + 1.5, ring_top))
+    return cell, pads
+
+
 def draw_amp(library):
     """Folded-cascode error amplifier: fold sources and pfet cascodes on top, the lvt pair in
     its own p-well in the middle, the nfet mirror with its cascodes and the tail below."""
@@ -472,39 +523,57 @@ def draw_amp(library):
     pitch = long_gate + STRIP
     centre = 68.8
     width = 135.5
+    # Dummies at the row ends of the pair and the nfet mirror are short, so that
+    # six long gates fit a pair row and the tail's two fingers fit beside the mirror.
+    short = 0.5
+    mirror_dummy = 2.0
 
-    # x of the three sections, each centred
-    pair_width = 6 * long_gate + 7 * STRIP
+    # x of the three sections, each centred; the mirror keeps its long gates
+    # where they were with full-length dummies
+    pair_width = 6 * long_gate + 2 * short + 9 * STRIP
     x_pair = centre - pair_width / 2
     x_fold = centre - (6 * long_gate + 12 * STRIP + 4 + 4 * 0.27) / 2
-    x_mirror = centre - (6 * long_gate + 10 * STRIP + 2 + 0.27) / 2
+    x_mirror = centre - (6 * long_gate + 10 * STRIP + 2 + 0.27) / 2 + long_gate - mirror_dummy
 
-    # y of every row and gap, bottom up
+    # y of every row and gap, bottom up; the pair has four rows of 16.665 um fingers
     mirror_y = 5.6
     mirror_row = 2.0
     mirror_top = mirror_y + 2 * mirror_row + BAR_GAP
     well_bottom = 10.6
     pair_y = 13.3
-    pair_gap = 1.0
-    pair_top = pair_y + 20 + pair_gap
-    fold_y = 36.7
-    fold_top = fold_y + 20 + BAR_GAP
+    pair_row = 16.665
+    # ptap strips (tail) between all four rows keep the n-diffusion within 15 um of a p-tap
+    tap_gap = 2 * RING_TO_DIFF + RING
+    # p+ taps keep 0.235 um from poly contacts, as a p-diffusion would
+    middle_gap = 2 * (GATE_CONTACT + 0.17 + GATE_CONTACT) + RING
+    pair_rows_y = [pair_y]
+    for gap in (tap_gap, middle_gap, tap_gap):
+        pair_rows_y.append(pair_rows_y[-1] + pair_row + gap)
+    pair_top = pair_rows_y[-1] + pair_row
+    fold_row = 10.0
+    fold_y = pair_top + 2.7
+    fold_top = fold_y + 2 * (2 * fold_row + BAR_GAP) + RING_TO_DIFF + RING + 0.19 + 0.17 + GATE_CONTACT
     height = fold_top + 3.1
     rect(cell, "boundary", 0, 0, width, height)
 
-    # windows over the long gates where trunks can cross every section
+    # Windows over the long gates where trunks can cross every section: x from
+    # the first amplifier's pair, whose long gates the fold and the mirror follow.
+    first_pair = centre - (6 * long_gate + 7 * STRIP) / 2
+
     def lane(column, offset):
         if column < 3:
-            return x_pair + STRIP + column * pitch + offset
-        return x_pair + STRIP + column * pitch + (x_pair - x_fold) + offset
+            return first_pair + STRIP + column * pitch + offset
+        return first_pair + STRIP + column * pitch + (first_pair - x_fold) + offset
 
     # substrate ring
     ring(cell, "p", 0.45, 0.45, width - 0.45, height - 0.45)
 
     # nfet mirror: two rows of 2 um fingers, a and b crossed, xna and xnb at the break
     mirror_rows = [
-        (["VSS", 20, "VSS", 20, "ma1", 20, "na", 1, "diode"], ["out", 1, "nb", 20, "mb1", 20, "VSS", 20, "VSS"]),
-        (["VSS", 20, "VSS", 20, "mb1", 20, "nb", 1, "out"], ["diode", 1, "na", 20, "ma1", 20, "VSS", 20, "VSS"]),
+        (["VSS", mirror_dummy, "VSS", 20, "ma1", 20, "na", 1, "diode"],
+         ["out", 1, "nb", 20, "mb1", 20, "VSS", mirror_dummy, "VSS"]),
+        (["VSS", mirror_dummy, "VSS", 20, "mb1", 20, "nb", 1, "out"],
+         ["diode", 1, "na", 20, "ma1", 20, "VSS", mirror_dummy, "VSS"]),
     ]
     mirror_strips = []
     for index, (left, right) in enumerate(mirror_rows):
@@ -540,18 +609,20 @@ def draw_amp(library):
         gx0, gx1 = mirror_gates[index]
         rect(cell, "li", gx0 - 0.23, below, gx1 + 0.23, below + 0.17)
 
-    # tail source, left of the mirror
-    x_tail = x_mirror - 0.27 - 2 * STRIP - 4.0
+    # tail source, two fingers left of the mirror
+    x_tail = x_mirror - 0.27 - 3 * STRIP - 8.0
     tail_y = mirror_top - 5.0
-    strips_tail, gates_tail, _ = segment(cell, "n", x_tail, tail_y, 5.0, ["VSS", 4.0, "tail"])
-    (gx0, gx1), = gates_tail
+    strips_tail, gates_tail, _ = segment(cell, "n", x_tail, tail_y, 5.0, ["VSS", 4.0, "tail", 4.0, "VSS"])
     tail_bar = tail_y - GATE_CONTACT - 0.17
-    rect(cell, "poly", gx0, tail_bar - 0.05, gx1, mirror_top + 0.13)
+    for gx0, gx1 in gates_tail:
+        rect(cell, "poly", gx0, tail_bar - 0.05, gx1, mirror_top + 0.13)
     rect(cell, "nsdm", x_tail, tail_y - IMPLANT, x_mirror, mirror_top + IMPLANT)
+    gx0, gx1 = gates_tail[0][0], gates_tail[-1][1]
     gate_bar(cell, gx0, gx1, tail_bar, metal=(gx0 + 0.04, gx1 - 0.04))
     vbn_x = (gx0 + gx1) / 2
     rect(cell, "met1", vbn_x - 0.2, 1.2, vbn_x + 0.2, tail_bar)
     rect(cell, "li", 0.95, tail_y + 2.0, x_tail + STRIP - 0.06, tail_y + 3.0)
+    rect(cell, "li", strips_tail[2][1] + 0.06, tail_y + 2.0, x_mirror + STRIP - 0.06, tail_y + 3.0)
     tail_strip = strips_tail[1]
     rect(cell, "met1", tail_strip[1], mirror_top, tail_strip[2], mirror_top + 0.56)
     rect(cell, "met1", tail_strip[1], mirror_top + 0.16, lane(0, 8) + 0.2, mirror_top + 0.56)
@@ -578,84 +649,122 @@ def draw_amp(library):
     ring(cell, "p", *tail_ring)
     wires.bar("tail", tail_ring[0], tail_ring[2], tail_ring[1] + 0.165)
 
-    pair_rows = [
-        ["tail", 20, "tail", 20, "folda", 20, "tail", 20, "foldb", 20, "tail", 20, "tail"],
-        ["tail", 20, "tail", 20, "foldb", 20, "tail", 20, "folda", 20, "tail", 20, "tail"],
-    ]
-    pair_gates = [("inp", "inn"), ("inn", "inp")]
-    pair_strips = []
-    for index, items in enumerate(pair_rows):
-        y = pair_y + index * (10 + pair_gap)
-        strips, gates, _ = segment(cell, "n", x_pair, y, 10.0, items)
-        pair_strips.append(strips)
-        if index == 0:
-            contact, low, high = y - GATE_CONTACT - 0.17, y - GATE_CONTACT - 0.22, y + 10 + 0.13
-            ring_edge = tail_ring[1] + RING
+    # Four rows of three drain-sharing pairs, A B A in the outer rows and B A B in
+    # the inner ones, so that inp (A) and inn (B) share their centroid in x and y.
+    # Rows 0 and 2 have their bars below, rows 1 and 3 above.
+    pattern = ["ABA", "BAB", "BAB", "ABA"]
+    nets = {"A": ("inp", "folda"), "B": ("inn", "foldb")}
+    bars, stripes = [], []
+    for index, y in enumerate(pair_rows_y):
+        if index % 2 == 0:
+            bars.append(y - GATE_CONTACT - 0.17)
+            stripes.append((bars[-1] - 0.05, y + pair_row + 0.13))
         else:
-            contact, low, high = y + 10 + GATE_CONTACT, y - 0.13, y + 10 + GATE_CONTACT + 0.22
-            ring_edge = tail_ring[3] - RING
+            bars.append(y + pair_row + GATE_CONTACT)
+            stripes.append((y - 0.13, bars[-1] + 0.22))
+    taps = [pair_rows_y[0] + pair_row + RING_TO_DIFF, bars[1] + 0.17 + GATE_CONTACT,
+            pair_rows_y[2] + pair_row + RING_TO_DIFF]
+    for y in taps:
+        rect(cell, "tap", tail_ring[0], y, tail_ring[2], y + RING)
+        rect(cell, "li", tail_ring[0], y, tail_ring[2], y + RING)
+        rect(cell, "psdm", tail_ring[0], y - IMPLANT, tail_ring[2], y + RING + IMPLANT)
+        cuts(cell, "licon", tail_ring[0] + RING + 0.2, y + 0.165, tail_ring[2] - RING - 0.2, y + 0.335)
+    pair_strips = []
+    for index, y in enumerate(pair_rows_y):
+        items = ["tail", short, "tail"]
+        for mark in pattern[index]:
+            items += [long_gate, nets[mark][1], long_gate, "tail"]
+        items += [short, "tail"]
+        strips, gates, _ = segment(cell, "n", x_pair, y, pair_row, items)
+        pair_strips.append(strips)
+        if bars[index] is None:
+            continue
+        contact = bars[index]
         for gx0, gx1 in gates:
-            rect(cell, "poly", gx0, low, gx1, high)
-        for dummy in (0, 5):
+            rect(cell, "poly", gx0, stripes[index][0], gx1, stripes[index][1])
+        # the dummies' bars run in li to the ring's sides
+        for dummy, edge in ((0, tail_ring[0] + RING), (len(gates) - 1, tail_ring[2] - RING)):
             gx0, gx1 = gates[dummy]
             gate_bar(cell, gx0, gx1, contact)
-            li_low, li_high = sorted((contact + 0.085, ring_edge))
-            rect(cell, "li", gx0 + 5, li_low, gx1 - 5, li_high)
-        for net, first in zip(pair_gates[index], (1, 3)):
+            rect(cell, "li", min(edge, gx0 + 0.02), contact, max(edge, gx1 - 0.02), contact + 0.17)
+        for pair, mark in enumerate(pattern[index]):
+            first = 1 + 2 * pair
             gate_bar(cell, gates[first][0], gates[first + 1][1], contact)
-            wires.bar(net, gates[first][0], gates[first + 1][1], contact)
+            wires.bar(nets[mark][0], gates[first][0], gates[first + 1][1], contact)
     rect(cell, "lvtn", gates[0][0] - 0.18, pair_y - 0.18, gates[-1][1] + 0.18, pair_top + 0.18)
 
-    # fold sources and pfet cascodes: the cascodes sit in the break, one 2 um finger a row
+    # Fold sources in two groups of two rows, with an ntap strip between the
+    # groups so that no p-diffusion is more than 15 um from an n-tap. Each group
+    # shares its stripes and its vbp bar between its rows. The cascodes sit in the
+    # break of the lower group, one 2 um finger a row, with their own bar.
     fold_rows = [
         (["VDD", 20, "VDD", 20, "pa1", 20, "folda"], ["folda", 2, "diode"], ["out", 2, "foldb"],
          ["foldb", 20, "pb1", 20, "VDD", 20, "VDD"]),
         (["VDD", 20, "VDD", 20, "pb1", 20, "foldb"], ["foldb", 2, "out"], ["diode", 2, "folda"],
          ["folda", 20, "pa1", 20, "VDD", 20, "VDD"]),
     ]
+    group_height = 2 * fold_row + BAR_GAP
+    fold_tap = fold_y + group_height + RING_TO_DIFF
+    group_y = [fold_y, fold_tap + RING + 0.19 + 0.17 + GATE_CONTACT]
+    fold_rows_y = [y + index * (fold_row + BAR_GAP) for y in group_y for index in (0, 1)]
     fold_strips, fold_drains = [], []
-    for index, (left, island_left, island_right, right) in enumerate(fold_rows):
-        y = fold_y + index * (10 + BAR_GAP)
-        island_y = y + 8.0 if index == 0 else y
-        strips_a, gates_a, x = segment(cell, "p", x_fold, y, 10.0, left)
-        strips_b, gates_b, x = segment(cell, "p", x + 0.27, island_y, 2.0, island_left)
-        strips_c, gates_c, x = segment(cell, "p", x + 0.27, island_y, 2.0, island_right)
-        strips_d, gates_d, _ = segment(cell, "p", x + 0.27, y, 10.0, right)
-        rect(cell, "psdm", strips_a[-1][2], island_y - IMPLANT, strips_d[0][1], island_y + 2 + IMPLANT)
-        # each island's outer strip joins the fold node beside it
-        rect(cell, "met1", strips_a[-1][1], island_y, strips_b[0][2], island_y + 2)
-        rect(cell, "met1", strips_c[-1][1], island_y, strips_d[0][2], island_y + 2)
-        fold_strips.append(strips_a + strips_d)
-        fold_drains.append([strips_b[-1], strips_c[0]])
-    fold_gates = gates_a + gates_b + gates_c + gates_d
-    fold_bar = fold_y + 10 + GATE_CONTACT
-    top_contact = fold_top + GATE_CONTACT
-    for index, (gx0, gx1) in enumerate(fold_gates):
-        if index in (0, 7):
-            rect(cell, "poly", gx0, fold_y - 0.13, gx1, top_contact + 0.22)
-            gate_bar(cell, gx0, gx1, top_contact)
-            rect(cell, "li", gx0 + 5, top_contact + 0.085, gx1 - 5, fold_top + 0.6)
-        elif index == 3:
-            rect(cell, "poly", gx0, fold_y + 8 - 0.13, gx1, top_contact + 0.22)
-            gate_bar(cell, gx0, gx1, top_contact, metal=(gx0 + 0.04, gx1 - 0.04))
-        elif index == 4:
-            rect(cell, "poly", gx0, fold_y + 8 - 0.13, gx1, fold_y + 10 + BAR_GAP + 2 + 0.13)
+    for number, y in enumerate(fold_rows_y):
+        left, island_left, island_right, right = fold_rows[number % 2]
+        strips_a, gates_a, x = segment(cell, "p", x_fold, y, fold_row, left)
+        if number < 2:
+            island_y = y + fold_row - 2.0 if number == 0 else y
+            strips_b, gates_b, x = segment(cell, "p", x + 0.27, island_y, 2.0, island_left)
+            strips_c, gates_c, x = segment(cell, "p", x + 0.27, island_y, 2.0, island_right)
+            rect(cell, "psdm", strips_a[-1][2], island_y - IMPLANT, x + 0.27, island_y + 2 + IMPLANT)
+            # each island's outer strip joins the fold node beside it
+            rect(cell, "met1", strips_a[-1][1], island_y, strips_b[0][2], island_y + 2)
+            fold_drains.append([strips_b[-1], strips_c[0]])
+            cascodes = (gates_b[0], gates_c[0])
         else:
-            rect(cell, "poly", gx0, fold_y - 0.13, gx1, fold_top + 0.13)
-    gate_bar(cell, fold_gates[1][0], fold_gates[2][1], fold_bar)
-    gate_bar(cell, fold_gates[3][0], fold_gates[4][1], fold_bar)
-    gate_bar(cell, fold_gates[5][0], fold_gates[6][1], fold_bar)
-    wires.bar("vbp", fold_gates[1][0], fold_gates[2][1], fold_bar)
-    vbpc_x = (fold_gates[3][0] + fold_gates[3][1]) / 2
+            x += 2 * (0.27 + 2 * STRIP + 2.0)
+            fold_drains.append([])
+        strips_d, gates_d, _ = segment(cell, "p", x + 0.27, y, fold_row, right)
+        if number < 2:
+            rect(cell, "met1", strips_c[-1][1], island_y, strips_d[0][2], island_y + 2)
+        fold_strips.append(strips_a + strips_d)
+    fold_gates = gates_a + gates_d
+    fold_bars = [y + fold_row + GATE_CONTACT for y in group_y]
+    for y, bar in zip(group_y, fold_bars):
+        dummy_bar = y - GATE_CONTACT - 0.17
+        dummy_edge = hole[3] + 0.77 if y == fold_y else fold_tap + RING
+        for index, (gx0, gx1) in enumerate(fold_gates):
+            if index in (0, 5):
+                rect(cell, "poly", gx0, dummy_bar - 0.05, gx1, y + group_height + 0.13)
+                gate_bar(cell, gx0, gx1, dummy_bar)
+                rect(cell, "li", gx0 + 5, dummy_edge, gx1 - 5, dummy_bar + 0.085)
+            else:
+                rect(cell, "poly", gx0, y - 0.13, gx1, y + group_height + 0.13)
+        gate_bar(cell, fold_gates[1][0], fold_gates[2][1], bar)
+        gate_bar(cell, fold_gates[3][0], fold_gates[4][1], bar)
+        wires.bar("vbp", fold_gates[1][0], fold_gates[2][1], bar)
+    fold_bar = fold_bars[0]
+    for gx0, gx1 in cascodes:
+        rect(cell, "poly", gx0, fold_y + fold_row - 2 - 0.13, gx1, fold_y + fold_row + BAR_GAP + 2 + 0.13)
+    gate_bar(cell, cascodes[0][0], cascodes[1][1], fold_bar)
+    wires.bar("vbpc", cascodes[0][0], cascodes[1][1], fold_bar)
+    vbpc_x = (cascodes[0][0] + cascodes[0][1]) / 2
 
-    # vbp bars joined over the cascode bar in met2
-    strap = []
-    for x in (fold_gates[2][1] - 3.0, fold_gates[5][0] + 3.0):
-        cuts(cell, "mcon", x - 0.14, fold_bar, x + 0.14, fold_bar + 0.17)
-        rect(cell, "met1", x - 0.2, fold_y + 10.16, x + 0.2, fold_y + 10.48)
-        via(cell, x - 0.2, fold_y + 10.16, x + 0.2, fold_y + 10.48)
-        strap.append(x)
-    rect(cell, "met2", strap[0] - 0.2, fold_y + 10.16, strap[1] + 0.2, fold_y + 10.48)
+    # ntap strip between the groups, cut where the cascodes' trunk passes
+    for x0, x1 in ((1.68, vbpc_x - 1.0), (vbpc_x + 1.0, width - 1.68)):
+        rect(cell, "tap", x0, fold_tap, x1, fold_tap + RING)
+        rect(cell, "li", x0, fold_tap, x1, fold_tap + RING)
+        rect(cell, "nsdm", x0, fold_tap - IMPLANT, x1, fold_tap + RING + IMPLANT)
+        cuts(cell, "licon", x0 + 0.7, fold_tap + 0.165, x1 - 0.7, fold_tap + 0.335)
+
+    # each group's vbp bars joined over the break in met2
+    for y in group_y:
+        strap = []
+        for x in (fold_gates[2][1] - 3.0, fold_gates[3][0] + 3.0):
+            cuts(cell, "mcon", x - 0.14, y + fold_row + GATE_CONTACT, x + 0.14, y + fold_row + GATE_CONTACT + 0.17)
+            rect(cell, "met1", x - 0.2, y + fold_row + 0.16, x + 0.2, y + fold_row + 0.48)
+            via(cell, x - 0.2, y + fold_row + 0.16, x + 0.2, y + fold_row + 0.48)
+            strap.append(x)
+        rect(cell, "met2", strap[0] - 0.2, y + fold_row + 0.16, strap[1] + 0.2, y + fold_row + 0.48)
 
     # n-well of the fold section, joined to the pair's ring, with its ntap ring
     rect(cell, "nwell", 1.5, hole[3], width - 1.5, height - 1.5)
@@ -672,9 +781,10 @@ def draw_amp(library):
             wires.tie(strips, net, y + offset, y + offset + size)
 
     lanes = {
-        "tail": lane(0, 8), "inn_a": lane(1, 2), "vbp": lane(1, 3), "folda": lane(1, 10),
-        "mb1": lane(2, 1), "diode": lane(2, 5), "inp_a": lane(2, 14), "inp_b": lane(3, 2),
-        "out": lane(3, 10), "ma1": lane(3, 14), "foldb": lane(4, 6), "inn_b": lane(4, 14),
+        "tail": lane(0, 8), "inn_left": lane(1, 2), "vbp": lane(1, 3), "folda": lane(1, 10),
+        "mb1": lane(2, 1), "diode": lane(2, 5), "inp": lane(2, 14), "inn": lane(3, 2),
+        "out": lane(3, 10), "ma1": lane(3, 14), "foldb": lane(4, 6), "inp_right": lane(5, 3.2),
+        "inp_left": lane(1, 15.6), "inn_right": lane(4, 12),
         "pa1": lane(5, 5), "pb1": lane(5, 10), "na": lane(2, 9.3), "nb": lane(3, 4.8),
     }
     reach = {net: (lanes[net] - 0.2, lanes[net] + 0.2) for net in lanes}
@@ -687,25 +797,26 @@ def draw_amp(library):
         [("VDD", 0.3, 0.8), ("pa1", 1.7, 0.8), ("pb1", 3.1, 0.8), ("folda", 4.5, 0.8),
          ("foldb", 5.9, 0.8), ("diode", 7.3, 0.8), ("out", 8.7, 0.8)],
     ]
-    for index, plan in enumerate(fold_plan):
-        y = fold_y + index * (10 + BAR_GAP)
+    for index, y in enumerate(fold_rows_y):
+        # the upper group has no cascodes, so no diode or out track
+        plan = [track for track in fold_plan[index % 2] if index < 2 or track[0] not in ("diode", "out")]
         tracks(fold_strips[index] + fold_drains[index], y, plan, reach)
         for net, offset, size in plan:
             if net == "VDD":
                 via(cell, 1.68, y + offset, 2.18, y + offset + size)
                 via(cell, width - 2.18, y + offset, width - 1.68, y + offset + size)
     # the cascode drains reach their tracks down or up the break
-    for index, y_from in ((0, fold_y + 8), (1, fold_y + 10 + BAR_GAP + 2)):
-        y = fold_y + index * (10 + BAR_GAP)
+    for index, y_from in ((0, fold_y + fold_row - 2), (1, fold_y + fold_row + BAR_GAP + 2)):
+        y = fold_y + index * (fold_row + BAR_GAP)
         for net, offset, size in fold_plan[index]:
             if net in ("diode", "out"):
                 for name, sx0, sx1 in fold_drains[index]:
                     if name == net:
                         rect(cell, "met1", sx0, min(y_from, y + offset), sx1, max(y_from, y + offset + size))
 
-    pair_plan = [("folda", 1.5, 1.0), ("foldb", 4.5, 1.0), ("tail", 7.5, 1.0)]
-    for index in (0, 1):
-        tracks(pair_strips[index], pair_y + index * (10 + pair_gap), pair_plan, reach)
+    pair_plan = [("folda", 2.5, 1.0), ("foldb", 7.5, 1.0), ("tail", 12.5, 1.0)]
+    for index, y in enumerate(pair_rows_y):
+        tracks(pair_strips[index], y, pair_plan, reach)
 
     # mirror nodes leave the rows to tracks below and above; each row's drains cross to the other's
     below_plan = [("ma1", 2.7), ("mb1", 3.4), ("na", 4.1), ("nb", 4.1), ("diode", 4.8), ("out", 4.8)]
@@ -717,39 +828,37 @@ def draw_amp(library):
                     rect(cell, "met1", sx0, min(y, edge), sx1, max(y + 0.45, edge))
             tracks(strips, 0, [(net, y, 0.45)], reach)
 
-    # Trunks. Each input reaches its gates in the lower row from below and in the
-    # upper row from above, and the two change over in the gap between the
-    # rows: inp joins there in met1 and inn in met2.
-    pair_mid = pair_y + 10 + pair_gap / 2
-    pb_bar = pair_top + GATE_CONTACT + 0.17
-
+    # Trunks. Each input has one trunk over the middle pair, which reaches the
+    # bars where that pair is its own, and one over each outer pair for the
+    # other bars. inp's join in met2 along the middle bar row, inn's along the top one.
     def fold_track(row, net):
-        offset = {name: offset for name, offset, _ in fold_plan[row]}[net]
-        return fold_y + row * (10 + BAR_GAP) + offset
+        offset = {name: offset for name, offset, _ in fold_plan[row % 2]}[net]
+        return fold_rows_y[row] + offset
 
     def pair_track(row, net):
         offset = {name: offset for name, offset, _ in pair_plan}[net]
-        return pair_y + row * (10 + pair_gap) + offset
+        return pair_rows_y[row] + offset
 
-    wires.trunk("tail", lanes["tail"], mirror_top + 0.16, pair_track(1, "tail") + 1.0)
-    wires.trunk("inn", lanes["inn_a"], pair_mid - 0.2, pb_bar + 0.1)
-    wires.trunk("inp", lanes["inp_b"], pair_mid - 0.2, pb_bar + 0.1)
-    wires.trunk("inp", lanes["inp_a"], 1.2, pair_mid + 0.2)
-    wires.trunk("inn", lanes["inn_b"], 1.2, pair_mid + 0.2)
-    rect(cell, "met1", lanes["inp_a"] - 0.2, pair_mid - 0.2, lanes["inp_b"] + 0.2, pair_mid + 0.2)
-    for net in ("inn_a", "inn_b"):
-        via(cell, lanes[net] - 0.2, pair_mid - 0.2, lanes[net] + 0.2, pair_mid + 0.2)
-    rect(cell, "met2", lanes["inn_a"] - 0.2, pair_mid - 0.2, lanes["inn_b"] + 0.2, pair_mid + 0.2)
-    wires.trunk("folda", lanes["folda"], pair_track(0, "folda"), fold_track(1, "folda") + 0.8)
-    wires.trunk("foldb", lanes["foldb"], pair_track(0, "foldb"), fold_track(1, "foldb") + 0.8)
+    wires.trunk("tail", lanes["tail"], mirror_top + 0.16, pair_track(3, "tail") + 1.0)
+    wires.trunk("inp", lanes["inp"], 1.2, bars[2] + 0.27)
+    for outer in ("inp_left", "inp_right"):
+        wires.trunk("inp", lanes[outer], bars[0] - 0.1, bars[3] + 0.27)
+    wires.track("inp", lanes["inp_left"] - 0.2, lanes["inp_right"] + 0.2, bars[1] - 0.1, bars[1] + 0.27)
+    wires.trunk("inn", lanes["inn"], 1.2, bars[3] + 0.27)
+    for outer in ("inn_left", "inn_right"):
+        wires.trunk("inn", lanes[outer], bars[1] - 0.1, bars[3] + 0.27)
+    wires.track("inn", lanes["inn_left"] - 0.2, lanes["inn_right"] + 0.2, bars[3] - 0.1, bars[3] + 0.27)
+    wires.trunk("folda", lanes["folda"], pair_track(0, "folda"), fold_track(3, "folda") + 0.8)
+    wires.trunk("foldb", lanes["foldb"], pair_track(0, "foldb"), fold_track(3, "foldb") + 0.8)
     wires.trunk("diode", lanes["diode"], 4.8, fold_track(1, "diode") + 0.8)
     wires.trunk("out", lanes["out"], 1.2, fold_track(1, "out") + 0.8)
     wires.trunk("ma1", lanes["ma1"], 2.7, 11.75)
     wires.trunk("mb1", lanes["mb1"], 3.4, 11.05)
     wires.trunk("na", lanes["na"], 4.1, 12.45)
     wires.trunk("nb", lanes["nb"], 4.1, 13.15)
-    wires.trunk("pa1", lanes["pa1"], fold_track(0, "pa1"), fold_track(1, "pa1") + 0.8)
-    wires.trunk("pb1", lanes["pb1"], fold_track(0, "pb1"), fold_track(1, "pb1") + 0.8)
+    wires.trunk("pa1", lanes["pa1"], fold_track(0, "pa1"), fold_track(3, "pa1") + 0.8)
+    wires.trunk("pb1", lanes["pb1"], fold_track(0, "pb1"), fold_track(3, "pb1") + 0.8)
+    wires.trunk("vbpc", vbpc_x, fold_bar - 0.1, fold_top + 0.9)
     wires.trunk("vbp", lanes["vbp"], fold_bar - 0.1, fold_top + 0.9)
     wires.finish()
 
@@ -759,7 +868,7 @@ def draw_amp(library):
         cuts(cell, "mcon", x0 + 0.06, y0 + 0.165, x1 - 0.06, y1 - 0.165)
         return (x0, y0, x1, y1)
 
-    for net, x in (("vbn", vbn_x), ("inp", lanes["inp_a"]), ("out", lanes["out"]), ("inn", lanes["inn_b"])):
+    for net, x in (("vbn", vbn_x), ("inp", lanes["inp"]), ("out", lanes["out"]), ("inn", lanes["inn"])):
         pad(cell, pads, net, x - 0.6, 1.2, x + 0.6, 2.4, landing=(x - 0.2, 1.2, x + 0.2, 2.4))
     vbnc_x = centre
     rect(cell, "li", vbnc_x - 0.3, 1.3, vbnc_x + 0.3, below + 0.1)
@@ -769,16 +878,15 @@ def draw_amp(library):
     top_pad = fold_top - 0.2
     pad(cell, pads, "vbp", lanes["vbp"] - 0.6, top_pad, lanes["vbp"] + 0.6, top_pad + 1.2,
         landing=(lanes["vbp"] - 0.2, top_pad, lanes["vbp"] + 0.2, fold_top + 0.9))
-    rect(cell, "met1", vbpc_x - 0.2, top_contact - 0.075, vbpc_x + 0.2, top_contact + 0.245)
     pad(cell, pads, "vbpc", vbpc_x - 0.6, top_pad, vbpc_x + 0.6, top_pad + 1.2,
-        landing=(vbpc_x - 0.2, top_contact - 0.075, vbpc_x + 0.2, top_contact + 0.245))
+        landing=(vbpc_x - 0.2, top_pad, vbpc_x + 0.2, fold_top + 0.9))
     for x in (12.0, 100.0):
         land = ring_metal(x, ring_top, x + 3.0, ring_top + RING)
         pad(cell, pads, "VDD", x, top_pad, x + 3.0, top_pad + 3.0, landing=land)
     for x in (20.0, 110.0):
         land = ring_metal(x, height - 0.95, x + 3.0, height - 0.45)
         pad(cell, pads, "VSS", x, height - 3.3, x + 3.0, height - 0.3, landing=land)
-    for x in (9.0, width - 12.0):
+    for x in (6.5, width - 9.5):
         land = ring_metal(x, 0.45, x + 3.0, 0.95)
         pad(cell, pads, "VSS", x, 0.3, x + 3.0, 3.3, landing=land)
     return cell, pads
@@ -835,11 +943,11 @@ PNP_EMITTER = (1.825, 4.875)  # met1 over the emitter, both axes
 PNP_CENTRE = 3.35
 PNP_MARGIN = 0.74  # n-well 0.765 inside the cell, 1.5 inside the block
 
-# rows from the bottom, with D0 as 0, D1 as 1, D2 as 2 and dummies as dots
+# rows from the bottom, with D0 as 0, D1 as 1, D2 as 2, D3 as 3 and dummies as dots
 PNP_PLAN = [
     ".....",
     "..2..",
-    ".....",
+    ".3...",
     ".111.",
     ".101.",
     ".111.",
@@ -900,15 +1008,18 @@ def draw_diodes(library):
     rect(cell, "met1", x0 - half, y0 - half, x0 + half, y1 + half)
     rect(cell, "met1", x1 - half, y0 - half, x1 + half, y1 + half)
 
-    pads = {"VSS": [], "va": [], "vd1": [], "vbe": []}
+    pads = {"VSS": [], "va": [], "vd1": [], "vbe": [], "vd3": []}
     top, bottom = height - EDGE, EDGE
 
-    # D0 up to the top edge, D1 from its lower right corner and D2 down to the
-    # bottom. D0's and D1's risers are wide, because they carry the core current.
+    # D0 and D3 up to the top edge, D1 from its lower right corner and D2 down
+    # to the bottom. D0's and D1's risers are wide, because they carry the core current.
+    def single(mark):
+        row = next(r for r, line in enumerate(PNP_PLAN) if mark in line)
+        return PNP_PLAN[row].index(mark), row
+
     middle = ((low_c + high_c) // 2, (low_r + high_r) // 2)
-    d2_row = next(r for r, line in enumerate(PNP_PLAN) if "2" in line)
-    d2 = (PNP_PLAN[d2_row].index("2"), d2_row)
-    risers = [("va", middle, top, RISER), ("vd1", (high_c, low_r), bottom, RISER), ("vbe", d2, bottom, PAD / 2)]
+    risers = [("va", middle, top, RISER), ("vd1", (high_c, low_r), bottom, RISER),
+              ("vbe", single("2"), bottom, PAD / 2), ("vd3", single("3"), top, PAD / 2)]
     for net, place, edge, size in risers:
         cx, cy = centre(*place)
         via_on_emitter(*place, size)
@@ -958,7 +1069,7 @@ CORNER_PAD = 3.2
 # two extra dummies are symmetric about the middle of the array, so R1 and R2
 # share their centroid. R1 enters at the top of a and leaves at the bottom of m.
 RES_PLAN = [
-    ".22222222222m2222222222..",
+    ".22222222222m22222222222.",
     ".22222d22222e22222l22222.",
     ".22222c22f22g22h22k22222.",
     ".22222b22222i22222j22222.",
@@ -975,6 +1086,17 @@ CHANNEL_FROM = 1.15
 CHANNEL_SPACE = 0.3
 # x of R2's met2 runs from one row to the next, past the row ends over the ring
 SIDE = (0.45, 1.45)
+
+# The narrow units of the curvature branches, w 0.35 and l 39, as Magic's
+# device generator draws res_high_po_0p35: one licon slot a head. They stand in
+# one row to the right of the array, inside its ring, with Rp as p, Rs3 as s,
+# Rc as c and a dummy at each end.
+NARROW = (0.35, 39.0, (0.08,), (0.05, 0.06, 0.30, UNIT_HEAD))
+NARROW_LENGTH = NARROW[1] + 2 * UNIT_HEAD
+NARROW_PITCH = 0.35 + 0.48
+NARROW_PLAN = "." + "p" * 22 + "s" * 11 + "c" * 3 + "."
+# a tap strip between the two arrays, and another under the narrow row
+STRIP_GAP = 0.6
 
 
 def mirror(box, width=None, height=None):
@@ -1026,19 +1148,20 @@ def channel(band, upper):
     return outward(low_row, "top", CHANNEL_FROM, CHANNEL_FROM)[0], middle - CHANNEL_SPACE / 2
 
 
-def draw_unit(cell, x, y):
-    rect(cell, "poly", x, y, x + UNIT_WIDTH, y + UNIT_LENGTH)
-    rect(cell, "polyres", x, y + UNIT_HEAD, x + UNIT_WIDTH, y + UNIT_HEAD + UNIT_BODY)
-    rect(cell, "npc", x - 0.095, y - 0.095, x + UNIT_WIDTH + 0.095, y + UNIT_LENGTH + 0.095)
-    for bottom in (y + 0.08, y + UNIT_LENGTH - 0.08 - SLOT[1]):
-        for left in UNIT_SLOTS:
+def draw_unit(cell, x, y, kind=None):
+    width, body, slots, (x0, y0, x1, y1) = kind or (UNIT_WIDTH, UNIT_BODY, UNIT_SLOTS, UNIT_MET1)
+    length = body + 2 * UNIT_HEAD
+    rect(cell, "poly", x, y, x + width, y + length)
+    rect(cell, "polyres", x, y + UNIT_HEAD, x + width, y + UNIT_HEAD + body)
+    rect(cell, "npc", x - 0.095, y - 0.095, x + width + 0.095, y + length + 0.095)
+    for bottom in (y + 0.08, y + length - 0.08 - SLOT[1]):
+        for left in slots:
             rect(cell, "licon", x + left, bottom, x + left + SLOT[0], bottom + SLOT[1])
-    for low, high in ((0, UNIT_LI), (UNIT_LENGTH - UNIT_LI, UNIT_LENGTH)):
-        rect(cell, "li", x, y + low, x + UNIT_WIDTH, y + high)
-    x0, y0, x1, y1 = UNIT_MET1
-    for low, high in ((y0, y1), (UNIT_LENGTH - y1, UNIT_LENGTH - y0)):
+    for low, high in ((0, UNIT_LI), (length - UNIT_LI, length)):
+        rect(cell, "li", x, y + low, x + width, y + high)
+    for low, high in ((y0, y1), (length - y1, length - y0)):
         rect(cell, "met1", x + x0, y + low, x + x1, y + high)
-        cuts(cell, "mcon", x + x0 + 0.06, y + low + 0.06, x + x1 - 0.06, y + high - 0.06)
+        cuts(cell, "mcon", x + x0 + 0.04, y + low + 0.06, x + x1 - 0.04, y + high - 0.06)
 
 
 def ptap_ring(cell, x0, y0, x1, y1, width):
@@ -1144,19 +1267,37 @@ def draw_resistors(library):
     cell = gdstk.Cell("corbit_core_resistors")
     library.add(cell)
     rows, columns = len(RES_PLAN), len(RES_PLAN[0])
-    width = 2 * ARRAY_ORIGIN + (columns - 1) * UNIT_PITCH_X + UNIT_WIDTH
     height = 2 * ARRAY_ORIGIN + (rows - 1) * UNIT_PITCH_Y + UNIT_LENGTH
+    array_right = ARRAY_ORIGIN + (columns - 1) * UNIT_PITCH_X + UNIT_WIDTH
+    strip_x = array_right + STRIP_GAP
+    narrow_x = strip_x + RING_WIDTH + STRIP_GAP
+    narrow_y = height - ARRAY_ORIGIN - NARROW_LENGTH
+    width = narrow_x + (len(NARROW_PLAN) - 1) * NARROW_PITCH + NARROW[0] + ARRAY_ORIGIN
     rect(cell, "boundary", 0, 0, width, height)
 
     for row in range(rows):
         for column in range(columns):
             draw_unit(cell, *unit_origin(row, column))
     x0, y0 = unit_origin(0, 0)
-    x1, y1 = unit_origin(rows - 1, columns - 1)
-    x1, y1 = x1 + UNIT_WIDTH, y1 + UNIT_LENGTH
-    rect(cell, "rpm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    rect(cell, "rpm", x0 - 0.2, y0 - 0.2, array_right + 0.2, height - ARRAY_ORIGIN + 0.2)
+    for index in range(len(NARROW_PLAN)):
+        draw_unit(cell, narrow_x + index * NARROW_PITCH, narrow_y, NARROW)
+    narrow_right = narrow_x + (len(NARROW_PLAN) - 1) * NARROW_PITCH + NARROW[0]
+    rect(cell, "rpm", narrow_x - 0.2, narrow_y - 0.2, narrow_right + 0.2, height - ARRAY_ORIGIN + 0.2)
+
+    # substrate ring, a tap strip between the arrays and one under the narrow row
     ring = EDGE + PSDM_OVER_TAP
     ptap_ring(cell, ring, ring, width - ring, height - ring, RING_WIDTH)
+    ring_inner = ring + RING_WIDTH
+    under = (narrow_y - 2 * STRIP_GAP - RING_WIDTH, narrow_y - 2 * STRIP_GAP)
+    for x0, y0, x1, y1 in ((strip_x, ring_inner, strip_x + RING_WIDTH, height - ring_inner),
+                           (strip_x, under[0], width - ring_inner, under[1])):
+        rect(cell, "tap", x0, y0, x1, y1)
+        rect(cell, "li", x0, y0, x1, y1)
+        if x1 - x0 > y1 - y0:
+            cuts(cell, "licon", x0 + RING_WIDTH + 0.2, y0 + 0.215, x1 - 0.2, y1 - 0.215)
+        else:
+            cuts(cell, "licon", x0 + 0.215, y0 + 0.2, x1 - 0.215, y1 - 0.2)
 
     def head_via(row, column, side):
         return via(cell, *head_box(row, column, side, "met1"))
@@ -1193,7 +1334,22 @@ def draw_resistors(library):
                 raise SystemExit(f"R2 cannot join ({row}, {column}) to ({row}, {column2})")
 
     # R2 from row to row: straight across the band where the row below starts
-    # under the end of the row above, else along the band and past the row ends
+    # under the end of the row above, else along the band and past the row ends,
+    # on the left over the ring and on the right over the strip between the arrays
+    def side_x(column):
+        if column == 1:
+            return SIDE
+        return strip_x - 0.2, strip_x + 0.8
+
+    def along(row, column, band):
+        """met2 from a top head through its band's lower channel to the side past the row end."""
+        low, high = channel(band, upper=False)
+        head_via(row, column, "top")
+        x0, x1 = head_x(column)
+        side = side_x(column)
+        rect(cell, "met2", min(x0, side[0]), low, max(x1, side[1]), high)
+        return low, high
+
     for (row, units), (row2, units2) in zip(r2, r2[1:]):
         column, side = units[-1]
         column2, side2 = units2[0]
@@ -1203,17 +1359,10 @@ def draw_resistors(library):
             left, bottom, right, _ = head_box(row, column, "bottom", "met1")
             rect(cell, "met1", left, top, right, bottom)
             continue
-        if out != "top" or column not in (column2, ) or column not in (1, columns - 2):
+        if out != "top" or column != column2 or column not in (1, columns - 2):
             raise SystemExit(f"R2 cannot turn from row {row} to row {row2}")
-        side_x = SIDE if column == 1 else (width - SIDE[1], width - SIDE[0])
-        spans = []
-        for head_row, band in ((row, row + 1), (row2, row2 + 1)):
-            low, high = channel(band, upper=False)
-            head_via(head_row, column, "top")
-            x0, x1 = head_x(column)
-            rect(cell, "met2", min(x0, side_x[0]), low, max(x1, side_x[1]), high)
-            spans += [low, high]
-        rect(cell, "met2", side_x[0], min(spans), side_x[1], max(spans))
+        spans = along(row, column, row + 1) + along(row2, column2, row2 + 1)
+        rect(cell, "met2", side_x(column)[0], min(spans), side_x(column)[1], max(spans))
 
     # R1 along the bands, head to head
     chain = r1_chain(RES_PLAN)
@@ -1244,8 +1393,7 @@ def draw_resistors(library):
                 edge = high + 0.1 if head_upper else low - 0.1
                 cuts(cell, "via2", x0 + 0.085, min(near, edge) + 0.085, x1 - 0.085, max(near, edge) - 0.085)
 
-    # dummies to the ring
-    ring_inner = ring + RING_WIDTH
+    # dummies to the ring or the strip
     for row, line in enumerate(RES_PLAN):
         for column, mark in enumerate(line):
             if mark != ".":
@@ -1255,47 +1403,125 @@ def draw_resistors(library):
                 if column == 0:
                     rect(cell, "li", ring_inner, bottom, left, top)
                 elif column == columns - 1:
-                    rect(cell, "li", right, bottom, width - ring_inner, top)
+                    rect(cell, "li", right, bottom, strip_x, top)
                 elif line[column - 1] == ".":
                     bridge(row, column - 1, side)
                 else:
                     bridge(row, column, side)
 
-    # pads: R2 and R1 enter at the top edge and leave at the bottom
-    pads = {"VSS": [], "vb": [], "vd1": [], "vref": [], "ladtop": []}
+    pads = {"VSS": [], "vb": [], "vd1": [], "vref": [], "ladtop": [], "va": [], "vd3": []}
+
+    # the narrow row: each resistor head to head along the row, its ends to pads or to VSS
+    def narrow_head(index, side, layer):
+        x = narrow_x + index * NARROW_PITCH
+        x0, y0, x1, y1 = (0, 0, NARROW[0], UNIT_LI) if layer == "li" else NARROW[3]
+        if side == "top":
+            y0, y1 = NARROW_LENGTH - y1, NARROW_LENGTH - y0
+        return x + x0, narrow_y + y0, x + x1, narrow_y + y1
+
+    def narrow_bridge(index, side):
+        for layer, reach in (("li", 0.48), ("met1", 0.58)):
+            left, bottom, right, top = narrow_head(index, side, layer)
+            rect(cell, layer, right, bottom, right + reach, top)
+
+    def narrow_pad(net, index):
+        """met1 from a top head up to a via and a met2 pad at the top edge."""
+        left, bottom, right, top = narrow_head(index, "top", "met1")
+        middle = (left + right) / 2
+        rect(cell, "met1", left, top - 0.1, right, height - 1.3)
+        box = via(cell, middle - 0.5, height - 1.4, middle + 0.5, height - EDGE)
+        pads[net].append(box)
+
+    def narrow_tie(index, side):
+        """li from a head to the ring above or the strip below."""
+        left, bottom, right, top = narrow_head(index, side, "li")
+        if side == "top":
+            rect(cell, "li", left, top, right, height - ring_inner)
+        else:
+            rect(cell, "li", left, under[1], right, bottom)
+
+    strings = {}
+    for index, mark in enumerate(NARROW_PLAN):
+        strings.setdefault(mark, []).append(index)
+    for mark, indices in strings.items():
+        if mark == ".":
+            for index in indices:
+                for side in ("bottom", "top"):
+                    left, bottom, right, top = narrow_head(index, side, "li")
+                    if index == 0:
+                        rect(cell, "li", strip_x + RING_WIDTH, bottom, left, top)
+                    else:
+                        rect(cell, "li", right, bottom, width - ring_inner, top)
+            continue
+        if indices != list(range(indices[0], indices[-1] + 1)):
+            raise SystemExit(f"narrow string {mark} is not contiguous")
+        # Rs3 is entered at the bottom, Rp and Rc at the top
+        out = "top" if mark == "s" else "bottom"
+        for index in indices[:-1]:
+            narrow_bridge(index, out)
+            out = FLIP[out]
+
+    # Rp from va at the top, an even count, back to VSS at the top
+    rp, rs3, rc = strings["p"], strings["s"], strings["c"]
+    narrow_pad("va", rp[0])
+    narrow_tie(rp[-1], "top" if len(rp) % 2 == 0 else "bottom")
+    # Rs3 from VSS at the bottom up to vd3, and Rc on from vd3 down to its last head,
+    # whence vb runs under the row and up past its right end to the top edge
+    narrow_tie(rs3[0], "bottom")
+    if len(rs3) % 2 == 0 or len(rc) % 2 == 0 or rc[0] != rs3[-1] + 1:
+        raise SystemExit("Rs3 and Rc must be odd strings side by side")
+    narrow_bridge(rs3[-1], "top")
+    narrow_pad("vd3", rs3[-1])
+    left, bottom, right, top = narrow_head(rc[-1], "bottom", "met1")
+    run = (bottom - 0.9, bottom - 0.4)
+    rect(cell, "met1", left, run[0], right, bottom + 0.1)
+    side = (width - SIDE[1], width - SIDE[0])
+    rect(cell, "met1", left, run[0], side[1], run[1])
+    via(cell, side[0], run[0] - 0.25, side[1], run[1] + 0.25)
+    rect(cell, "met2", side[0], run[0] - 0.25, side[1], height - EDGE)
+    pads["vb"].append((side[0], height - 1.4, side[1], height - EDGE))
+
+    # pads: R2 and R1 enter at the top edge, R1 leaves at the bottom, and ladtop
+    # runs from R2's last top head past the row end to the bottom edge
     (first_row, (first_column, first_side)), (last_row, (last_column, last_side)) = \
         (r2[0][0], r2[0][1][0]), (r2[-1][0], r2[-1][1][-1])
     ends = [("vref", first_row, first_column, first_side), ("ladtop", last_row, last_column, FLIP[last_side]),
             ("vb", chain[0][0], chain[0][1], chain[0][2]), ("vd1", chain[-1][0], chain[-1][1], FLIP[chain[-1][2]])]
     for net, row, column, side in ends:
         # the pad keeps clear of the inner lane, where R2 may cross in met3
-        left, bottom, right, top = head_via(row, column, side)
         clear = outward(row, side, CHANNEL_FROM, CHANNEL_FROM)[0]
         if row == rows - 1 and side == "top":
+            left, bottom, right, top = head_via(row, column, side)
             rect(cell, "met2", left, bottom, right, height - EDGE)
             pads[net].append((left, clear, right, height - EDGE))
         elif row == 0 and side == "bottom":
+            left, bottom, right, top = head_via(row, column, side)
             rect(cell, "met2", left, EDGE, right, top)
             pads[net].append((left, EDGE, right, clear))
+        elif side == "top" and column == columns - 2:
+            low, high = along(row, column, row + 1)
+            x0, x1 = side_x(column)
+            rect(cell, "met2", x0, EDGE, x1, high)
+            pads[net].append((x0, EDGE, x1, EDGE + PAD))
         else:
             raise SystemExit(f"{net} has no way out from ({row}, {column}) {side}")
 
+    # VSS at the array's left corners; the right side carries vb
     far = ring + CORNER_PAD
-    for flip_x in (False, True):
-        for flip_y in (False, True):
-            corner = [
-                (ring, ring, ARRAY_ORIGIN, far),
-                (ring, ring, far, ARRAY_ORIGIN),
-                (ring + 0.06, ring + 0.06, ARRAY_ORIGIN - 0.06, far - 0.06),
-                (ARRAY_ORIGIN + 0.2, ring + 0.06, far - 0.06, ARRAY_ORIGIN - 0.06),
-                (ring, ring, far, far),
-            ]
-            corner = [mirror(box, width if flip_x else None, height if flip_y else None) for box in corner]
-            rect(cell, "li", *corner[0])
-            rect(cell, "li", *corner[1])
-            cuts(cell, "mcon", *corner[2])
-            cuts(cell, "mcon", *corner[3])
-            pads["VSS"].append(via(cell, *corner[4]))
+    for flip_y in (False, True):
+        corner = [
+            (ring, ring, ARRAY_ORIGIN, far),
+            (ring, ring, far, ARRAY_ORIGIN),
+            (ring + 0.06, ring + 0.06, ARRAY_ORIGIN - 0.06, far - 0.06),
+            (ARRAY_ORIGIN + 0.2, ring + 0.06, far - 0.06, ARRAY_ORIGIN - 0.06),
+            (ring, ring, far, far),
+        ]
+        corner = [mirror(box, None, height if flip_y else None) for box in corner]
+        rect(cell, "li", *corner[0])
+        rect(cell, "li", *corner[1])
+        cuts(cell, "mcon", *corner[2])
+        cuts(cell, "mcon", *corner[3])
+        pads["VSS"].append(via(cell, *corner[4]))
     return cell, pads
 
 
@@ -1402,7 +1628,7 @@ def check(top, places):
     bodies, cover = checks.body_cover(flat)
     checks.check_body_cover(bodies, cover)
     summary = ", ".join(f"{name} {max(fractions):.1%}" for name, fractions in cover.items())
-    print(f"resistor bodies: {len(bodies)} alike, greatest cover {summary}")
+    print(f"resistor bodies: {len(bodies)}, alike within each size, greatest cover {summary}")
     found = checks.check_moments(places)
     moments = ", ".join(f"{device} {xx:.0f} and {yy:.0f}" for device, (_, _, xx, yy) in sorted(found.items()))
     print(f"mirror fingers on one centroid, second moments in x and y (um^2): {moments}")
@@ -1417,17 +1643,17 @@ def main(argv):
 
     mirrors, mirror_pads, places = draw_mirrors(library)
     amp, amp_pads = draw_amp(library)
+    curvature, curvature_pads = draw_curvature_mirror(library)
     powerdown, powerdown_pads = draw_powerdown(library)
     resistors, resistor_pads = draw_resistors(library)
     diodes, diode_pads = draw_diodes(library)
 
     # Floorplan: diodes and resistors along the bottom, over a channel for the
-    # tracks that leave them downwards, the amplifier above them with the
-    # power-down devices to its right, the mirrors on top. The amplifier and
-    # the mirrors are mirrored left to right, so that the mirror drains land
-    # over the diode and resistor ends and pgate over the power-down clamp.
-    gap = 2.0
-    bottom = 5.0
+    # tracks that leave them downwards. The amplifier sits above them with PM4
+    # and the power-down devices to its right, and the mirrors are on top. The amplifier and the mirrors are mirrored left to
+    # right, so that the mirror drains land over the diode and resistor ends.
+    # The blocks stand 0.6 um apart, and the supply tracks run over their edges.
+    gap = 0.6
     pads = []
 
     def use(move, block_pads, choice):
@@ -1436,33 +1662,39 @@ def main(argv):
             for index in indices:
                 pads.append((name, move(block_pads[net][index])))
 
+    def size(cell):
+        return cell.bounding_box()[1]
+
+    tracks = band(0.3, ["vd1"])
+    tracks.update(band(0.3, ["vbe", "ladtop"]))
+    bottom = tracks["vd1"] + WIDTH["vd1"] / 2 + WIRE_SPACE
     move = place(top, diodes, 0, bottom)
-    use(move, diode_pads, {"vbe": [0], "va": [0], "vd1": [0], "VSS": [3]})
-    x = diodes.bounding_box()[1][0] + gap
-    move = place(top, resistors, x, bottom)
-    use(move, resistor_pads, {"vref": [0], "vb": [0], "vd1": [0], "ladtop": [0], "VSS": [1, 3]})
+    use(move, diode_pads, {"vbe": [0], "va": [0], "vd1": [0], "vd3": [0], "VSS": [3]})
+    move = place(top, resistors, size(diodes)[0] + gap, bottom)
+    use(move, resistor_pads, {"vref": [0], "vb": [0, 1], "vd1": [0], "ladtop": [0], "va": [0], "vd3": [0],
+                              "VSS": [1]})
     number, datatype = LAYER["met3"]
     blocked = [move((*low, *high)) for low, high in
                (polygon.bounding_box() for polygon in resistors.get_polygons(layer=number, datatype=datatype))]
 
-    y = bottom + max(diodes.bounding_box()[1][1], resistors.bounding_box()[1][1]) + gap
-    move = place(top, amp, 0, y, flip=True)
+    amp_y = bottom + max(size(diodes)[1], size(resistors)[1]) + gap
+    move = place(top, amp, 0, amp_y, flip=True)
     use(move, amp_pads, {"inn": ("va", [0]), "inp": ("vb", [0]), "out": ("amp_out", [0]),
                          "vbn": [0], "vbnc": [0], "vbp": [0], "vbpc": [0],
                          "VDD": [0, 1], "VSS": [2, 3]})
-    move = place(top, powerdown, amp.bounding_box()[1][0] + 1.0, y)
+    move = place(top, curvature, size(amp)[0] + gap, amp_y + size(amp)[1] - size(curvature)[1])
+    use(move, curvature_pads, {"pgate": [0], "vd3": [0], "VDD": [0]})
+    move = place(top, powerdown, size(amp)[0] + gap, amp_y)
     use(move, powerdown_pads, {"PD": [0], "pgate": [0], "vref": [0], "VDD": [0], "VSS": [0]})
 
-    amp_y = y
-    y += amp.bounding_box()[1][1] + gap
-    move = place(top, mirrors, 0, y, flip=True)
+    mirror_y = amp_y + size(amp)[1] + gap
+    move = place(top, mirrors, 0, mirror_y, flip=True)
     use(move, mirror_pads, {"pgate": [0], "isense": [0], "va": [0], "vb": [0], "vref": [0],
                             "VDD": [0, 2], "VSS": [0]})
 
-    # tracks: the bottom channel, supplies in the gaps between rows, signals in a band over the amplifier
-    tracks = {"VSS": amp_y - gap / 2, "VDD": y - gap / 2}
-    tracks.update(band(0.3, ["vbe", "ladtop", "vd1"]))
-    tracks.update(band(amp_y + 18.0, ["PD", "vbn", "vbnc", "vbpc", "vbp", "amp_out", "va", "vb",
+    # tracks: the bottom channel, supplies over the gaps between rows, signals in a band over the amplifier
+    tracks.update({"VSS": amp_y - gap / 2, "VDD": mirror_y - gap / 2})
+    tracks.update(band(amp_y + 18.0, ["PD", "vbn", "vbnc", "vbpc", "vbp", "amp_out", "va", "vb", "vd3",
                                       "vref", "isense", "pgate"]))
     lines = wire(top, pads, tracks, blocked)
 

@@ -33,6 +33,8 @@ quit -noprompt
 MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
 # a tie between the nodes of one end, far below any wire
 TIE = 1e-6
+# R1 and R2 are strings of this unit; the curvature branches' narrow units are not
+UNIT = "res_high_po_2p85"
 
 
 class WireError(ValueError):
@@ -108,10 +110,11 @@ def terminals(devices, model, position, net):
             if re.search(model, name) and len(nodes) > position and net_of(nodes[position]) == net]
 
 
-def chain(devices, start, end):
-    """Nets inside a string of resistor units from net start to net end, each as the two unit ends on it."""
-    units = [nodes[:2] for name, nodes in devices if "res_high_po" in name]
-    here, previous, links = start, None, []
+def chain(devices, start, end, model=UNIT):
+    """A string of resistor units from net start to net end: the node that enters it, the node
+    that leaves it, and the nets inside it, each as the two unit ends on it."""
+    units = [nodes[:2] for name, nodes in devices if model in name]
+    here, previous, links, first = start, None, [], None
     for _ in units:
         found = [unit for unit in units if unit is not previous and here in map(net_of, unit)]
         if len(found) != 1:
@@ -119,17 +122,15 @@ def chain(devices, start, end):
         unit = found[0]
         entry = unit[0] if net_of(unit[0]) == here else unit[1]
         leave = unit[1] if entry is unit[0] else unit[0]
-        if previous is not None:
+        if previous is None:
+            first = entry
+        else:
             links[-1].append(entry)
         here, previous = net_of(leave), unit
         if here == end:
-            return links
+            return first, leave, links
         links.append([leave])
     raise WireError(f"the string from {start} never reaches {end}")
-
-
-def ends(devices, net):
-    return [node for name, nodes in devices if "res_high_po" in name for node in nodes[:2] if net_of(node) == net]
 
 
 def link_ohms(wires, links):
@@ -147,12 +148,13 @@ def r1_path(wires, devices):
               for net in ("va", "vb")}
     gates = {net: terminals(devices, "nfet_01v8_lvt", 1, net) for net in ("va", "vb")}
     emitters = {net: terminals(devices, "pnp", 2, net) for net in ("va", "vd1")}
-    r1_links = link_ohms(wires, chain(devices, "vb", "vd1"))
-    r2_links = link_ohms(wires, chain(devices, "vref", "ladtop"))
+    r1_top, r1_bottom, r1_inside = chain(devices, "vb", "vd1")
+    r1_links = link_ohms(wires, r1_inside)
+    r2_links = link_ohms(wires, chain(devices, "vref", "ladtop")[2])
     figures = {
-        "vb_ohm": transfer(wires.get("vb", []), drains["vb"], ends(devices, "vb"), gates["vb"]),
+        "vb_ohm": transfer(wires.get("vb", []), drains["vb"], [r1_top], gates["vb"]),
         "r1_links_ohm": sum(r1_links),
-        "vd1_ohm": transfer(wires.get("vd1", []), ends(devices, "vd1"), emitters["vd1"], ends(devices, "vd1")),
+        "vd1_ohm": transfer(wires.get("vd1", []), [r1_bottom], emitters["vd1"], [r1_bottom]),
         "va_ohm": transfer(wires.get("va", []), drains["va"], emitters["va"], gates["va"]),
     }
     figures["r1_path_ohm"] = figures["vb_ohm"] + figures["r1_links_ohm"] + figures["vd1_ohm"] - figures["va_ohm"]

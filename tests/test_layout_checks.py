@@ -129,7 +129,7 @@ def test_links_that_cannot_pass_are_refused():
 def test_the_drawn_core_passes_its_checks(tmp_path, capsys):
     corbit_core.main(["corbit_core.py", str(tmp_path / "core.gds")])
     printed = capsys.readouterr().out
-    assert "resistor bodies: 125 alike" in printed
+    assert "resistor bodies: 163, alike within each size" in printed
     assert (tmp_path / "core.gds").stat().st_size > 0
 
 

@@ -14,9 +14,11 @@ X9 vref.t0 m1.t0 VSS sky130_fd_pr__res_high_po_2p85 l=6
 X10 m2.t0 m1.t1 VSS sky130_fd_pr__res_high_po_2p85 l=6
 X11 m2.t1 ladtop VSS sky130_fd_pr__res_high_po_2p85 l=6
 X12 VSS VSS VSS sky130_fd_pr__res_high_po_2p85 l=6
+X13 vb.t3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=39
 R0 vb.t0 vb.n1 2
 R1 vb.n1 vb.t1 3
 R2 vb.n1 vb.t2 10
+R12 vb.n1 vb.t3 5
 R3 n1.t0 n1.t1 1.5
 R4 vd1.t0 vd1.n1 1
 R5 vd1.n1 vd1.t1 2
