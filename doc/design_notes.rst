@@ -220,18 +220,21 @@ Drawn core
 
 layout/corbit_core.py draws corbit_core with gdstk: the PM0 to PM3 mirrors in
 six rows of 8.335 µm fingers, the amplifier with its lvt pair in an isolated
-p-well, the power-down devices, a 5 by 7 array of the kit's pnp_05v5 cell with
-D0 amid the eight D1, and 125 res_high_po units with R1 on a lattice through
-R2. The blocks use metal up to met2, and the resistor array met3 as well for
-R1's channels. Every net then gets one met4 track and every pad a met3 stub
-straight to it, so the wiring between blocks is a table of pads and track
-heights, and the script stops if two nets' stubs or tracks touch or a stub
-comes near the array's met3. vd1 is the exception, on a 2 µm met3 strap under
-the blocks. ``signoff run signoff/corbit_core.toml -j 2`` on this layout
-(outside CI) gave 144.10 by 192.17 µm (27,692 µm²), no DRC error in Magic or
-KLayout, an LVS match of 146 devices and 13 ports, 3,585 fF of wiring
-capacitance and a core loop phase margin of 80.7 to 81.6 degrees with the
-core extracted.
+p-well, PM4 and the power-down devices beside it, a 5 by 7 array of the kit's
+pnp_05v5 cell with D0 amid the eight D1 and D2 and D3 below, 125 res_high_po
+units of 2.85 µm with R1 on a lattice through R2, and a row of 38 narrow units
+of 0.35 µm for the curvature branches. The blocks use metal up to met2, and
+the resistor array met3 as well for R1's channels. Every net then gets one
+met4 track and every pad a met3 stub straight to it, so the wiring between
+blocks is a table of pads and track heights, and the script stops if two
+nets' stubs or tracks touch or a stub comes near the array's met3. vd1 is the
+exception, on a 2 µm met3 strap under the blocks. ``signoff run
+signoff/corbit_core.toml -j 2`` on this layout (outside CI) gave 153.42 by
+259.14 µm (39,758 µm²), no DRC error in Magic or KLayout, an LVS match of 185
+devices and 13 ports, 6,249 fF of wiring capacitance and a core loop phase
+margin of 63.7 to 64.8 degrees with the core extracted. ``signoff sim
+signoff/corbit.toml trim --corner tt --samples 0`` on the extracted core gave
+the nominal die code 8 and 4.5 to 5.4 ppm/C, as on the schematic.
 
 The script measures two things on every build that DRC and LVS do not see,
 and stops if either is off (layout/checks.py). The first is the cover of
@@ -280,9 +283,9 @@ Wire in R1's path
    R1's twelve inner links (10.3 to 15.9 Ω each, where R2's averaged 8.6 Ω),
    30.1 Ω for vd1 and 35.9 Ω for va. Most of R1's path went up to the met4
    band and back through one-cut vias. With R1 joined in its channels, vd1 on
-   the strap and va and vb on 1.5 µm stubs and tracks, it gives 2.5 Ω for vb,
-   22.0 Ω for the links (1.83 Ω each on average, R2's 1.51 Ω), 6.7 Ω for vd1
-   and 26.7 Ω for va. Most of va's figure and part of vd1's are the emitter
+   the strap and va and vb on 1.5 µm stubs and tracks, the present layout
+   gives 2.4 Ω for vb, 20.8 Ω for the links (1.73 Ω each on average, R2's
+   1.41 Ω), 6.5 Ω for vd1 and 26.6 Ω for va. Most of va's figure and part of vd1's are the emitter
    contacts inside the kit's PNP cells, one emitter for D0 against eight in
    parallel for D1. The figures are Magic's tile-by-tile estimate, and the
    same li and met1 bridges of R2 read 6 to 11 Ω in the first layout and
@@ -298,6 +301,54 @@ Capacitors in another order on every extraction
    and values and renames them, so every build of one GDS gives the same
    netlist byte for byte. Two extractions of this layout reduced to identical
    files.
+
+The curvature correction's devices
+   The correction added D3, PM4 (150 µm), 36 narrow units of 0.35 by 39 µm
+   and a 101st unit of R2, and grew the input pair to 4,000 µm² a device and
+   the fold sources to 1,600 µm² a side. At the pair's 20 µm length a row of
+   six long gates is as wide as the amplifier, so the pair has four rows of
+   16.665 µm fingers with short (0.5 µm) dummies at the row ends in place of
+   full-length ones, and the nfet mirror's dummies shrank to 2 µm to make room
+   for the tail's second finger. The narrow units share the resistor array's
+   ring, to its right, with a tap strip between the two, and D3 took a dummy's
+   place in the PNP array. PM4 could not join the mirror rows without a
+   seventh row, which the 40,000 µm² goal did not allow, so it stands beside
+   the amplifier, in fingers of PM0's width. Its current enters VREF only
+   through the curvature term, so its matching to PM0 matters far less than
+   PM0's to PM1.
+
+PM4 in fingers of its own width
+   PM4 was first drawn as two 75 µm fingers. LVS passed, since it compares the
+   total width, but ``signoff sim signoff/corbit.toml trim --corner tt
+   --samples 0`` gave the nominal die 60 ppm/C on the extracted core against
+   5 ppm/C with ``--schematic``. The kit's models are binned by the width
+   of a finger, so PM4 no longer carried half of PM0's current. PM4 now has
+   18 fingers of 8.335 µm, the fingers of PM0 to PM2, and the extracted core
+   gives 4.5 to 5.4 ppm/C, as the schematic does.
+
+Floating met2 in the extracted core
+   The upper group of fold sources has no cascodes, yet its rows first kept
+   the diode and out tracks, which then joined nothing. LVS does not see a
+   net without devices, but ngspice found a singular matrix on them, the
+   trim search's operating points failed and VREF fell with the code. Those
+   tracks are gone from the upper group.
+
+Latch-up spacing in the grown pair and fold
+   With rows of 16.665 µm and fold rows of 20 µm, Magic found n-diffusion of
+   the pair more than 15 µm from a p-tap (LU.2.1) and p-diffusion of the fold
+   more than 15 µm from an n-tap (LU.3). Tail p-tap strips now run between
+   all four rows of the pair, so rows 1 and 2 have their own gate bars on
+   either side of the middle strip, and the fold sources are two groups of
+   two 10 µm rows with an n-tap strip between them. A p+ tap must keep
+   0.235 µm from a poly contact (licon.9 with psdm.5a), where an n-tap may
+   come within 0.19 µm, so the pair's middle gap is wider than the mirror's.
+
+Pair bars at the outer pairs
+   Each row of the pair has three bars, and the outer two belong to one input
+   with the other's between them. The first trunks reached one outer pair
+   only, and LVS found five lvt devices where there are two. Each input now
+   has a trunk over each outer pair and one over the middle pair, joined in
+   met2 along a bar row.
 
 Cut arrays off the grid
    The first resistor array failed KLayout's DRC with 181 mcon spacing errors

@@ -102,18 +102,21 @@ held off:
 
 The drawn core on its own, with the core extracted, from
 `signoff run signoff/corbit_core.toml -j 2` on the present layout (a run
-outside CI), and from `python3 layout/wire_resistance.py` for the wire:
+outside CI), from `python3 layout/wire_resistance.py` for the wire, and from
+`signoff sim signoff/corbit.toml trim --corner tt --samples 0` for the
+nominal die:
 
 | Check | Result |
 |---|---|
-| Area | 144.10 × 192.17 µm, 27,692 µm² (goal ≤ 40,000 µm²) |
+| Area | 153.42 × 259.14 µm, 39,758 µm² (goal ≤ 40,000 µm²) |
 | DRC, Magic full rules and KLayout | no violation |
-| LVS, netgen | 146 devices and 13 ports match |
-| Wiring capacitance, Magic | 3,585 fF |
-| core_loop_phase_margin, extracted | 81.2°, 81.6° and 80.7° at tt, slow and fast |
-| Metal over the 125 resistor bodies | none from met1 to met4; li covers 2.7 % of every body |
+| LVS, netgen | 185 devices and 13 ports match |
+| Wiring capacitance, Magic | 6,249 fF |
+| core_loop_phase_margin, extracted | 64.8°, 64.1° and 63.7° at tt, slow and fast |
+| Metal over the 163 resistor bodies | none from met1 to met4; li covers 2.7 % of every 2.85 µm body and 0.4 % of every narrow one |
 | Mirror fingers, second moments about the centroid | equal for PM0, PM1 and PM2 |
-| Wire in R1's path, Magic's estimate | vb 2.5 Ω, R1's links 22.0 Ω, vd1 6.7 Ω; va 26.7 Ω |
+| Wire in R1's path, Magic's estimate | vb 2.4 Ω, R1's links 20.8 Ω, vd1 6.5 Ω; va 26.6 Ω |
+| Nominal die trimmed at tt, extracted | code 8, 4.5 to 5.4 ppm/C from 1.62 to 1.98 V |
 | fault_layout (vias left out of R2's row turns) | caught by LVS |
 
 The stretch noise goal is missed because of the diodes' base-current flicker
@@ -129,30 +132,37 @@ with their plots, the model's predicted yield and the known limits.
 are on top. PM0, PM1 and PM2 share six rows of 8.335 µm fingers, in which each
 of them holds every place of a row exactly twice, so the three have the same
 first and second moments about one centroid. PM3 sits beside the four middle
-rows. The folded-cascode amplifier sits below them, with its lvt input pair
-common-centroid in an isolated p-well, and the power-down devices to its right.
-Along the bottom are a 5 by 7 array of the kit's pnp_05v5 cell, with D0 amid
-the eight D1 and D2 on the centre column, and 125 res_high_po units with R1's
-13 on a lattice through R2's 100 that is symmetric about both axes, and
-dummies at every row end.
+rows. The folded-cascode amplifier sits below them. Its lvt input pair is
+common-centroid in an isolated p-well, in four rows of three drain-sharing
+pairs (inp, inn, inp in the outer rows and inn, inp, inn in the inner ones),
+with p-tap strips between the rows. The fold sources stand in two groups of
+two rows with an n-tap strip between them, and the cascodes in the break of
+the lower group. PM4, the curvature branch's half-branch copy, is to the right
+of the amplifier in nine rows of two fingers as wide as PM0's, with the
+power-down devices below it. Along the bottom are a 5 by 7 array of the kit's
+pnp_05v5 cell, with D0 amid the eight D1 and D2 and D3 below them, and the
+resistors: 114 res_high_po units of 2.85 by 6 µm with R1's 13 on a lattice
+through R2's 101 that is symmetric about both axes, and beside them, in the
+same ring, a row of 36 narrow units of 0.35 by 39 µm for Rp (22), Rs3 (11)
+and Rc (3). Every row of units has a dummy at each end.
 
-Every resistor unit, dummies included, carries the same metal: li and met1 on
-its heads and nothing over its body. R1 and R2 are both joined head to head.
-R1's links run in met2 and met3 channels in the 2 µm gaps between the rows, and
-R2 crosses an R1 unit in met3 on the inner edge of the heads. vref and vb enter
-at the top edge of the array, ladtop and vd1 leave at the bottom, and a 2 µm
-met3 strap under the blocks takes vd1 to the D1 emitters. On every build the
+Every resistor unit, dummies included, carries the same metal as the other
+units of its size: li and met1 on its heads and nothing over its body. All
+the resistors are joined head to head. R1's links run in met2 and met3
+channels in the 2 µm gaps between the rows, and R2 crosses an R1 unit in met3
+on the inner edge of the heads. vref and vb enter at the top edge of the
+array, vd1 leaves at the bottom and ladtop past the row ends, and a 2 µm met3
+strap under the blocks takes vd1 to the D1 emitters. On every build the
 script measures each layer's cover of every body and the moments of the
-mirror fingers, and it stops if two units differ, if any met2, met3 or met4
-crosses a body, or if the moments differ.
+mirror fingers, and it stops if two units of one size differ, if any met2,
+met3 or met4 crosses a body, or if the moments differ.
 
 The blocks use metal up to met2, and the resistor array met3 as well for its
 channels. Each net between the blocks gets one met4 track, and each pad a met3
 stub to it, with wide stubs and tracks for va and vb, whose current passes the
 amplifier's inputs. The script stops if a stub comes near another net's stub
-or the array's met3. To the right of the resistor array, 22 by 62 µm are left
-free for the curvature correction's resistors. The GDS is built by `make` and
-never committed. The plot is made by `make doc/corbit_core_layout.png`.
+or the array's met3. The GDS is built by `make` and never committed. The plot
+is made by `make doc/corbit_core_layout.png`.
 
 `python3 layout/wire_resistance.py build/gds/corbit_core.gds` runs Magic's
 resistance extraction of the core and prints the wire resistance of each part
