@@ -8,6 +8,8 @@ from pathlib import Path
 
 import gdstk
 
+import checks
+
 GRID = 0.005
 
 # GDS layer and datatype, from the kit's Magic GDS style
@@ -306,43 +308,45 @@ def draw_powerdown(library):
     return cell, pads
 
 
-# Mirror pairs of each row: three devices, three pairs a row each. Every triple of
-# pair positions sums to 12, the centre of 0 to 8, so PM0, PM1 and PM2 all have
-# their centroid at the middle of the array in x and in y. Rows 3 and 4 are
-# rows 1 and 0 turned end for end.
-MIRROR_ROWS = [
-    {"va": (0, 4, 8), "vb": (1, 5, 6), "vref": (2, 3, 7)},
-    {"va": (1, 5, 6), "vb": (2, 3, 7), "vref": (0, 4, 8)},
-    {"va": (2, 3, 7), "vb": (0, 4, 8), "vref": (1, 5, 6)},
-    {"va": (2, 3, 7), "vb": (1, 5, 6), "vref": (0, 4, 8)},
-    {"va": (0, 4, 8), "vb": (2, 3, 7), "vref": (1, 5, 6)},
-]
+# Mirror pairs of each row: three devices, three pairs a row each, on one of the
+# triples (0, 4, 8), (1, 5, 6) and (2, 3, 7). The six rows give each device each
+# triple twice, so PM0, PM1 and PM2 hold every place equally often and share their
+# first and second moments in x and in y.
+TRIPLES = [(0, 4, 8), (1, 5, 6), (2, 3, 7)]
+MIRROR_ROWS = [dict(zip(("va", "vb", "vref"), (TRIPLES[a], TRIPLES[b], TRIPLES[c])))
+               for a, b, c in ((0, 1, 2), (1, 2, 0), (2, 0, 1), (2, 1, 0), (0, 2, 1), (1, 0, 2))]
+MIRROR_DEVICES = {"va": "PM0", "vb": "PM1", "vref": "PM2"}
 
 
 def draw_mirrors(library):
-    """PM0 to PM2 in five rows of 10 um fingers, with PM3 as one more column on the middle rows."""
+    """PM0 to PM2 in six rows of 8.335 um fingers, with PM3 beside the four middle rows."""
     cell = gdstk.Cell("corbit_core_mirrors")
     library.add(cell)
     pads = {}
 
-    finger, length = 10.0, 6.0
+    # 36 fingers of 8.335 make 300.06 um, within LVS's 1 % of the schematic's 300
+    finger, length = 8.335, 6.0
     pitch = length + STRIP
     pairs = 9
     columns = 2 * pairs + 2
-    sense_rows = (1, 2, 3)
+    sense_rows = (1, 2, 3, 4)
+    sense_finger = 7.5
 
     # Every p-diffusion must lie within 15 um of an n-tap, so ntap strips run
     # across the gaps above rows 1 and 3, and the poly stops at them: rows 0
-    # and 1, rows 2 and 3 and row 4 each have their own stripes and pgate bar.
+    # and 1, rows 2 and 3 and rows 4 and 5 each have their own stripes and pgate bar.
     tap_gap = 0.34 + RING + 0.19 + 0.17 + GATE_CONTACT
     x0, y0 = 3.4, 3.3
     row_y = [y0]
-    for gap in (BAR_GAP, tap_gap, BAR_GAP, tap_gap):
+    for gap in (BAR_GAP, tap_gap, BAR_GAP, tap_gap, BAR_GAP):
         row_y.append(row_y[-1] + finger + gap)
     top = row_y[-1] + finger
     taps = [row_y[1] + finger + 0.34, row_y[3] + finger + 0.34]
 
-    sense_strip = x0 + (columns + 1) * pitch
+    # PM3 is an island of its own after each middle row, shorter than the row
+    island_x = x0 + columns * pitch + STRIP + 0.27
+    sense_gate = island_x + STRIP
+    sense_strip = sense_gate + length
     column_x = sense_strip + 1.4
     ring_right = column_x + 3.9
     width = ring_right + RING + 0.18 + 1.5
@@ -367,17 +371,21 @@ def draw_mirrors(library):
         cuts(cell, "licon", 2.18 + 0.2, ty + 0.165, ring_right - 0.2, ty + 0.335)
 
     # rows: outer VDD strip, dummy, nine drain-sharing pairs, dummy, VDD strip, then PM3 on the middle rows
-    tracks = {"VDD": 0.6, "va": 3.1, "vb": 5.6, "vref": 8.1}
+    tracks = {"VDD": 0.3, "va": 2.35, "vb": 4.4, "vref": 6.45}
+    places = {device: [] for device in MIRROR_DEVICES.values()}
     for row, assignment in enumerate(MIRROR_ROWS):
         y = row_y[row]
-        owner = {pair: net for net, places in assignment.items() for pair in places}
+        owner = {pair: net for net, spots in assignment.items() for pair in spots}
         items = ["VDD", length, "VDD"]
         for pair in range(pairs):
             items += [length, owner[pair], length, "VDD"]
+            for gate in (1 + 2 * pair, 2 + 2 * pair):
+                places[MIRROR_DEVICES[owner[pair]]].append((gate_x(gate) + length / 2, y + finger / 2))
         items += [length, "VDD"]
+        strips, _, row_end = segment(cell, "p", x0, y, finger, items)
         if row in sense_rows:
-            items += [length, "isense"]
-        strips, _, _ = segment(cell, "p", x0, y, finger, items)
+            strips += segment(cell, "p", island_x, y, sense_finger, ["VDD", length, "isense"])[0]
+            rect(cell, "psdm", row_end, y - IMPLANT, island_x, y + sense_finger + IMPLANT)
         for net, sx0, sx1 in strips:
             if net in tracks:
                 ty = y + tracks[net]
@@ -401,9 +409,8 @@ def draw_mirrors(library):
     groups = [
         ((0, 1), row_y[0] + finger + GATE_CONTACT, (row_y[0] - GATE_CONTACT - 0.17, 1.68 + RING)),
         ((2, 3), row_y[2] + finger + GATE_CONTACT, (row_y[2] - GATE_CONTACT - 0.17, taps[0] + RING)),
-        ((4,), row_y[4] - GATE_CONTACT - 0.17, (top + GATE_CONTACT, ring_top)),
+        ((4, 5), row_y[4] + finger + GATE_CONTACT, (row_y[4] - GATE_CONTACT - 0.17, taps[1] + RING)),
     ]
-    sense_gate = gate_x(columns)
     for members, contact, (dummy_contact, dummy_edge) in groups:
         low, high = row_y[members[0]], row_y[members[-1]] + finger
         for column in range(columns):
@@ -419,7 +426,7 @@ def draw_mirrors(library):
         sense = [row for row in members if row in sense_rows]
         if sense:
             strap_end = sense_gate + length - 0.5
-            sense_low, sense_high = row_y[sense[0]], row_y[sense[-1]] + finger
+            sense_low, sense_high = row_y[sense[0]], row_y[sense[-1]] + sense_finger
             rect(cell, "poly", sense_gate, min(sense_low - 0.13, contact), sense_gate + length,
                  max(sense_high + 0.13, contact + 0.17))
             gate_bar(cell, sense_gate, sense_gate + length, contact, metal=(sense_gate, strap_end))
@@ -427,7 +434,7 @@ def draw_mirrors(library):
     rect(cell, "met1", pgate_x, groups[0][1] - 0.03, pgate_x + 0.6, top + 0.4)
 
     # PM3 drain runs up its strip to the top
-    sx = strip_x(columns + 1)
+    sx = sense_strip
     rect(cell, "met1", sx, row_y[sense_rows[0]], sx + STRIP, top + 0.4)
 
     # pads: signals along the top, supplies on both rings
@@ -450,6 +457,57 @@ def draw_mirrors(library):
         pad(cell, pads, "VSS", px, 0.3, px + 3.0, 3.3, landing=(0.45, 0.45, width - 0.45, 0.95))
         pad(cell, pads, "VSS", px, height - 3.3, px + 3.0, height - 0.3,
             landing=(0.45, height - 0.95, width - 0.45, height - 0.45))
+    return cell, pads, places
+
+
+def draw_curvature_mirror(library):
+    """PM4, the half-branch copy for D3: nine rows of two 8.335 um fingers in an n-well of their own."""
+    cell = gdstk.Cell("corbit_core_pm4")
+    library.add(cell)
+    pads = {}
+    # PM4 has the fingers of PM0 to PM2, so that its width per finger, and with it
+    # the ratio of the currents, is theirs: 18 of 8.335 um make 150.03 um.
+    finger, length, rows, row_gap = 8.335, 6.0, 9, 0.6
+    well = 1.0
+    ring_x0 = well + 0.18
+    x0 = ring_x0 + RING + RING_TO_DIFF
+    y0 = x0
+    for row in range(rows):
+        y = y0 + row * (finger + row_gap)
+        strips, gates, x1 = segment(cell, "p", x0, y, finger, ["VDD", length, "vd3", length, "VDD"])
+        # outer sources to the ring in li
+        rect(cell, "li", ring_x0 + RING - 0.1, y + 1.0, strips[0][1] + 0.2, y + 2.0)
+        rect(cell, "li", strips[2][2] - 0.2, y + 1.0, x1 + RING_TO_DIFF + 0.1, y + 2.0)
+    top = y + finger
+    rect(cell, "psdm", x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, top + IMPLANT)
+    contact = top + GATE_CONTACT
+    ring_right = x1 + RING_TO_DIFF + RING
+    ring_top = contact + 0.22 + 0.6 + RING
+    width = ring_right + 0.18 + well
+    height = ring_top + 0.18 + well
+    rect(cell, "boundary", 0, 0, width, height)
+    rect(cell, "nwell", well, well, width - well, height - well)
+    ring(cell, "n", ring_x0, ring_x0, ring_right, ring_top, metal=("top",))
+
+    # both stripes run through every row to one bar, strapped in met1
+    for gx0, gx1 in gates:
+        rect(cell, "poly", gx0, y0 - 0.13, gx1, contact + 0.22)
+    gate_bar(cell, gates[0][0], gates[-1][1], contact, metal=(gates[0][0] + 0.04, gates[-1][1] - 0.04))
+
+    # the drains joined in met1 down their column, then up in met2 over the bar
+    _, drain0, drain1 = strips[1]
+    rect(cell, "met1", drain0, y0, drain1, top)
+    via(cell, drain0 - 0.015, top - 1.2, drain1 + 0.015, top - 0.2)
+    middle = (drain0 + drain1) / 2
+    pad(cell, pads, "vd3", middle - 0.6, height - 1.5, middle + 0.6, height - 0.3)
+    rect(cell, "met2", middle - 0.16, top - 1.2, middle + 0.16, height - 1.5)
+    left = gates[0][0] + 1.0
+    rect(cell, "met1", left, contact - 0.03, left + 0.6, ring_top - RING - 0.2)
+    pad(cell, pads, "pgate", left - 0.3, contact - 0.03, left + 0.9, contact + 1.17,
+        landing=(left, contact - 0.03, left + 0.6, contact + 0.57))
+    right = gates[-1][1] - 3.0
+    pad(cell, pads, "VDD", right - 0.5, ring_top - RING, right + 1.5, height - 0.3,
+        landing=(right - 0.5, ring_top - RING, right + 1.5, ring_top))
     return cell, pads
 
 
@@ -465,39 +523,57 @@ def draw_amp(library):
     pitch = long_gate + STRIP
     centre = 68.8
     width = 135.5
+    # Dummies at the row ends of the pair and the nfet mirror are short, so that
+    # six long gates fit a pair row and the tail's two fingers fit beside the mirror.
+    short = 0.5
+    mirror_dummy = 2.0
 
-    # x of the three sections, each centred
-    pair_width = 6 * long_gate + 7 * STRIP
+    # x of the three sections, each centred; the mirror keeps its long gates
+    # where they were with full-length dummies
+    pair_width = 6 * long_gate + 2 * short + 9 * STRIP
     x_pair = centre - pair_width / 2
     x_fold = centre - (6 * long_gate + 12 * STRIP + 4 + 4 * 0.27) / 2
-    x_mirror = centre - (6 * long_gate + 10 * STRIP + 2 + 0.27) / 2
+    x_mirror = centre - (6 * long_gate + 10 * STRIP + 2 + 0.27) / 2 + long_gate - mirror_dummy
 
-    # y of every row and gap, bottom up
+    # y of every row and gap, bottom up; the pair has four rows of 16.665 um fingers
     mirror_y = 5.6
     mirror_row = 2.0
     mirror_top = mirror_y + 2 * mirror_row + BAR_GAP
     well_bottom = 10.6
     pair_y = 13.3
-    pair_gap = 1.0
-    pair_top = pair_y + 20 + pair_gap
-    fold_y = 36.7
-    fold_top = fold_y + 20 + BAR_GAP
+    pair_row = 16.665
+    # ptap strips (tail) between all four rows keep the n-diffusion within 15 um of a p-tap
+    tap_gap = 2 * RING_TO_DIFF + RING
+    # p+ taps keep 0.235 um from poly contacts, as a p-diffusion would
+    middle_gap = 2 * (GATE_CONTACT + 0.17 + GATE_CONTACT) + RING
+    pair_rows_y = [pair_y]
+    for gap in (tap_gap, middle_gap, tap_gap):
+        pair_rows_y.append(pair_rows_y[-1] + pair_row + gap)
+    pair_top = pair_rows_y[-1] + pair_row
+    fold_row = 10.0
+    fold_y = pair_top + 2.7
+    fold_top = fold_y + 2 * (2 * fold_row + BAR_GAP) + RING_TO_DIFF + RING + 0.19 + 0.17 + GATE_CONTACT
     height = fold_top + 3.1
     rect(cell, "boundary", 0, 0, width, height)
 
-    # windows over the long gates where trunks can cross every section
+    # Windows over the long gates where trunks can cross every section: x from
+    # the first amplifier's pair, whose long gates the fold and the mirror follow.
+    first_pair = centre - (6 * long_gate + 7 * STRIP) / 2
+
     def lane(column, offset):
         if column < 3:
-            return x_pair + STRIP + column * pitch + offset
-        return x_pair + STRIP + column * pitch + (x_pair - x_fold) + offset
+            return first_pair + STRIP + column * pitch + offset
+        return first_pair + STRIP + column * pitch + (first_pair - x_fold) + offset
 
     # substrate ring
     ring(cell, "p", 0.45, 0.45, width - 0.45, height - 0.45)
 
     # nfet mirror: two rows of 2 um fingers, a and b crossed, xna and xnb at the break
     mirror_rows = [
-        (["VSS", 20, "VSS", 20, "ma1", 20, "na", 1, "diode"], ["out", 1, "nb", 20, "mb1", 20, "VSS", 20, "VSS"]),
-        (["VSS", 20, "VSS", 20, "mb1", 20, "nb", 1, "out"], ["diode", 1, "na", 20, "ma1", 20, "VSS", 20, "VSS"]),
+        (["VSS", mirror_dummy, "VSS", 20, "ma1", 20, "na", 1, "diode"],
+         ["out", 1, "nb", 20, "mb1", 20, "VSS", mirror_dummy, "VSS"]),
+        (["VSS", mirror_dummy, "VSS", 20, "mb1", 20, "nb", 1, "out"],
+         ["diode", 1, "na", 20, "ma1", 20, "VSS", mirror_dummy, "VSS"]),
     ]
     mirror_strips = []
     for index, (left, right) in enumerate(mirror_rows):
@@ -533,18 +609,20 @@ def draw_amp(library):
         gx0, gx1 = mirror_gates[index]
         rect(cell, "li", gx0 - 0.23, below, gx1 + 0.23, below + 0.17)
 
-    # tail source, left of the mirror
-    x_tail = x_mirror - 0.27 - 2 * STRIP - 4.0
+    # tail source, two fingers left of the mirror
+    x_tail = x_mirror - 0.27 - 3 * STRIP - 8.0
     tail_y = mirror_top - 5.0
-    strips_tail, gates_tail, _ = segment(cell, "n", x_tail, tail_y, 5.0, ["VSS", 4.0, "tail"])
-    (gx0, gx1), = gates_tail
+    strips_tail, gates_tail, _ = segment(cell, "n", x_tail, tail_y, 5.0, ["VSS", 4.0, "tail", 4.0, "VSS"])
     tail_bar = tail_y - GATE_CONTACT - 0.17
-    rect(cell, "poly", gx0, tail_bar - 0.05, gx1, mirror_top + 0.13)
+    for gx0, gx1 in gates_tail:
+        rect(cell, "poly", gx0, tail_bar - 0.05, gx1, mirror_top + 0.13)
     rect(cell, "nsdm", x_tail, tail_y - IMPLANT, x_mirror, mirror_top + IMPLANT)
+    gx0, gx1 = gates_tail[0][0], gates_tail[-1][1]
     gate_bar(cell, gx0, gx1, tail_bar, metal=(gx0 + 0.04, gx1 - 0.04))
     vbn_x = (gx0 + gx1) / 2
     rect(cell, "met1", vbn_x - 0.2, 1.2, vbn_x + 0.2, tail_bar)
     rect(cell, "li", 0.95, tail_y + 2.0, x_tail + STRIP - 0.06, tail_y + 3.0)
+    rect(cell, "li", strips_tail[2][1] + 0.06, tail_y + 2.0, x_mirror + STRIP - 0.06, tail_y + 3.0)
     tail_strip = strips_tail[1]
     rect(cell, "met1", tail_strip[1], mirror_top, tail_strip[2], mirror_top + 0.56)
     rect(cell, "met1", tail_strip[1], mirror_top + 0.16, lane(0, 8) + 0.2, mirror_top + 0.56)
@@ -571,84 +649,122 @@ def draw_amp(library):
     ring(cell, "p", *tail_ring)
     wires.bar("tail", tail_ring[0], tail_ring[2], tail_ring[1] + 0.165)
 
-    pair_rows = [
-        ["tail", 20, "tail", 20, "folda", 20, "tail", 20, "foldb", 20, "tail", 20, "tail"],
-        ["tail", 20, "tail", 20, "foldb", 20, "tail", 20, "folda", 20, "tail", 20, "tail"],
-    ]
-    pair_gates = [("inp", "inn"), ("inn", "inp")]
-    pair_strips = []
-    for index, items in enumerate(pair_rows):
-        y = pair_y + index * (10 + pair_gap)
-        strips, gates, _ = segment(cell, "n", x_pair, y, 10.0, items)
-        pair_strips.append(strips)
-        if index == 0:
-            contact, low, high = y - GATE_CONTACT - 0.17, y - GATE_CONTACT - 0.22, y + 10 + 0.13
-            ring_edge = tail_ring[1] + RING
+    # Four rows of three drain-sharing pairs, A B A in the outer rows and B A B in
+    # the inner ones, so that inp (A) and inn (B) share their centroid in x and y.
+    # Rows 0 and 2 have their bars below, rows 1 and 3 above.
+    pattern = ["ABA", "BAB", "BAB", "ABA"]
+    nets = {"A": ("inp", "folda"), "B": ("inn", "foldb")}
+    bars, stripes = [], []
+    for index, y in enumerate(pair_rows_y):
+        if index % 2 == 0:
+            bars.append(y - GATE_CONTACT - 0.17)
+            stripes.append((bars[-1] - 0.05, y + pair_row + 0.13))
         else:
-            contact, low, high = y + 10 + GATE_CONTACT, y - 0.13, y + 10 + GATE_CONTACT + 0.22
-            ring_edge = tail_ring[3] - RING
+            bars.append(y + pair_row + GATE_CONTACT)
+            stripes.append((y - 0.13, bars[-1] + 0.22))
+    taps = [pair_rows_y[0] + pair_row + RING_TO_DIFF, bars[1] + 0.17 + GATE_CONTACT,
+            pair_rows_y[2] + pair_row + RING_TO_DIFF]
+    for y in taps:
+        rect(cell, "tap", tail_ring[0], y, tail_ring[2], y + RING)
+        rect(cell, "li", tail_ring[0], y, tail_ring[2], y + RING)
+        rect(cell, "psdm", tail_ring[0], y - IMPLANT, tail_ring[2], y + RING + IMPLANT)
+        cuts(cell, "licon", tail_ring[0] + RING + 0.2, y + 0.165, tail_ring[2] - RING - 0.2, y + 0.335)
+    pair_strips = []
+    for index, y in enumerate(pair_rows_y):
+        items = ["tail", short, "tail"]
+        for mark in pattern[index]:
+            items += [long_gate, nets[mark][1], long_gate, "tail"]
+        items += [short, "tail"]
+        strips, gates, _ = segment(cell, "n", x_pair, y, pair_row, items)
+        pair_strips.append(strips)
+        if bars[index] is None:
+            continue
+        contact = bars[index]
         for gx0, gx1 in gates:
-            rect(cell, "poly", gx0, low, gx1, high)
-        for dummy in (0, 5):
+            rect(cell, "poly", gx0, stripes[index][0], gx1, stripes[index][1])
+        # the dummies' bars run in li to the ring's sides
+        for dummy, edge in ((0, tail_ring[0] + RING), (len(gates) - 1, tail_ring[2] - RING)):
             gx0, gx1 = gates[dummy]
             gate_bar(cell, gx0, gx1, contact)
-            li_low, li_high = sorted((contact + 0.085, ring_edge))
-            rect(cell, "li", gx0 + 5, li_low, gx1 - 5, li_high)
-        for net, first in zip(pair_gates[index], (1, 3)):
+            rect(cell, "li", min(edge, gx0 + 0.02), contact, max(edge, gx1 - 0.02), contact + 0.17)
+        for pair, mark in enumerate(pattern[index]):
+            first = 1 + 2 * pair
             gate_bar(cell, gates[first][0], gates[first + 1][1], contact)
-            wires.bar(net, gates[first][0], gates[first + 1][1], contact)
+            wires.bar(nets[mark][0], gates[first][0], gates[first + 1][1], contact)
     rect(cell, "lvtn", gates[0][0] - 0.18, pair_y - 0.18, gates[-1][1] + 0.18, pair_top + 0.18)
 
-    # fold sources and pfet cascodes: the cascodes sit in the break, one 2 um finger a row
+    # Fold sources in two groups of two rows, with an ntap strip between the
+    # groups so that no p-diffusion is more than 15 um from an n-tap. Each group
+    # shares its stripes and its vbp bar between its rows. The cascodes sit in the
+    # break of the lower group, one 2 um finger a row, with their own bar.
     fold_rows = [
         (["VDD", 20, "VDD", 20, "pa1", 20, "folda"], ["folda", 2, "diode"], ["out", 2, "foldb"],
          ["foldb", 20, "pb1", 20, "VDD", 20, "VDD"]),
         (["VDD", 20, "VDD", 20, "pb1", 20, "foldb"], ["foldb", 2, "out"], ["diode", 2, "folda"],
          ["folda", 20, "pa1", 20, "VDD", 20, "VDD"]),
     ]
+    group_height = 2 * fold_row + BAR_GAP
+    fold_tap = fold_y + group_height + RING_TO_DIFF
+    group_y = [fold_y, fold_tap + RING + 0.19 + 0.17 + GATE_CONTACT]
+    fold_rows_y = [y + index * (fold_row + BAR_GAP) for y in group_y for index in (0, 1)]
     fold_strips, fold_drains = [], []
-    for index, (left, island_left, island_right, right) in enumerate(fold_rows):
-        y = fold_y + index * (10 + BAR_GAP)
-        island_y = y + 8.0 if index == 0 else y
-        strips_a, gates_a, x = segment(cell, "p", x_fold, y, 10.0, left)
-        strips_b, gates_b, x = segment(cell, "p", x + 0.27, island_y, 2.0, island_left)
-        strips_c, gates_c, x = segment(cell, "p", x + 0.27, island_y, 2.0, island_right)
-        strips_d, gates_d, _ = segment(cell, "p", x + 0.27, y, 10.0, right)
-        rect(cell, "psdm", strips_a[-1][2], island_y - IMPLANT, strips_d[0][1], island_y + 2 + IMPLANT)
-        # each island's outer strip joins the fold node beside it
-        rect(cell, "met1", strips_a[-1][1], island_y, strips_b[0][2], island_y + 2)
-        rect(cell, "met1", strips_c[-1][1], island_y, strips_d[0][2], island_y + 2)
-        fold_strips.append(strips_a + strips_d)
-        fold_drains.append([strips_b[-1], strips_c[0]])
-    fold_gates = gates_a + gates_b + gates_c + gates_d
-    fold_bar = fold_y + 10 + GATE_CONTACT
-    top_contact = fold_top + GATE_CONTACT
-    for index, (gx0, gx1) in enumerate(fold_gates):
-        if index in (0, 7):
-            rect(cell, "poly", gx0, fold_y - 0.13, gx1, top_contact + 0.22)
-            gate_bar(cell, gx0, gx1, top_contact)
-            rect(cell, "li", gx0 + 5, top_contact + 0.085, gx1 - 5, fold_top + 0.6)
-        elif index == 3:
-            rect(cell, "poly", gx0, fold_y + 8 - 0.13, gx1, top_contact + 0.22)
-            gate_bar(cell, gx0, gx1, top_contact, metal=(gx0 + 0.04, gx1 - 0.04))
-        elif index == 4:
-            rect(cell, "poly", gx0, fold_y + 8 - 0.13, gx1, fold_y + 10 + BAR_GAP + 2 + 0.13)
+    for number, y in enumerate(fold_rows_y):
+        left, island_left, island_right, right = fold_rows[number % 2]
+        strips_a, gates_a, x = segment(cell, "p", x_fold, y, fold_row, left)
+        if number < 2:
+            island_y = y + fold_row - 2.0 if number == 0 else y
+            strips_b, gates_b, x = segment(cell, "p", x + 0.27, island_y, 2.0, island_left)
+            strips_c, gates_c, x = segment(cell, "p", x + 0.27, island_y, 2.0, island_right)
+            rect(cell, "psdm", strips_a[-1][2], island_y - IMPLANT, x + 0.27, island_y + 2 + IMPLANT)
+            # each island's outer strip joins the fold node beside it
+            rect(cell, "met1", strips_a[-1][1], island_y, strips_b[0][2], island_y + 2)
+            fold_drains.append([strips_b[-1], strips_c[0]])
+            cascodes = (gates_b[0], gates_c[0])
         else:
-            rect(cell, "poly", gx0, fold_y - 0.13, gx1, fold_top + 0.13)
-    gate_bar(cell, fold_gates[1][0], fold_gates[2][1], fold_bar)
-    gate_bar(cell, fold_gates[3][0], fold_gates[4][1], fold_bar)
-    gate_bar(cell, fold_gates[5][0], fold_gates[6][1], fold_bar)
-    wires.bar("vbp", fold_gates[1][0], fold_gates[2][1], fold_bar)
-    vbpc_x = (fold_gates[3][0] + fold_gates[3][1]) / 2
+            x += 2 * (0.27 + 2 * STRIP + 2.0)
+            fold_drains.append([])
+        strips_d, gates_d, _ = segment(cell, "p", x + 0.27, y, fold_row, right)
+        if number < 2:
+            rect(cell, "met1", strips_c[-1][1], island_y, strips_d[0][2], island_y + 2)
+        fold_strips.append(strips_a + strips_d)
+    fold_gates = gates_a + gates_d
+    fold_bars = [y + fold_row + GATE_CONTACT for y in group_y]
+    for y, bar in zip(group_y, fold_bars):
+        dummy_bar = y - GATE_CONTACT - 0.17
+        dummy_edge = hole[3] + 0.77 if y == fold_y else fold_tap + RING
+        for index, (gx0, gx1) in enumerate(fold_gates):
+            if index in (0, 5):
+                rect(cell, "poly", gx0, dummy_bar - 0.05, gx1, y + group_height + 0.13)
+                gate_bar(cell, gx0, gx1, dummy_bar)
+                rect(cell, "li", gx0 + 5, dummy_edge, gx1 - 5, dummy_bar + 0.085)
+            else:
+                rect(cell, "poly", gx0, y - 0.13, gx1, y + group_height + 0.13)
+        gate_bar(cell, fold_gates[1][0], fold_gates[2][1], bar)
+        gate_bar(cell, fold_gates[3][0], fold_gates[4][1], bar)
+        wires.bar("vbp", fold_gates[1][0], fold_gates[2][1], bar)
+    fold_bar = fold_bars[0]
+    for gx0, gx1 in cascodes:
+        rect(cell, "poly", gx0, fold_y + fold_row - 2 - 0.13, gx1, fold_y + fold_row + BAR_GAP + 2 + 0.13)
+    gate_bar(cell, cascodes[0][0], cascodes[1][1], fold_bar)
+    wires.bar("vbpc", cascodes[0][0], cascodes[1][1], fold_bar)
+    vbpc_x = (cascodes[0][0] + cascodes[0][1]) / 2
 
-    # vbp bars joined over the cascode bar in met2
-    strap = []
-    for x in (fold_gates[2][1] - 3.0, fold_gates[5][0] + 3.0):
-        cuts(cell, "mcon", x - 0.14, fold_bar, x + 0.14, fold_bar + 0.17)
-        rect(cell, "met1", x - 0.2, fold_y + 10.16, x + 0.2, fold_y + 10.48)
-        via(cell, x - 0.2, fold_y + 10.16, x + 0.2, fold_y + 10.48)
-        strap.append(x)
-    rect(cell, "met2", strap[0] - 0.2, fold_y + 10.16, strap[1] + 0.2, fold_y + 10.48)
+    # ntap strip between the groups, cut where the cascodes' trunk passes
+    for x0, x1 in ((1.68, vbpc_x - 1.0), (vbpc_x + 1.0, width - 1.68)):
+        rect(cell, "tap", x0, fold_tap, x1, fold_tap + RING)
+        rect(cell, "li", x0, fold_tap, x1, fold_tap + RING)
+        rect(cell, "nsdm", x0, fold_tap - IMPLANT, x1, fold_tap + RING + IMPLANT)
+        cuts(cell, "licon", x0 + 0.7, fold_tap + 0.165, x1 - 0.7, fold_tap + 0.335)
+
+    # each group's vbp bars joined over the break in met2
+    for y in group_y:
+        strap = []
+        for x in (fold_gates[2][1] - 3.0, fold_gates[3][0] + 3.0):
+            cuts(cell, "mcon", x - 0.14, y + fold_row + GATE_CONTACT, x + 0.14, y + fold_row + GATE_CONTACT + 0.17)
+            rect(cell, "met1", x - 0.2, y + fold_row + 0.16, x + 0.2, y + fold_row + 0.48)
+            via(cell, x - 0.2, y + fold_row + 0.16, x + 0.2, y + fold_row + 0.48)
+            strap.append(x)
+        rect(cell, "met2", strap[0] - 0.2, y + fold_row + 0.16, strap[1] + 0.2, y + fold_row + 0.48)
 
     # n-well of the fold section, joined to the pair's ring, with its ntap ring
     rect(cell, "nwell", 1.5, hole[3], width - 1.5, height - 1.5)
@@ -665,9 +781,10 @@ def draw_amp(library):
             wires.tie(strips, net, y + offset, y + offset + size)
 
     lanes = {
-        "tail": lane(0, 8), "inn_a": lane(1, 2), "vbp": lane(1, 3), "folda": lane(1, 10),
-        "mb1": lane(2, 1), "diode": lane(2, 5), "inp_a": lane(2, 14), "inp_b": lane(3, 2),
-        "out": lane(3, 10), "ma1": lane(3, 14), "foldb": lane(4, 6), "inn_b": lane(4, 14),
+        "tail": lane(0, 8), "inn_left": lane(1, 2), "vbp": lane(1, 3), "folda": lane(1, 10),
+        "mb1": lane(2, 1), "diode": lane(2, 5), "inp": lane(2, 14), "inn": lane(3, 2),
+        "out": lane(3, 10), "ma1": lane(3, 14), "foldb": lane(4, 6), "inp_right": lane(5, 3.2),
+        "inp_left": lane(1, 15.6), "inn_right": lane(4, 12),
         "pa1": lane(5, 5), "pb1": lane(5, 10), "na": lane(2, 9.3), "nb": lane(3, 4.8),
     }
     reach = {net: (lanes[net] - 0.2, lanes[net] + 0.2) for net in lanes}
@@ -680,25 +797,26 @@ def draw_amp(library):
         [("VDD", 0.3, 0.8), ("pa1", 1.7, 0.8), ("pb1", 3.1, 0.8), ("folda", 4.5, 0.8),
          ("foldb", 5.9, 0.8), ("diode", 7.3, 0.8), ("out", 8.7, 0.8)],
     ]
-    for index, plan in enumerate(fold_plan):
-        y = fold_y + index * (10 + BAR_GAP)
+    for index, y in enumerate(fold_rows_y):
+        # the upper group has no cascodes, so no diode or out track
+        plan = [track for track in fold_plan[index % 2] if index < 2 or track[0] not in ("diode", "out")]
         tracks(fold_strips[index] + fold_drains[index], y, plan, reach)
         for net, offset, size in plan:
             if net == "VDD":
                 via(cell, 1.68, y + offset, 2.18, y + offset + size)
                 via(cell, width - 2.18, y + offset, width - 1.68, y + offset + size)
     # the cascode drains reach their tracks down or up the break
-    for index, y_from in ((0, fold_y + 8), (1, fold_y + 10 + BAR_GAP + 2)):
-        y = fold_y + index * (10 + BAR_GAP)
+    for index, y_from in ((0, fold_y + fold_row - 2), (1, fold_y + fold_row + BAR_GAP + 2)):
+        y = fold_y + index * (fold_row + BAR_GAP)
         for net, offset, size in fold_plan[index]:
             if net in ("diode", "out"):
                 for name, sx0, sx1 in fold_drains[index]:
                     if name == net:
                         rect(cell, "met1", sx0, min(y_from, y + offset), sx1, max(y_from, y + offset + size))
 
-    pair_plan = [("folda", 1.5, 1.0), ("foldb", 4.5, 1.0), ("tail", 7.5, 1.0)]
-    for index in (0, 1):
-        tracks(pair_strips[index], pair_y + index * (10 + pair_gap), pair_plan, reach)
+    pair_plan = [("folda", 2.5, 1.0), ("foldb", 7.5, 1.0), ("tail", 12.5, 1.0)]
+    for index, y in enumerate(pair_rows_y):
+        tracks(pair_strips[index], y, pair_plan, reach)
 
     # mirror nodes leave the rows to tracks below and above; each row's drains cross to the other's
     below_plan = [("ma1", 2.7), ("mb1", 3.4), ("na", 4.1), ("nb", 4.1), ("diode", 4.8), ("out", 4.8)]
@@ -710,39 +828,37 @@ def draw_amp(library):
                     rect(cell, "met1", sx0, min(y, edge), sx1, max(y + 0.45, edge))
             tracks(strips, 0, [(net, y, 0.45)], reach)
 
-    # Trunks. Each input reaches its gates in the lower row from below and in the
-    # upper row from above, and the two change over in the gap between the
-    # rows: inp joins there in met1 and inn in met2.
-    pair_mid = pair_y + 10 + pair_gap / 2
-    pb_bar = pair_top + GATE_CONTACT + 0.17
-
+    # Trunks. Each input has one trunk over the middle pair, which reaches the
+    # bars where that pair is its own, and one over each outer pair for the
+    # other bars. inp's join in met2 along the middle bar row, inn's along the top one.
     def fold_track(row, net):
-        offset = {name: offset for name, offset, _ in fold_plan[row]}[net]
-        return fold_y + row * (10 + BAR_GAP) + offset
+        offset = {name: offset for name, offset, _ in fold_plan[row % 2]}[net]
+        return fold_rows_y[row] + offset
 
     def pair_track(row, net):
         offset = {name: offset for name, offset, _ in pair_plan}[net]
-        return pair_y + row * (10 + pair_gap) + offset
+        return pair_rows_y[row] + offset
 
-    wires.trunk("tail", lanes["tail"], mirror_top + 0.16, pair_track(1, "tail") + 1.0)
-    wires.trunk("inn", lanes["inn_a"], pair_mid - 0.2, pb_bar + 0.1)
-    wires.trunk("inp", lanes["inp_b"], pair_mid - 0.2, pb_bar + 0.1)
-    wires.trunk("inp", lanes["inp_a"], 1.2, pair_mid + 0.2)
-    wires.trunk("inn", lanes["inn_b"], 1.2, pair_mid + 0.2)
-    rect(cell, "met1", lanes["inp_a"] - 0.2, pair_mid - 0.2, lanes["inp_b"] + 0.2, pair_mid + 0.2)
-    for net in ("inn_a", "inn_b"):
-        via(cell, lanes[net] - 0.2, pair_mid - 0.2, lanes[net] + 0.2, pair_mid + 0.2)
-    rect(cell, "met2", lanes["inn_a"] - 0.2, pair_mid - 0.2, lanes["inn_b"] + 0.2, pair_mid + 0.2)
-    wires.trunk("folda", lanes["folda"], pair_track(0, "folda"), fold_track(1, "folda") + 0.8)
-    wires.trunk("foldb", lanes["foldb"], pair_track(0, "foldb"), fold_track(1, "foldb") + 0.8)
+    wires.trunk("tail", lanes["tail"], mirror_top + 0.16, pair_track(3, "tail") + 1.0)
+    wires.trunk("inp", lanes["inp"], 1.2, bars[2] + 0.27)
+    for outer in ("inp_left", "inp_right"):
+        wires.trunk("inp", lanes[outer], bars[0] - 0.1, bars[3] + 0.27)
+    wires.track("inp", lanes["inp_left"] - 0.2, lanes["inp_right"] + 0.2, bars[1] - 0.1, bars[1] + 0.27)
+    wires.trunk("inn", lanes["inn"], 1.2, bars[3] + 0.27)
+    for outer in ("inn_left", "inn_right"):
+        wires.trunk("inn", lanes[outer], bars[1] - 0.1, bars[3] + 0.27)
+    wires.track("inn", lanes["inn_left"] - 0.2, lanes["inn_right"] + 0.2, bars[3] - 0.1, bars[3] + 0.27)
+    wires.trunk("folda", lanes["folda"], pair_track(0, "folda"), fold_track(3, "folda") + 0.8)
+    wires.trunk("foldb", lanes["foldb"], pair_track(0, "foldb"), fold_track(3, "foldb") + 0.8)
     wires.trunk("diode", lanes["diode"], 4.8, fold_track(1, "diode") + 0.8)
     wires.trunk("out", lanes["out"], 1.2, fold_track(1, "out") + 0.8)
     wires.trunk("ma1", lanes["ma1"], 2.7, 11.75)
     wires.trunk("mb1", lanes["mb1"], 3.4, 11.05)
     wires.trunk("na", lanes["na"], 4.1, 12.45)
     wires.trunk("nb", lanes["nb"], 4.1, 13.15)
-    wires.trunk("pa1", lanes["pa1"], fold_track(0, "pa1"), fold_track(1, "pa1") + 0.8)
-    wires.trunk("pb1", lanes["pb1"], fold_track(0, "pb1"), fold_track(1, "pb1") + 0.8)
+    wires.trunk("pa1", lanes["pa1"], fold_track(0, "pa1"), fold_track(3, "pa1") + 0.8)
+    wires.trunk("pb1", lanes["pb1"], fold_track(0, "pb1"), fold_track(3, "pb1") + 0.8)
+    wires.trunk("vbpc", vbpc_x, fold_bar - 0.1, fold_top + 0.9)
     wires.trunk("vbp", lanes["vbp"], fold_bar - 0.1, fold_top + 0.9)
     wires.finish()
 
@@ -752,7 +868,7 @@ def draw_amp(library):
         cuts(cell, "mcon", x0 + 0.06, y0 + 0.165, x1 - 0.06, y1 - 0.165)
         return (x0, y0, x1, y1)
 
-    for net, x in (("vbn", vbn_x), ("inp", lanes["inp_a"]), ("out", lanes["out"]), ("inn", lanes["inn_b"])):
+    for net, x in (("vbn", vbn_x), ("inp", lanes["inp"]), ("out", lanes["out"]), ("inn", lanes["inn"])):
         pad(cell, pads, net, x - 0.6, 1.2, x + 0.6, 2.4, landing=(x - 0.2, 1.2, x + 0.2, 2.4))
     vbnc_x = centre
     rect(cell, "li", vbnc_x - 0.3, 1.3, vbnc_x + 0.3, below + 0.1)
@@ -762,16 +878,15 @@ def draw_amp(library):
     top_pad = fold_top - 0.2
     pad(cell, pads, "vbp", lanes["vbp"] - 0.6, top_pad, lanes["vbp"] + 0.6, top_pad + 1.2,
         landing=(lanes["vbp"] - 0.2, top_pad, lanes["vbp"] + 0.2, fold_top + 0.9))
-    rect(cell, "met1", vbpc_x - 0.2, top_contact - 0.075, vbpc_x + 0.2, top_contact + 0.245)
     pad(cell, pads, "vbpc", vbpc_x - 0.6, top_pad, vbpc_x + 0.6, top_pad + 1.2,
-        landing=(vbpc_x - 0.2, top_contact - 0.075, vbpc_x + 0.2, top_contact + 0.245))
+        landing=(vbpc_x - 0.2, top_pad, vbpc_x + 0.2, fold_top + 0.9))
     for x in (12.0, 100.0):
         land = ring_metal(x, ring_top, x + 3.0, ring_top + RING)
         pad(cell, pads, "VDD", x, top_pad, x + 3.0, top_pad + 3.0, landing=land)
     for x in (20.0, 110.0):
         land = ring_metal(x, height - 0.95, x + 3.0, height - 0.45)
         pad(cell, pads, "VSS", x, height - 3.3, x + 3.0, height - 0.3, landing=land)
-    for x in (9.0, width - 12.0):
+    for x in (6.5, width - 9.5):
         land = ring_metal(x, 0.45, x + 3.0, 0.95)
         pad(cell, pads, "VSS", x, 0.3, x + 3.0, 3.3, landing=land)
     return cell, pads
@@ -785,6 +900,7 @@ PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 # block margin and landing pads
 EDGE = 0.3
 PAD = 1.5
+RISER = 1.5
 
 
 def kit_cell(library, name):
@@ -827,11 +943,11 @@ PNP_EMITTER = (1.825, 4.875)  # met1 over the emitter, both axes
 PNP_CENTRE = 3.35
 PNP_MARGIN = 0.74  # n-well 0.765 inside the cell, 1.5 inside the block
 
-# rows from the bottom, with D0 as 0, D1 as 1, D2 as 2 and dummies as dots
+# rows from the bottom, with D0 as 0, D1 as 1, D2 as 2, D3 as 3 and dummies as dots
 PNP_PLAN = [
     ".....",
     "..2..",
-    ".....",
+    ".3...",
     ".111.",
     ".101.",
     ".111.",
@@ -892,31 +1008,27 @@ def draw_diodes(library):
     rect(cell, "met1", x0 - half, y0 - half, x0 + half, y1 + half)
     rect(cell, "met1", x1 - half, y0 - half, x1 + half, y1 + half)
 
-    pads = {"VSS": [], "va": [], "vd1": [], "vbe": []}
+    pads = {"VSS": [], "va": [], "vd1": [], "vbe": [], "vd3": []}
     top, bottom = height - EDGE, EDGE
-    riser = PAD / 2
 
-    # risers to the top edge: D0 in the middle, D1 from both top corners
-    cx, cy = centre((low_c + high_c) // 2, (low_r + high_r) // 2)
-    via_on_emitter((low_c + high_c) // 2, (low_r + high_r) // 2, riser)
-    rect(cell, "met2", cx - riser, cy - riser, cx + riser, top)
-    pads["va"].append((cx - riser, top - PAD, cx + riser, top))
-    for column in (low_c, high_c):
-        cx, cy = centre(column, high_r)
-        via_on_emitter(column, high_r, riser)
-        rect(cell, "met2", cx - riser, cy - riser, cx + riser, top)
-        pads["vd1"].append((cx - riser, top - PAD, cx + riser, top))
+    # D0 and D3 up to the top edge, D1 from its lower right corner and D2 down
+    # to the bottom. D0's and D1's risers are wide, because they carry the core current.
+    def single(mark):
+        row = next(r for r, line in enumerate(PNP_PLAN) if mark in line)
+        return PNP_PLAN[row].index(mark), row
 
-    # D2 down to the bottom edge
-    d2_row = next(r for r, line in enumerate(PNP_PLAN) if "2" in line)
-    d2_column = PNP_PLAN[d2_row].index("2")
-    cx, cy = centre(d2_column, d2_row)
-    via_on_emitter(d2_column, d2_row, riser)
-    rect(cell, "met2", cx - riser, bottom, cx + riser, cy + riser)
-    pads["vbe"].append((cx - riser, bottom, cx + riser, bottom + PAD))
+    middle = ((low_c + high_c) // 2, (low_r + high_r) // 2)
+    risers = [("va", middle, top, RISER), ("vd1", (high_c, low_r), bottom, RISER),
+              ("vbe", single("2"), bottom, PAD / 2), ("vd3", single("3"), top, PAD / 2)]
+    for net, place, edge, size in risers:
+        cx, cy = centre(*place)
+        via_on_emitter(*place, size)
+        rect(cell, "met2", cx - size, min(cy - size, edge), cx + size, max(cy + size, edge))
+        land = (top - PAD, top) if edge == top else (bottom, bottom + PAD)
+        pads[net].append((cx - size, land[0], cx + size, land[1]))
 
     # VSS pads on dummy emitters clear of the risers
-    taken = {(d2_column, 0)} | {(c, rows - 1) for c in range(low_c, high_c + 1)}
+    taken = {(place[0], 0 if edge == bottom else rows - 1) for _, place, edge, _ in risers}
     for row in (0, rows - 1):
         for column in range(columns):
             if (column, row) in taken:
@@ -938,10 +1050,13 @@ UNIT_LENGTH = UNIT_BODY + 2 * UNIT_HEAD
 UNIT_SLOTS = (0.265, 0.975, 1.685, 2.395)
 SLOT = (0.19, 2.0)
 UNIT_LI = 2.16
-UNIT_MET1 = (0.02, 0.06, 2.83, 2.105)  # bottom head, unit coordinates
-# 0.48 of poly between units (poly.9) in both directions
+# met1 of the bottom head, unit coordinates; it stops where the body starts
+UNIT_MET1 = (0.02, 0.06, 2.83, UNIT_HEAD)
+# 0.48 of poly between units (poly.9) across a row; rows are further apart to
+# leave room for R1's channels between their heads
+BAND_GAP = 2.0
 UNIT_PITCH_X = UNIT_WIDTH + 0.48
-UNIT_PITCH_Y = UNIT_LENGTH + 0.48
+UNIT_PITCH_Y = UNIT_LENGTH + BAND_GAP
 
 RING_GAP = 0.6
 RING_WIDTH = 0.6
@@ -949,29 +1064,39 @@ PSDM_OVER_TAP = 0.125
 ARRAY_ORIGIN = EDGE + PSDM_OVER_TAP + RING_WIDTH + RING_GAP
 CORNER_PAD = 3.2
 
-# rows from the bottom, with R2 units as 2, R1 units as the letters a to m in
-# series order and dummies (both ends on VSS) as dots
-# R1's 13 units sit on a lattice that is symmetric about both axes of the
-# array, so R1 and R2 share their centroid. Row 2 gives up two units to dummies.
-# R1 ends at m, whose top head is the one in the top row free of R2's met2.
+# Rows from the bottom, with R2 units as 2, R1 units as the letters a to m in
+# series order and dummies (both ends on VSS) as dots. R1's lattice and the
+# two extra dummies are symmetric about the middle of the array, so R1 and R2
+# share their centroid. R1 enters at the top of a and leaves at the bottom of m.
 RES_PLAN = [
-    ".222a2222222b2222222c222.",
-    ".2222222e2222222d2222222.",
-    "..22f2222222g2222222h22..",
-    ".2222222j2222222i2222222.",
-    ".222k2222222m2222222l222.",
+    ".22222222222m22222222222.",
+    ".22222d22222e22222l22222.",
+    ".22222c22f22g22h22k22222.",
+    ".22222b22222i22222j22222.",
+    "..2222222222a22222222222.",
 ]
 R1_UNITS = "abcdefghijklm"
 
-# column of the met2 run that takes a chain from row r to row r + 1
-R2_TURNS = {0: 23, 1: 1, 2: 23}
-R1_TURNS = {0: 18, 1: 0, 2: 21, 3: 6}
+# Distances from the body edge of a head: R2 crosses an R1 unit in met3 on the
+# inner lane, and R1's channels (met2 and met3) start at CHANNEL_FROM and reach
+# into the gap between the rows. A band holds two channels, one over each row
+# of heads, so that two R1 links can pass each other.
+LANE = (0.15, 0.85)
+CHANNEL_FROM = 1.15
+CHANNEL_SPACE = 0.3
+# x of R2's met2 runs from one row to the next, past the row ends over the ring
+SIDE = (0.45, 1.45)
 
-# R1 runs on two met2 tracks over the bodies of its own row, reached from a
-# bottom head by a met1 stub up to the lower track, from a top head down to the upper
-TRACK = {"bottom": 3.7, "top": 6.46}
-TRACK_HALF = 0.5
-JUMPER_HALF = 0.75
+# The narrow units of the curvature branches, w 0.35 and l 39, as Magic's
+# device generator draws res_high_po_0p35: one licon slot a head. They stand in
+# one row to the right of the array, inside its ring, with Rp as p, Rs3 as s,
+# Rc as c and a dummy at each end.
+NARROW = (0.35, 39.0, (0.08,), (0.05, 0.06, 0.30, UNIT_HEAD))
+NARROW_LENGTH = NARROW[1] + 2 * UNIT_HEAD
+NARROW_PITCH = 0.35 + 0.48
+NARROW_PLAN = "." + "p" * 22 + "s" * 11 + "c" * 3 + "."
+# a tap strip between the two arrays, and another under the narrow row
+STRIP_GAP = 0.6
 
 
 def mirror(box, width=None, height=None):
@@ -999,23 +1124,44 @@ def head_box(row, column, side, layer):
     return x + x0, y + y0, x + x1, y + y1
 
 
-def column_centre(column):
-    return unit_origin(0, column)[0] + UNIT_WIDTH / 2
+def outward(row, side, near, far):
+    """y span from near to far measured out of a head from its body edge."""
+    x, y = unit_origin(row, 0)
+    if side == "top":
+        edge = y + UNIT_HEAD + UNIT_BODY
+        return edge + near, edge + far
+    edge = y + UNIT_HEAD
+    return edge - far, edge - near
 
 
-def draw_unit(cell, x, y):
-    rect(cell, "poly", x, y, x + UNIT_WIDTH, y + UNIT_LENGTH)
-    rect(cell, "polyres", x, y + UNIT_HEAD, x + UNIT_WIDTH, y + UNIT_HEAD + UNIT_BODY)
-    rect(cell, "npc", x - 0.095, y - 0.095, x + UNIT_WIDTH + 0.095, y + UNIT_LENGTH + 0.095)
-    for bottom in (y + 0.08, y + UNIT_LENGTH - 0.08 - SLOT[1]):
-        for left in UNIT_SLOTS:
+def band_heads(band):
+    """(row, side) of the lower and the upper heads of a band; band k lies under row k."""
+    return (band - 1, "top"), (band, "bottom")
+
+
+def channel(band, upper):
+    """y span of a band's channel over its lower or its upper heads."""
+    (low_row, _), (high_row, _) = band_heads(band)
+    middle = (unit_origin(low_row, 0)[1] + UNIT_LENGTH + unit_origin(high_row, 0)[1]) / 2
+    if upper:
+        return middle + CHANNEL_SPACE / 2, outward(high_row, "bottom", CHANNEL_FROM, CHANNEL_FROM)[0]
+    return outward(low_row, "top", CHANNEL_FROM, CHANNEL_FROM)[0], middle - CHANNEL_SPACE / 2
+
+
+def draw_unit(cell, x, y, kind=None):
+    width, body, slots, (x0, y0, x1, y1) = kind or (UNIT_WIDTH, UNIT_BODY, UNIT_SLOTS, UNIT_MET1)
+    length = body + 2 * UNIT_HEAD
+    rect(cell, "poly", x, y, x + width, y + length)
+    rect(cell, "polyres", x, y + UNIT_HEAD, x + width, y + UNIT_HEAD + body)
+    rect(cell, "npc", x - 0.095, y - 0.095, x + width + 0.095, y + length + 0.095)
+    for bottom in (y + 0.08, y + length - 0.08 - SLOT[1]):
+        for left in slots:
             rect(cell, "licon", x + left, bottom, x + left + SLOT[0], bottom + SLOT[1])
-    for low, high in ((0, UNIT_LI), (UNIT_LENGTH - UNIT_LI, UNIT_LENGTH)):
-        rect(cell, "li", x, y + low, x + UNIT_WIDTH, y + high)
-    x0, y0, x1, y1 = UNIT_MET1
-    for low, high in ((y0, y1), (UNIT_LENGTH - y1, UNIT_LENGTH - y0)):
+    for low, high in ((0, UNIT_LI), (length - UNIT_LI, length)):
+        rect(cell, "li", x, y + low, x + width, y + high)
+    for low, high in ((y0, y1), (length - y1, length - y0)):
         rect(cell, "met1", x + x0, y + low, x + x1, y + high)
-        cuts(cell, "mcon", x + x0 + 0.06, y + low + 0.06, x + x1 - 0.06, y + high - 0.06)
+        cuts(cell, "mcon", x + x0 + 0.04, y + low + 0.06, x + x1 - 0.04, y + high - 0.06)
 
 
 def ptap_ring(cell, x0, y0, x1, y1, width):
@@ -1041,57 +1187,124 @@ def ptap_ring(cell, x0, y0, x1, y1, width):
     rect(cell, "psdm", x0 - PSDM_OVER_TAP, y0 - PSDM_OVER_TAP, x1 + PSDM_OVER_TAP, y1 + PSDM_OVER_TAP)
 
 
-def res_chains(plan):
-    """Units of R1 and R2 in series order, each with the head it is entered by and left by.
+FLIP = {"bottom": "top", "top": "bottom"}
 
-    R2 runs along the rows, turning at their ends, and its units in a row are
-    joined head to head, so a row of R2 is entered at the bottom and its sides
-    alternate. R1 is joined over the bodies and alternates sides throughout.
-    """
-    flip = {"bottom": "top", "top": "bottom"}
+
+def r1_chain(plan):
+    """R1's units in series order as (row, column, entry side), each entered in the band
+    that the one before it leaves by, the first from the top of the array."""
     found = {mark: (row, line.index(mark))
              for row, line in enumerate(plan) for mark in line if mark in R1_UNITS}
     if sorted(found) != sorted(R1_UNITS):
         raise SystemExit("every R1 unit must appear once in the plan")
-    chains = {"1": [], "2": []}
-    for index, mark in enumerate(R1_UNITS):
-        side = "bottom" if index % 2 == 0 else "top"
-        chains["1"].append((*found[mark], side, flip[side]))
-    for row, line in enumerate(plan):
-        columns = [column for column, mark in enumerate(line) if mark == "2"]
-        if row % 2:
+    chain = []
+    band = len(plan)
+    for mark in R1_UNITS:
+        row, column = found[mark]
+        if band == row + 1:
+            side = "top"
+        elif band == row:
+            side = "bottom"
+        else:
+            raise SystemExit(f"R1 unit {mark} has no head in band {band}")
+        chain.append((row, column, side))
+        band = row if side == "top" else row + 1
+    return chain
+
+
+def r2_rows(plan):
+    """R2's units row by row from the top, each row as [(column, entry side)].
+
+    A row is entered at its top heads from the end where the row above left off,
+    and its units are joined head to head, so their sides alternate.
+    """
+    rows = []
+    end = "left"
+    for row in reversed(range(len(plan))):
+        columns = [column for column, mark in enumerate(plan[row]) if mark == "2"]
+        if end == "right":
             columns.reverse()
-        side = "bottom"
+        side = "top"
+        units = []
         for column in columns:
-            chains["2"].append((row, column, side, flip[side]))
-            side = flip[side]
-    return chains
+            units.append((column, side))
+            side = FLIP[side]
+        rows.append((row, units))
+        end = "left" if end == "right" else "right"
+    return rows
+
+
+def band_of(row, side):
+    return row + 1 if side == "top" else row
+
+
+def assign_channels(links):
+    """Pick a channel for each R1 link so that no two links of a band touch.
+
+    links: [(band, (column, upper), (column, upper))]; upper tells which row of
+    heads of the band a head is in. A link holds its channel from one head's
+    column to the other's, and the other channel at each head that it must cross.
+    """
+    choices = []
+    for band in sorted({link[0] for link in links}):
+        members = [link for link in links if link[0] == band]
+        for pick in range(2 ** len(members)):
+            held = []
+            for index, (_, (c1, u1), (c2, u2)) in enumerate(members):
+                upper = bool(pick >> index & 1)
+                held.append((upper, min(c1, c2), max(c1, c2)))
+                held += [(not upper, c, c) for c, u in ((c1, u1), (c2, u2)) if u != upper]
+            if all(a[0] != b[0] or a[2] < b[1] or b[2] < a[1]
+                   for index, a in enumerate(held) for b in held[index + 1:]):
+                choices += [(link, bool(pick >> index & 1)) for index, link in enumerate(members)]
+                break
+        else:
+            raise SystemExit(f"R1's links in band {band} cannot be laid in two channels")
+    return choices
 
 
 def draw_resistors(library):
     cell = gdstk.Cell("corbit_core_resistors")
     library.add(cell)
     rows, columns = len(RES_PLAN), len(RES_PLAN[0])
-    width = 2 * ARRAY_ORIGIN + (columns - 1) * UNIT_PITCH_X + UNIT_WIDTH
     height = 2 * ARRAY_ORIGIN + (rows - 1) * UNIT_PITCH_Y + UNIT_LENGTH
+    array_right = ARRAY_ORIGIN + (columns - 1) * UNIT_PITCH_X + UNIT_WIDTH
+    strip_x = array_right + STRIP_GAP
+    narrow_x = strip_x + RING_WIDTH + STRIP_GAP
+    narrow_y = height - ARRAY_ORIGIN - NARROW_LENGTH
+    width = narrow_x + (len(NARROW_PLAN) - 1) * NARROW_PITCH + NARROW[0] + ARRAY_ORIGIN
     rect(cell, "boundary", 0, 0, width, height)
 
     for row in range(rows):
         for column in range(columns):
             draw_unit(cell, *unit_origin(row, column))
     x0, y0 = unit_origin(0, 0)
-    x1, y1 = unit_origin(rows - 1, columns - 1)
-    x1, y1 = x1 + UNIT_WIDTH, y1 + UNIT_LENGTH
-    rect(cell, "rpm", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    rect(cell, "rpm", x0 - 0.2, y0 - 0.2, array_right + 0.2, height - ARRAY_ORIGIN + 0.2)
+    for index in range(len(NARROW_PLAN)):
+        draw_unit(cell, narrow_x + index * NARROW_PITCH, narrow_y, NARROW)
+    narrow_right = narrow_x + (len(NARROW_PLAN) - 1) * NARROW_PITCH + NARROW[0]
+    rect(cell, "rpm", narrow_x - 0.2, narrow_y - 0.2, narrow_right + 0.2, height - ARRAY_ORIGIN + 0.2)
+
+    # substrate ring, a tap strip between the arrays and one under the narrow row
     ring = EDGE + PSDM_OVER_TAP
     ptap_ring(cell, ring, ring, width - ring, height - ring, RING_WIDTH)
+    ring_inner = ring + RING_WIDTH
+    under = (narrow_y - 2 * STRIP_GAP - RING_WIDTH, narrow_y - 2 * STRIP_GAP)
+    for x0, y0, x1, y1 in ((strip_x, ring_inner, strip_x + RING_WIDTH, height - ring_inner),
+                           (strip_x, under[0], width - ring_inner, under[1])):
+        rect(cell, "tap", x0, y0, x1, y1)
+        rect(cell, "li", x0, y0, x1, y1)
+        if x1 - x0 > y1 - y0:
+            cuts(cell, "licon", x0 + RING_WIDTH + 0.2, y0 + 0.215, x1 - 0.2, y1 - 0.215)
+        else:
+            cuts(cell, "licon", x0 + 0.215, y0 + 0.2, x1 - 0.215, y1 - 0.2)
 
-    def head_via(row, column, side, half=None):
-        left, bottom, right, top = head_box(row, column, side, "met1")
-        if half is not None:
-            centre = column_centre(column)
-            left, right = centre - half, centre + half
-        return via(cell, left, bottom, right, top)
+    def head_via(row, column, side):
+        return via(cell, *head_box(row, column, side, "met1"))
+
+    def head_x(column):
+        left, _, right, _ = head_box(0, column, "bottom", "met1")
+        return left, right
 
     def bridge(row, column, side):
         """li and met1 from a head to the same head of the next unit to the right."""
@@ -1100,67 +1313,87 @@ def draw_resistors(library):
         left, bottom, right, top = head_box(row, column, side, "met1")
         rect(cell, "met1", right, bottom, right + 0.52, top)
 
-    def jumper(start, end, column):
-        """met2 from one head to another, along the head rows and up a column."""
-        a = head_via(*start, JUMPER_HALF)
-        b = head_via(*end, JUMPER_HALF)
-        centre = column_centre(column)
-        left, right = centre - JUMPER_HALF, centre + JUMPER_HALF
-        rect(cell, "met2", min(a[0], left), a[1], max(a[2], right), a[3])
-        rect(cell, "met2", left, min(a[1], b[1]), right, max(a[3], b[3]))
-        rect(cell, "met2", min(b[0], left), b[1], max(b[2], right), b[3])
+    def skip(row, left, right, side):
+        """met3 on the inner lane from one head over an R1 head to the next."""
+        low, high = outward(row, side, *LANE)
+        for column in (left, right):
+            x0, x1 = head_x(column)
+            via_stack(cell, "met1", "met3", x0, low, x1, high)
+        rect(cell, "met3", head_x(left)[0], low, head_x(right)[1], high)
 
-    def stub(row, column, side):
-        """met1 from a head into the body to its track, and a via up to met2."""
-        centre = column_centre(column)
-        track = unit_origin(row, column)[1] + TRACK[side]
-        left, bottom, right, top = head_box(row, column, side, "met1")
-        if side == "bottom":
-            rect(cell, "met1", centre - TRACK_HALF, top - 0.1, centre + TRACK_HALF, track + TRACK_HALF)
-        else:
-            rect(cell, "met1", centre - TRACK_HALF, track - TRACK_HALF, centre + TRACK_HALF, bottom + 0.1)
-        via(cell, centre - TRACK_HALF, track - TRACK_HALF, centre + TRACK_HALF, track + TRACK_HALF)
-        return centre, track
-
-    def run(a, b):
-        (xa, ya), (xb, yb) = a, b
-        rect(cell, "met2", min(xa, xb) - TRACK_HALF, min(ya, yb) - TRACK_HALF,
-             max(xa, xb) + TRACK_HALF, max(ya, yb) + TRACK_HALF)
-
-    chains = res_chains(RES_PLAN)
-
-    # R2, head to head
-    for (row, column, _, out), (row2, column2, entry, _) in zip(chains["2"], chains["2"][1:]):
-        if row == row2:
-            if out != entry or abs(column2 - column) not in (1, 2):
-                raise SystemExit(f"R2 cannot join ({row}, {column}) to ({row2}, {column2})")
+    # R2 along the rows, head to head
+    r2 = r2_rows(RES_PLAN)
+    for row, units in r2:
+        for (column, side), (column2, side2) in zip(units, units[1:]):
+            out = FLIP[side]
             if abs(column2 - column) == 1:
                 bridge(row, min(column, column2), out)
+            elif abs(column2 - column) == 2 and RES_PLAN[row][(column + column2) // 2] in R1_UNITS:
+                skip(row, min(column, column2), max(column, column2), out)
             else:
-                left = head_via(row, min(column, column2), out)
-                right = head_via(row, max(column, column2), out)
-                rect(cell, "met2", left[0], left[1], right[2], right[3])
-        elif out == "top" and entry == "bottom" and column == column2:
-            left, bottom, right, top = head_box(row, column, "top", "li")
-            rect(cell, "li", left, top, right, top + 0.48)
-            left, bottom, right, top = head_box(row, column, "top", "met1")
-            rect(cell, "met1", left, top, right, top + 0.6)
-        else:
-            jumper((row, column, out), (row2, column2, entry), R2_TURNS[row])
+                raise SystemExit(f"R2 cannot join ({row}, {column}) to ({row}, {column2})")
 
-    # R1 over the bodies
-    for (row, column, _, out), (row2, column2, entry, _) in zip(chains["1"], chains["1"][1:]):
-        a, b = stub(row, column, out), stub(row2, column2, entry)
-        if row == row2:
-            run(a, b)
-        else:
-            turn = column_centre(R1_TURNS[row])
-            run(a, (turn, a[1]))
-            run((turn, a[1]), (turn, b[1]))
-            run((turn, b[1]), b)
+    # R2 from row to row: straight across the band where the row below starts
+    # under the end of the row above, else along the band and past the row ends,
+    # on the left over the ring and on the right over the strip between the arrays
+    def side_x(column):
+        if column == 1:
+            return SIDE
+        return strip_x - 0.2, strip_x + 0.8
 
-    # dummies to the ring
-    ring_inner = ring + RING_WIDTH
+    def along(row, column, band):
+        """met2 from a top head through its band's lower channel to the side past the row end."""
+        low, high = channel(band, upper=False)
+        head_via(row, column, "top")
+        x0, x1 = head_x(column)
+        side = side_x(column)
+        rect(cell, "met2", min(x0, side[0]), low, max(x1, side[1]), high)
+        return low, high
+
+    for (row, units), (row2, units2) in zip(r2, r2[1:]):
+        column, side = units[-1]
+        column2, side2 = units2[0]
+        out = FLIP[side]
+        if out == "bottom" and column == column2:
+            _, _, _, top = head_box(row2, column2, "top", "met1")
+            left, bottom, right, _ = head_box(row, column, "bottom", "met1")
+            rect(cell, "met1", left, top, right, bottom)
+            continue
+        if out != "top" or column != column2 or column not in (1, columns - 2):
+            raise SystemExit(f"R2 cannot turn from row {row} to row {row2}")
+        spans = along(row, column, row + 1) + along(row2, column2, row2 + 1)
+        rect(cell, "met2", side_x(column)[0], min(spans), side_x(column)[1], max(spans))
+
+    # R1 along the bands, head to head
+    chain = r1_chain(RES_PLAN)
+    links = []
+    for (row, column, side), (row2, column2, side2) in zip(chain, chain[1:]):
+        band = band_of(row, FLIP[side])
+        if band in (0, rows):
+            raise SystemExit(f"R1 link in the outer band {band}")
+        links.append((band, (column, row == band), (column2, row2 == band)))
+    for (band, *heads), upper in assign_channels(links):
+        low, high = channel(band, upper)
+        columns_used = [column for column, _ in heads]
+        left, right = head_x(min(columns_used))[0], head_x(max(columns_used))[1]
+        via_stack(cell, "met2", "met3", left, low, right, high)
+        for column, head_upper in heads:
+            row = band if head_upper else band - 1
+            side = "bottom" if head_upper else "top"
+            head_via(row, column, side)
+            near = outward(row, side, CHANNEL_FROM, CHANNEL_FROM)[0]
+            x0, x1 = head_x(column)
+            if head_upper != upper:
+                # the strip crosses the other channel; its via2 stop short of the
+                # link's own, which a second array would overlap
+                low, high = channel(band, upper)
+                far = high if head_upper else low
+                rect(cell, "met2", x0, min(near, far), x1, max(near, far))
+                rect(cell, "met3", x0, min(near, far), x1, max(near, far))
+                edge = high + 0.1 if head_upper else low - 0.1
+                cuts(cell, "via2", x0 + 0.085, min(near, edge) + 0.085, x1 - 0.085, max(near, edge) - 0.085)
+
+    # dummies to the ring or the strip
     for row, line in enumerate(RES_PLAN):
         for column, mark in enumerate(line):
             if mark != ".":
@@ -1170,60 +1403,145 @@ def draw_resistors(library):
                 if column == 0:
                     rect(cell, "li", ring_inner, bottom, left, top)
                 elif column == columns - 1:
-                    rect(cell, "li", right, bottom, width - ring_inner, top)
+                    rect(cell, "li", right, bottom, strip_x, top)
                 elif line[column - 1] == ".":
                     bridge(row, column - 1, side)
                 else:
                     bridge(row, column, side)
 
-    # pads: chain ends run to the nearer edge, VSS at the corners
-    pads = {"VSS": [], "vb": [], "vd1": [], "vref": [], "ladtop": []}
-    top_edge = height - EDGE
-    for net, chain, index in (("vref", "2", 0), ("vb", "1", 0), ("ladtop", "2", -1), ("vd1", "1", -1)):
-        row, column, entry, out = chains[chain][index]
-        side = entry if index == 0 else out
-        if row == 0 and side == "bottom":
+    pads = {"VSS": [], "vb": [], "vd1": [], "vref": [], "ladtop": [], "va": [], "vd3": []}
+
+    # the narrow row: each resistor head to head along the row, its ends to pads or to VSS
+    def narrow_head(index, side, layer):
+        x = narrow_x + index * NARROW_PITCH
+        x0, y0, x1, y1 = (0, 0, NARROW[0], UNIT_LI) if layer == "li" else NARROW[3]
+        if side == "top":
+            y0, y1 = NARROW_LENGTH - y1, NARROW_LENGTH - y0
+        return x + x0, narrow_y + y0, x + x1, narrow_y + y1
+
+    def narrow_bridge(index, side):
+        for layer, reach in (("li", 0.48), ("met1", 0.58)):
+            left, bottom, right, top = narrow_head(index, side, layer)
+            rect(cell, layer, right, bottom, right + reach, top)
+
+    def narrow_pad(net, index):
+        """met1 from a top head up to a via and a met2 pad at the top edge."""
+        left, bottom, right, top = narrow_head(index, "top", "met1")
+        middle = (left + right) / 2
+        rect(cell, "met1", left, top - 0.1, right, height - 1.3)
+        box = via(cell, middle - 0.5, height - 1.4, middle + 0.5, height - EDGE)
+        pads[net].append(box)
+
+    def narrow_tie(index, side):
+        """li from a head to the ring above or the strip below."""
+        left, bottom, right, top = narrow_head(index, side, "li")
+        if side == "top":
+            rect(cell, "li", left, top, right, height - ring_inner)
+        else:
+            rect(cell, "li", left, under[1], right, bottom)
+
+    strings = {}
+    for index, mark in enumerate(NARROW_PLAN):
+        strings.setdefault(mark, []).append(index)
+    for mark, indices in strings.items():
+        if mark == ".":
+            for index in indices:
+                for side in ("bottom", "top"):
+                    left, bottom, right, top = narrow_head(index, side, "li")
+                    if index == 0:
+                        rect(cell, "li", strip_x + RING_WIDTH, bottom, left, top)
+                    else:
+                        rect(cell, "li", right, bottom, width - ring_inner, top)
+            continue
+        if indices != list(range(indices[0], indices[-1] + 1)):
+            raise SystemExit(f"narrow string {mark} is not contiguous")
+        # Rs3 is entered at the bottom, Rp and Rc at the top
+        out = "top" if mark == "s" else "bottom"
+        for index in indices[:-1]:
+            narrow_bridge(index, out)
+            out = FLIP[out]
+
+    # Rp from va at the top, an even count, back to VSS at the top
+    rp, rs3, rc = strings["p"], strings["s"], strings["c"]
+    narrow_pad("va", rp[0])
+    narrow_tie(rp[-1], "top" if len(rp) % 2 == 0 else "bottom")
+    # Rs3 from VSS at the bottom up to vd3, and Rc on from vd3 down to its last head,
+    # whence vb runs under the row and up past its right end to the top edge
+    narrow_tie(rs3[0], "bottom")
+    if len(rs3) % 2 == 0 or len(rc) % 2 == 0 or rc[0] != rs3[-1] + 1:
+        raise SystemExit("Rs3 and Rc must be odd strings side by side")
+    narrow_bridge(rs3[-1], "top")
+    narrow_pad("vd3", rs3[-1])
+    left, bottom, right, top = narrow_head(rc[-1], "bottom", "met1")
+    run = (bottom - 0.9, bottom - 0.4)
+    rect(cell, "met1", left, run[0], right, bottom + 0.1)
+    side = (width - SIDE[1], width - SIDE[0])
+    rect(cell, "met1", left, run[0], side[1], run[1])
+    via(cell, side[0], run[0] - 0.25, side[1], run[1] + 0.25)
+    rect(cell, "met2", side[0], run[0] - 0.25, side[1], height - EDGE)
+    pads["vb"].append((side[0], height - 1.4, side[1], height - EDGE))
+
+    # pads: R2 and R1 enter at the top edge, R1 leaves at the bottom, and ladtop
+    # runs from R2's last top head past the row end to the bottom edge
+    (first_row, (first_column, first_side)), (last_row, (last_column, last_side)) = \
+        (r2[0][0], r2[0][1][0]), (r2[-1][0], r2[-1][1][-1])
+    ends = [("vref", first_row, first_column, first_side), ("ladtop", last_row, last_column, FLIP[last_side]),
+            ("vb", chain[0][0], chain[0][1], chain[0][2]), ("vd1", chain[-1][0], chain[-1][1], FLIP[chain[-1][2]])]
+    for net, row, column, side in ends:
+        # the pad keeps clear of the inner lane, where R2 may cross in met3
+        clear = outward(row, side, CHANNEL_FROM, CHANNEL_FROM)[0]
+        if row == rows - 1 and side == "top":
             left, bottom, right, top = head_via(row, column, side)
-            pads[net].append(rect(cell, "met2", left, EDGE, right, top))
-        elif row == rows - 1 and side == "top":
+            rect(cell, "met2", left, bottom, right, height - EDGE)
+            pads[net].append((left, clear, right, height - EDGE))
+        elif row == 0 and side == "bottom":
             left, bottom, right, top = head_via(row, column, side)
-            pads[net].append(rect(cell, "met2", left, bottom, right, top_edge))
-        elif row == rows - 1:
-            left, bottom, right, top = head_via(row, column, side, JUMPER_HALF)
-            rect(cell, "met2", left, bottom, right, top_edge)
-            pads[net].append((left, top_edge - PAD, right, top_edge))
+            rect(cell, "met2", left, EDGE, right, top)
+            pads[net].append((left, EDGE, right, clear))
+        elif side == "top" and column == columns - 2:
+            low, high = along(row, column, row + 1)
+            x0, x1 = side_x(column)
+            rect(cell, "met2", x0, EDGE, x1, high)
+            pads[net].append((x0, EDGE, x1, EDGE + PAD))
         else:
             raise SystemExit(f"{net} has no way out from ({row}, {column}) {side}")
 
+    # VSS at the array's left corners; the right side carries vb
     far = ring + CORNER_PAD
-    for flip_x in (False, True):
-        for flip_y in (False, True):
-            corner = [
-                (ring, ring, ARRAY_ORIGIN, far),
-                (ring, ring, far, ARRAY_ORIGIN),
-                (ring + 0.06, ring + 0.06, ARRAY_ORIGIN - 0.06, far - 0.06),
-                (ARRAY_ORIGIN + 0.2, ring + 0.06, far - 0.06, ARRAY_ORIGIN - 0.06),
-                (ring, ring, far, far),
-            ]
-            corner = [mirror(box, width if flip_x else None, height if flip_y else None) for box in corner]
-            rect(cell, "li", *corner[0])
-            rect(cell, "li", *corner[1])
-            cuts(cell, "mcon", *corner[2])
-            cuts(cell, "mcon", *corner[3])
-            pads["VSS"].append(via(cell, *corner[4]))
+    for flip_y in (False, True):
+        corner = [
+            (ring, ring, ARRAY_ORIGIN, far),
+            (ring, ring, far, ARRAY_ORIGIN),
+            (ring + 0.06, ring + 0.06, ARRAY_ORIGIN - 0.06, far - 0.06),
+            (ARRAY_ORIGIN + 0.2, ring + 0.06, far - 0.06, ARRAY_ORIGIN - 0.06),
+            (ring, ring, far, far),
+        ]
+        corner = [mirror(box, None, height if flip_y else None) for box in corner]
+        rect(cell, "li", *corner[0])
+        rect(cell, "li", *corner[1])
+        cuts(cell, "mcon", *corner[2])
+        cuts(cell, "mcon", *corner[3])
+        pads["VSS"].append(via(cell, *corner[4]))
     return cell, pads
 
 
 # Top cell
 #
-# Blocks keep met3 and met4 free. Each net of the core gets one horizontal met4
+# Blocks keep met4 free, and met3 too but for the resistor array's channels,
+# which no stub may come near. Each net of the core gets one horizontal met4
 # track, and each pad that the net uses gets a met3 stub straight up or down to
-# that track. The placement and the tracks below are chosen by hand; the script
-# only refuses a plan in which two stubs or two tracks of different nets touch.
+# that track. vd1 is the exception: R1's end and the D1 emitters are joined by
+# one wide met3 strap under the blocks, so that its resistance, which is in
+# series with R1, stays near an ohm. The placement and the tracks below are
+# chosen by hand; the script only refuses a plan in which two stubs or two
+# tracks of different nets touch.
 
 WIRE = 0.5          # met3 stubs and met4 tracks
-POWER_WIRE = 1.2
 WIRE_SPACE = 0.3
+# The core current flows through va, vb and vd1 between the amplifier's inputs
+# and the diodes, so these nets get wide stubs and tracks with many vias.
+WIDTH = {"VDD": 1.2, "VSS": 1.2, "va": 1.5, "vb": 1.5, "vd1": 2.0}
+STRAPS = ["vd1"]
 
 PORTS = ["VDD", "VSS", "PD", "vbn", "vbnc", "vbp", "vbpc", "amp_out", "pgate", "vref",
          "ladtop", "vbe", "isense"]
@@ -1248,40 +1566,72 @@ def place(top, cell, x, y, flip=False):
 
 
 def overlaps(a, b, space):
+    space -= 1e-6
     return (a[0] < b[2] + space and b[0] < a[2] + space
             and a[1] < b[3] + space and b[1] < a[3] + space)
 
 
-def wire(top, pads, tracks, width):
-    """Stubs from every (net, pad) to the net's track, and the tracks themselves."""
+def band(start, nets):
+    """Tracks stacked upwards from start, each as wide as its net's wire, a space apart."""
+    tracks = {}
+    y = start
+    for net in nets:
+        half = WIDTH.get(net, WIRE) / 2
+        tracks[net] = y + half
+        y += 2 * half + WIRE_SPACE
+    return tracks
+
+
+def wire(top, pads, tracks, blocked):
+    """Stubs from every (net, pad) to the net's track, and the tracks themselves.
+
+    blocked holds the boxes of met3 drawn inside the blocks.
+    """
     stubs = []
     spans = {}
     for net, (x0, y0, x1, y1) in pads:
         x = snap((x0 + x1) / 2)
         y = snap((y0 + y1) / 2)
-        half = WIRE / 2
+        half = min(WIDTH.get(net, WIRE), x1 - x0) / 2
         track = tracks[net]
         via_stack(top, "met2", "met3", x - half, y - half, x + half, y + half)
         stub = (x - half, min(y, track) - half, x + half, max(y, track) + half)
         rect(top, "met3", *stub)
         stubs.append((net, stub))
-        via_stack(top, "met3", "met4", x - half, track - half, x + half, track + half)
+        if net not in STRAPS:
+            via_stack(top, "met3", "met4", x - half, track - half, x + half, track + half)
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x - half), max(high, x + half))
 
     lines = []
     for net, (low, high) in spans.items():
-        half = width.get(net, WIRE) / 2
-        line = (0.0 if net in PORTS + PROBES else low, tracks[net] - half, high, tracks[net] + half)
-        rect(top, "met4", *line)
-        lines.append((net, line))
+        half = WIDTH.get(net, WIRE) / 2
+        line = (0.0 if net in PORTS else low, tracks[net] - half, high, tracks[net] + half)
+        rect(top, "met3" if net in STRAPS else "met4", *line)
+        (stubs if net in STRAPS else lines).append((net, line))
 
+    for net, box in stubs:
+        for other in blocked:
+            if overlaps(box, other, WIRE_SPACE):
+                raise SystemExit(f"met3 of {net} at {box} touches a block's met3 at {other}")
     for shapes, layer in ((stubs, "met3"), (lines, "met4")):
         for index, (net, box) in enumerate(shapes):
             for other, other_box in shapes[index + 1:]:
                 if net != other and overlaps(box, other_box, WIRE_SPACE):
                     raise SystemExit(f"{layer} of {net} at {box} touches {other} at {other_box}")
-    return dict(lines)
+    return dict(lines + [(net, box) for net, box in stubs if net in STRAPS])
+
+
+def check(top, places):
+    """Metal over the resistor bodies and the mirror moments, measured on the finished cell."""
+    flat = top.copy("corbit_core_flat").flatten()
+    bodies, cover = checks.body_cover(flat)
+    checks.check_body_cover(bodies, cover)
+    summary = ", ".join(f"{name} {max(fractions):.1%}" for name, fractions in cover.items())
+    print(f"resistor bodies: {len(bodies)}, alike within each size, greatest cover {summary}")
+    found = checks.check_moments(places)
+    moments = ", ".join(f"{device} {xx:.0f} and {yy:.0f}" for device, (_, _, xx, yy) in sorted(found.items()))
+    print(f"mirror fingers on one centroid, second moments in x and y (um^2): {moments}")
 
 
 def main(argv):
@@ -1291,17 +1641,19 @@ def main(argv):
     top = gdstk.Cell("corbit_core")
     library.add(top)
 
-    mirrors, mirror_pads = draw_mirrors(library)
+    mirrors, mirror_pads, places = draw_mirrors(library)
     amp, amp_pads = draw_amp(library)
+    curvature, curvature_pads = draw_curvature_mirror(library)
     powerdown, powerdown_pads = draw_powerdown(library)
     resistors, resistor_pads = draw_resistors(library)
     diodes, diode_pads = draw_diodes(library)
 
-    # Floorplan: diodes and resistors along the bottom, the amplifier above them
-    # with the power-down devices to its right, the mirrors on top. The amplifier
-    # and the mirrors are mirrored left to right, so that the mirror drains land
-    # over the diode and resistor ends and pgate over the power-down clamp.
-    gap = 2.0
+    # Floorplan: diodes and resistors along the bottom, over a channel for the
+    # tracks that leave them downwards. The amplifier sits above them with PM4
+    # and the power-down devices to its right, and the mirrors are on top. The amplifier and the mirrors are mirrored left to
+    # right, so that the mirror drains land over the diode and resistor ends.
+    # The blocks stand 0.6 um apart, and the supply tracks run over their edges.
+    gap = 0.6
     pads = []
 
     def use(move, block_pads, choice):
@@ -1310,41 +1662,53 @@ def main(argv):
             for index in indices:
                 pads.append((name, move(block_pads[net][index])))
 
-    move = place(top, diodes, 0, 0)
-    use(move, diode_pads, {"vbe": [0], "va": [0], "vd1": [1], "VSS": [4]})
-    x = diodes.bounding_box()[1][0] + gap
-    move = place(top, resistors, x, 0)
-    use(move, resistor_pads, {"vref": [0], "vb": [0], "vd1": [0], "ladtop": [0], "VSS": [1, 3]})
+    def size(cell):
+        return cell.bounding_box()[1]
 
-    y = max(diodes.bounding_box()[1][1], resistors.bounding_box()[1][1]) + gap
-    move = place(top, amp, 0, y, flip=True)
+    tracks = band(0.3, ["vd1"])
+    tracks.update(band(0.3, ["vbe", "ladtop"]))
+    bottom = tracks["vd1"] + WIDTH["vd1"] / 2 + WIRE_SPACE
+    move = place(top, diodes, 0, bottom)
+    use(move, diode_pads, {"vbe": [0], "va": [0], "vd1": [0], "vd3": [0], "VSS": [3]})
+    move = place(top, resistors, size(diodes)[0] + gap, bottom)
+    use(move, resistor_pads, {"vref": [0], "vb": [0, 1], "vd1": [0], "ladtop": [0], "va": [0], "vd3": [0],
+                              "VSS": [1]})
+    number, datatype = LAYER["met3"]
+    blocked = [move((*low, *high)) for low, high in
+               (polygon.bounding_box() for polygon in resistors.get_polygons(layer=number, datatype=datatype))]
+
+    amp_y = bottom + max(size(diodes)[1], size(resistors)[1]) + gap
+    move = place(top, amp, 0, amp_y, flip=True)
     use(move, amp_pads, {"inn": ("va", [0]), "inp": ("vb", [0]), "out": ("amp_out", [0]),
                          "vbn": [0], "vbnc": [0], "vbp": [0], "vbpc": [0],
                          "VDD": [0, 1], "VSS": [2, 3]})
-    move = place(top, powerdown, amp.bounding_box()[1][0] + 1.0, y)
+    move = place(top, curvature, size(amp)[0] + gap, amp_y + size(amp)[1] - size(curvature)[1])
+    use(move, curvature_pads, {"pgate": [0], "vd3": [0], "VDD": [0]})
+    move = place(top, powerdown, size(amp)[0] + gap, amp_y)
     use(move, powerdown_pads, {"PD": [0], "pgate": [0], "vref": [0], "VDD": [0], "VSS": [0]})
 
-    y += amp.bounding_box()[1][1] + gap
-    move = place(top, mirrors, 0, y, flip=True)
+    mirror_y = amp_y + size(amp)[1] + gap
+    move = place(top, mirrors, 0, mirror_y, flip=True)
     use(move, mirror_pads, {"pgate": [0], "isense": [0], "va": [0], "vb": [0], "vref": [0],
                             "VDD": [0, 2], "VSS": [0]})
 
-    # tracks: supplies in the gaps between rows, signals in a band over the amplifier
-    rows = y
-    tracks = {"vbe": 1.05, "VSS": rows - amp.bounding_box()[1][1] - gap / 2, "VDD": rows - gap / 2}
-    band = ["PD", "vbn", "vbnc", "vbpc", "vbp", "amp_out", "ladtop", "vd1", "va", "vb", "vref",
-            "isense", "pgate"]
-    for index, net in enumerate(band):
-        tracks[net] = 76.0 + index
-    lines = wire(top, pads, tracks, {"VDD": POWER_WIRE, "VSS": POWER_WIRE})
+    # tracks: the bottom channel, supplies over the gaps between rows, signals in a band over the amplifier
+    tracks.update({"VSS": amp_y - gap / 2, "VDD": mirror_y - gap / 2})
+    tracks.update(band(amp_y + 18.0, ["PD", "vbn", "vbnc", "vbpc", "vbp", "amp_out", "va", "vb", "vd3",
+                                      "vref", "isense", "pgate"]))
+    lines = wire(top, pads, tracks, blocked)
 
     for net in PORTS + PROBES:
         x0, y0, x1, y1 = lines[net]
-        label(top, "met4", net, x0 + 0.3, (y0 + y1) / 2)
+        label(top, "met3" if net in STRAPS else "met4", net, x0 + 0.3, (y0 + y1) / 2)
+    check(top, places)
     library.write_gds(out)
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"corbit_core: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um^2")
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    try:
+        main(sys.argv)
+    except checks.LayoutError as error:
+        raise SystemExit(f"corbit_core: {error}")
