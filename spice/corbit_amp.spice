@@ -10,8 +10,8 @@ xtail tail vbn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=1
 * 1 uA a side doubles the pair's gm, which halves the share of the fold sources
 * and the nfet mirror in the input-referred offset. Weak inversion keeps the
 * pair's own threshold term independent of the current.
-xinp folda inp tail tail sky130_fd_pr__nfet_01v8_lvt w=200 l=20 nf=20 ad=29 as=29 pd=205.8 ps=205.8 $ 4000 um^2 for 0.12 mV of pair offset sigma, L at the kit's longest bin
-xinn foldb inn tail tail sky130_fd_pr__nfet_01v8_lvt w=200 l=20 nf=20 ad=29 as=29 pd=205.8 ps=205.8
+xinp folda inp tail tail sky130_fd_pr__nfet_01v8_lvt w=200 l=20 nf=12 ad=29 as=29 pd=203.46 ps=203.46 $ 4000 um^2 for 0.12 mV of pair offset sigma, L at the kit's longest bin
+xinn foldb inn tail tail sky130_fd_pr__nfet_01v8_lvt w=200 l=20 nf=12 ad=29 as=29 pd=203.46 ps=203.46
 
 * fold sources
 * Two L = 20 devices in series make one 40 um long source of W/L 1, the shape of

@@ -40,12 +40,12 @@ xpdn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.06
 * VSD against about 1.1 V for PM0 and PM1. At L 4 its output conductance there was 1.5 times
 * theirs and VREF moved 5.3 mV/V at ff, 85 C, code 15. At L 6 the two are within 4 %.
 * 1800 um^2 each gives about 0.13 mV of threshold sigma.
-xpm0 va pgate VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=6 nf=30 ad=43.5 as=43.5 pd=308.7 ps=308.7
-xpm1 vb pgate VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=6 nf=30 ad=43.5 as=43.5 pd=308.7 ps=308.7
-xpm2 vref pgate VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=6 nf=30 ad=43.5 as=43.5 pd=308.7 ps=308.7
+xpm0 va pgate VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=6 nf=36 ad=43.51 as=43.51 pd=310.5 ps=310.5
+xpm1 vb pgate VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=6 nf=36 ad=43.51 as=43.51 pd=310.5 ps=310.5
+xpm2 vref pgate VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=6 nf=36 ad=43.51 as=43.51 pd=310.5 ps=310.5
 
 * start-up sense copy, a tenth of a branch
-xpm3 isense pgate VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=6 nf=3 ad=8.7 as=4.35 pd=61.74 ps=30.87
+xpm3 isense pgate VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=6 nf=4 ad=8.7 as=8.7 pd=62.32 ps=62.32
 
 * D0, and D1 as eight separate devices for the 1:8 ratio
 xd0 VSS VSS va sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -114,7 +114,7 @@ xd2 VSS VSS vbe sky130_fd_pr__pnp_05v5_W3p40L3p40
 * Slope and bow come from resistor ratios and diode laws only, so they hold
 * over the resistor corners. Sizes are from the nominal die at tt on the
 * schematic (see the design notes).
-xpm4 vd3 pgate VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=6 nf=15 ad=20.3 as=23.2 pd=144.06 ps=164.64 $ 2.5 uA, half a branch, same L as PM0 to PM2
+xpm4 vd3 pgate VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=6 nf=18 ad=43.51 as=21.75 pd=310.5 ps=155.25 $ 2.5 uA, half a branch, same L as PM0 to PM2
 xd3 VSS VSS vd3 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * Rs3, 11 units: 409 kohm
