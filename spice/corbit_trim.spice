@@ -51,39 +51,43 @@ xr3_16 ladtop seg3_15 VSS sky130_fd_pr__res_high_po w=2.85 l=6.0
 * tied to the lower node and the pfet's n-well goes to the upper node, so neither
 * device has body effect and every junction stays reversed.
 * The pfet carries the current because its VSG (the node voltage) does not move
-* with VDD. The nfet is kept small to hold the summed Ron change over 1.62 to
-* 1.98 V near 40 ohm. At ss, -40 C, 1.62 V its VGS of 0.77 V is only gm/ID 10 in
-* the lvt table at L 0.5.
-* Gate 3 has 0.6 of the others' width. Its larger Ron cancels part of
-* Ron0 + Ron1 + Ron2 at the 7 to 8 step, which lowers the largest step at 85 C
-* from 11.6 to 11.2 mV at the slow corner.
+* with VDD. Its drive is least at 85 C, where VBE is lowest, and with the slow
+* pfet of sf, so the pfets are sized there with resistors low, which makes the
+* unit smallest. The nfet is kept small to hold the summed Ron change over 1.62
+* to 1.98 V low. At ss, -40 C, 1.62 V its VGS of 0.77 V is only gm/ID 10 in the
+* lvt table at L 0.5.
+* Gate 3's pfet has half the others' width. The 7 to 8 step adds
+* Ron0 + Ron1 + Ron2 - Ron3 to one unit and the 3 to 4 step about one Ron, so
+* Ron3 at twice the others' Ron makes the two excesses equal.
 xn0 tap1 bypass0 vbe vbe sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ L 0.5 has a lower threshold than L 0.15 in this kit
-xp0 vbe bypass0_b tap1 tap1 sky130_fd_pr__pfet_01v8_lvt w=180 l=0.35 nf=20 ad=26.1 as=28.71 pd=185.8 ps=204.38 $ 111 ohm at ss -40 C, 1.62 V
+xp0 vbe bypass0_b tap1 tap1 sky130_fd_pr__pfet_01v8_lvt w=396 l=0.35 nf=44 ad=57.42 as=60.03 pd=408.8 ps=427.3 $ pfet alone 0.067 of a unit at sf, 85 C, 1.62 V, resistors low
 xn1 tap2 bypass1 tap1 tap1 sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
-xp1 tap1 bypass1_b tap2 tap2 sky130_fd_pr__pfet_01v8_lvt w=180 l=0.35 nf=20 ad=26.1 as=28.71 pd=185.8 ps=204.38
+xp1 tap1 bypass1_b tap2 tap2 sky130_fd_pr__pfet_01v8_lvt w=396 l=0.35 nf=44 ad=57.42 as=60.03 pd=408.8 ps=427.3 $ as gate 0
 xn2 tap3 bypass2 tap2 tap2 sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
-xp2 tap2 bypass2_b tap3 tap3 sky130_fd_pr__pfet_01v8_lvt w=180 l=0.35 nf=20 ad=26.1 as=28.71 pd=185.8 ps=204.38
+xp2 tap2 bypass2_b tap3 tap3 sky130_fd_pr__pfet_01v8_lvt w=396 l=0.35 nf=44 ad=57.42 as=60.03 pd=408.8 ps=427.3 $ as gate 0
 xn3 ladtop bypass3 tap3 tap3 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp3 tap3 bypass3_b ladtop ladtop sky130_fd_pr__pfet_01v8_lvt w=108 l=0.35 nf=12 ad=15.66 as=18.27 pd=111.48 ps=130.06 $ 185 ohm at ss -40 C, 1.62 V
+xp3 tap3 bypass3_b ladtop ladtop sky130_fd_pr__pfet_01v8_lvt w=198 l=0.35 nf=22 ad=28.71 as=31.32 pd=204.4 ps=223 $ pfet alone 0.13 of a unit at sf, 85 C, 1.62 V, resistors low, against 0.15
 
 * Gate drivers
 * bypass<k> is high while code<k> is 0 and drives the nfet. The second inverter
-* rebuilds code<k> for the pfet gate (about 0.6 pF at gates 0 to 2, switched in
-* 3 ns at slow). Drivers use standard-threshold devices to keep their leakage low.
+* rebuilds code<k> for the pfet gate. Gates 0 to 2 are about 1.3 pF, so their
+* second inverter has twice the width of gate 3's, and every pfet gate settles
+* in under 1.9 ns at slow. Drivers use standard-threshold devices to keep their
+* leakage low.
 xda0 bypass0 code0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdb0 bypass0 code0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdc0 bypass0_b bypass0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdd0 bypass0_b bypass0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdc0 bypass0_b bypass0 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ twice gate 3's, for 1.3 pF of pfet gate
+xdd0 bypass0_b bypass0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 xda1 bypass1 code1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdb1 bypass1 code1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdc1 bypass1_b bypass1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdd1 bypass1_b bypass1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdc1 bypass1_b bypass1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ twice gate 3's, for 1.3 pF of pfet gate
+xdd1 bypass1_b bypass1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 xda2 bypass2 code2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdb2 bypass2 code2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdc2 bypass2_b bypass2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdd2 bypass2_b bypass2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdc2 bypass2_b bypass2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ twice gate 3's, for 1.3 pF of pfet gate
+xdd2 bypass2_b bypass2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 xda3 bypass3 code3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdb3 bypass3 code3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -105,10 +109,10 @@ cw_bypass0 bypass0 VSS 2f $ 20 um, driver to gate
 cw_bypass1 bypass1 VSS 2f $ 20 um
 cw_bypass2 bypass2 VSS 2f $ 20 um
 cw_bypass3 bypass3 VSS 2f $ 20 um
-cw_bypass0_b bypass0_b VSS 4f $ 40 um along the pfet fingers
-cw_bypass1_b bypass1_b VSS 4f $ 40 um
-cw_bypass2_b bypass2_b VSS 4f $ 40 um
-cw_bypass3_b bypass3_b VSS 2f $ 20 um
+cw_bypass0_b bypass0_b VSS 9f $ 90 um along the pfet fingers
+cw_bypass1_b bypass1_b VSS 9f $ 90 um
+cw_bypass2_b bypass2_b VSS 9f $ 90 um
+cw_bypass3_b bypass3_b VSS 4f $ 45 um
 
 * unit straps, about 5 um each
 cw_seg0_1 seg0_1 VSS 0.5f
