@@ -210,10 +210,145 @@ Trim ladder
 -----------
 
 The segments are stacked with the LSB at vbe, so that a gate's node moves with
-the code by at most the segments below it. Gate 3 has 0.6 of the other gates'
-width. Its larger on-resistance cancels part of the three lower gates' at the
-step from code 7 to 8, which lowered the largest step at 85 C at the slow
-corner from 11.6 to 11.2 mV (``steps --corner slow``, with the first mirrors).
+the code by at most the segments below it. Each bypass is a transmission gate
+of lvt devices, and the pfet carries most of the current, because its VSG is
+the node voltage and does not move with VDD. That VSG is lowest at 85 C, where
+VBE is lowest, and the pfet is weakest at sf, so the pfets are sized at sf,
+85 C and 1.62 V with the resistors low, where the unit (the LSB segment) is
+smallest. Every pfet alone must stay at or below 0.15 of a unit there.
+
+Gate 3's pfet has half the width of the others. The step from code 7 to 8
+adds Ron0 + Ron1 + Ron2 − Ron3 to one unit, and the step from 3 to 4 adds
+Ron0 + Ron1 − Ron2, about one Ron. With Ron3 at twice the others' Ron the two
+excesses are equal, which is the smallest largest step for a given Ron.
+
+The runs in this section simulate the schematic core (``--schematic``),
+because the drawn core does not yet carry the curvature correction. Every
+other block is a schematic in any case.
+
+Bypass pfets too weak at sf and 85 C
+   The first gates had pfets of 180 µm (gate 3, 108 µm) at L = 0.35 µm, sized
+   at ss, −40 C. At the kit's sf corner (fast nfet, slow pfet), 85 C and
+   resistors low, gate 3's pfet alone reached 0.24 of a unit and the whole
+   gate 0.21 (table below), and ``signoff sim crossings/corbit_crossings.toml
+   steps --corner sf_passives_low --schematic --samples 30`` gave a largest
+   step of 11.99 mV at 85 C against the specification's 12 mV. In all 30
+   samples it was the step from code 7 to 8. The pfets of gates 0 to 2 are
+   now 396 µm (44 fingers of 9 µm) and gate 3's 198 µm (22 fingers), with
+   the nfets unchanged. Gates 0 to 2 then present about 1.3 pF, so the
+   inverter that drives each of their pfet gates doubled to 4 and 2 µm.
+
+The block bench gives each gate's Ron, the largest of them over a unit with
+the nfet (``ron_ratio_max``) and for the pfet alone (``pfet_ratio_max``), the
+summed Ron change over VDD 1.62 to 1.98 V at the worst code (``ron_line_ohm``),
+and the slowest pfet gate edge, from the code pin at half VDD to within 10 %
+of VDD of the new level (``pgate_switch_ns``). The table below is from
+``signoff sim crossings/corbit_crossings.toml trim_switches --corner
+slow,sf_passives_low,sf_passives_high,fs_passives_low,fs_passives_high,tt
+--at temp=-40,85 --schematic --samples 0`` (nominal die, 1.62 V, and 1.80 V
+at tt), with the first gates and then with the present ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - pfet_ratio_max
+     - ron_ratio_max
+     - ron_line_ohm
+     - pgate_switch_ns
+   * - ss, −40 C
+     - 0.106, now 0.058
+     - 0.101, now 0.056
+     - 40.8, now 11.1
+     - 1.74, now 1.69
+   * - ss, 85 C
+     - 0.153, now 0.084
+     - 0.138, now 0.079
+     - 40.4, now 11.6
+     - 1.61, now 1.54
+   * - sf, −40 C, resistors low
+     - 0.178, now 0.098
+     - 0.163, now 0.093
+     - 59.3, now 17.1
+     - 1.75, now 1.71
+   * - sf, 85 C, resistors low
+     - 0.240, now 0.132
+     - 0.209, now 0.122
+     - 52.1, now 15.8
+     - 1.52, now 1.51
+   * - sf, 85 C, resistors high
+     - 0.180, now 0.099
+     - 0.157, now 0.092
+     - 53.5, now 20.1
+     - 1.46, now 1.36
+   * - fs, 85 C, resistors low
+     - 0.112, now 0.061
+     - 0.106, now 0.059
+     - 14.5, now 3.9
+     - 1.59, now 1.54
+   * - tt, 85 C
+     - 0.126, now 0.069
+     - 0.113, now 0.065
+     - 23.7, now 6.5
+     - 1.29, now 1.18
+
+The nfet gates now switch in 0.84 ns at ss, −40 C (0.80 ns before), since
+their inverter also drives the larger second stage. At sf, 85 C, resistors
+low, gate 3 now cancels 178 of the 271 Ω of Ron0 + Ron1 + Ron2 (303 of 550 Ω
+before), which leaves 0.064 of a unit on the step from 7 to 8 against 0.169
+before, and 0.062 on the step from 3 to 4.
+
+The trim step rows, from ``signoff sim signoff/corbit.toml steps --corner
+tt,slow,fast --schematic -j 2`` over 30 samples, each at −40 and 85 C, and
+for sf from the 30-sample crossing run below (1.62 and 1.98 V). The smallest
+step is at −40 C and the largest at 85 C everywhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - trim_step_min (≥ 4 mV), first gates
+     - now
+     - trim_step_max (≤ 12 mV), first gates
+     - now
+   * - tt
+     - 5.74
+     - 5.88
+     - 11.12
+     - 10.55
+   * - slow
+     - 5.66
+     - 5.84
+     - 11.33
+     - 10.62
+   * - fast
+     - 5.77
+     - 5.89
+     - 11.06
+     - 10.53
+   * - sf, resistors low
+     - 5.45 (1.62 V only)
+     - 5.72
+     - 11.99 (1.62 V only)
+     - 10.99
+
+Read from each sample's code sweep, the largest step is now the step from 7
+to 8 in 15 to 23 of the 30 samples and the step from 3 to 4 in the rest,
+where before it was 7 to 8 in 21 to 30 of them. What is left above the mean
+step is mostly the mismatch of the resistor units.
+
+Line regulation and TC
+   ``signoff sim signoff/corbit.toml line --corner tt,slow,fast --schematic
+   -j 2`` gives 2.18, 1.59 and 2.98 mV/V at the worst code (15, with every
+   gate open) before and after. At code 0 the figures rose from 0.71, 0.45
+   and 0.92 to 0.93, 0.73 and 1.13 mV/V, because the nfets' fall in Ron with
+   VDD used to offset part of the rest of the circuit's rise. ``signoff sim
+   signoff/corbit.toml trim --corner tt --schematic --samples 0`` picks
+   code 8 both times. tc_ppm at 1.62, 1.80 and 1.98 V went from 4.48, 5.11
+   and 5.36 to 4.63, 3.66 and 3.52 ppm/C, and the trimmed error from +0.06,
+   +0.37 and +0.53 mV to −0.66, −0.32 and −0.13 mV. ``signoff sim
+   signoff/corbit.toml loop --corner tt,slow,fast --schematic -j 2`` gives
+   64.4, 63.7 and 63.3 degrees of phase margin with either set of gates.
 
 Drawn core
 ----------
@@ -371,17 +506,17 @@ Start-up with the bias held at zero
 Crossings
 ---------
 
-Each block's shortest bench was run once at the crossings of the
-specification's ranges, outside CI. The runs below were first made on the
-schematic core, before it was drawn, and then once more with the drawn core
-extracted (the last table of this section). ``make crossings`` runs all 35 of them through
-``crossings/run`` in about 8 minutes on two cores. The temperature and supply
-crossings use the sign-off configuration with ``--at``. The two cases with the
-passives against the transistors need corners of their own, which
-``crossings/corbit_crossings.toml`` adds to it. They are kept out of signoff/,
-because every row there without a corners list would bind at them. Each run
-had 4 mismatch samples (``--samples 4``). The slow crossing, ss at −40 C and
-1.62 V, is the slow corner itself and runs in CI.
+Each block's shortest bench is run once at the crossings of the
+specification's ranges, outside CI, by ``make crossings`` (``crossings/run``).
+``SCHEMATIC=1 make crossings`` adds ``--schematic`` to every run, so that the
+core is simulated from its schematic and not from its extraction. The
+temperature and supply crossings use the sign-off configuration with ``--at``.
+The cases with the passives against the transistors, and the kit's skewed MOS
+corners (sf is a fast nfet with a slow pfet, fs the reverse), need corners of
+their own, which ``crossings/corbit_crossings.toml`` adds to it. They are kept
+out of signoff/, because every row there without a corners list would bind at
+them. The slow crossing, ss at −40 C and 1.62 V, is the slow corner itself and
+runs in CI.
 
 .. list-table::
    :header-rows: 1
@@ -398,197 +533,385 @@ had 4 mismatch samples (``--samples 4``). The slow crossing, ss at −40 C and
      - ``signoff sim crossings/corbit_crossings.toml BENCH --corner slow_passives_low --samples 4``
    * - ff, resistors and capacitors high, 85 C, 1.98 V
      - ``signoff sim crossings/corbit_crossings.toml BENCH --corner fast_passives_high --samples 4``
+   * - sf or fs, resistors and capacitors low or high, T = −40 or 85 C, 1.62 and 1.98 V, every bench but steps
+     - ``signoff sim crossings/corbit_crossings.toml BENCH --corner P_passives_R --at temp=T --at vdd=1.62,1.98 --samples 4``
+   * - sf or fs, resistors and capacitors low or high, steps
+     - ``signoff sim crossings/corbit_crossings.toml steps --corner P_passives_R --at vdd=1.62,1.98 --samples 30``
 
-The line bench gets no ``--at vdd`` because it sweeps its own supply. Note
-that ``--at`` takes one name a flag, and a comma sweeps that name. Rows that
-carry their own ``at`` keep it, so the steps bench runs at −40 and 85 C at the
-two passive corners and the startup bench at 1.62 V.
+P is sf or fs and R is low or high. The line bench gets no ``--at vdd``
+because it sweeps its own supply. Note that ``--at`` takes one name a flag,
+and a comma sweeps that name. A name given with ``--at`` replaces the row's
+own ``at`` for that name only, so the steps bench runs at −40 and 85 C at
+every corner of crossings/corbit_crossings.toml, and the startup bench at
+1.98 V as well as 1.62 V wherever the case sets both.
 
-Every row held at every crossing, and no block stopped working, so no row
-was added and nothing was mended. Rows without samples are judged on the
-nominal die. Their 4 samples stayed inside every limit as well (the largest
-step was 11.19 mV, at ss, 85 C).
+The last run, ``SCHEMATIC=1 make crossings``, simulated the schematic core
+with the present trim gates, because the drawn core does not yet carry the
+curvature correction. Its 87 runs took 35 minutes on two cores (61
+core-minutes). Every row held at every crossing and no block stopped
+working, so no row was added and nothing was mended. Each figure below is
+the worst that the row judged, over the nominal die for rows without samples
+and over the 4 samples for rows with them, and over both supplies where the
+case has two.
 
-.. list-table:: Rows at the crossings
+.. list-table:: Rows at the crossings, schematic core
    :header-rows: 1
 
-   * - Row
-     - ss 85 C
-     - ff 85 C
-     - ff −40 C 1.62 V
-     - ff −40 C 1.98 V
-     - ss RC low
-     - ff RC high
-   * - trim_step_min (≥ 4 mV)
-     - 8.73
-     - 8.92
-     - 5.92
-     - 5.96
-     - 5.72
-     - 6.00
-   * - trim_step_max (≤ 12 mV)
-     - 10.77
-     - 10.50
-     - 6.61
-     - 6.61
-     - 11.19
-     - 10.25
-   * - line_regulation, worst code (≤ 5 mV/V)
-     - 2.83
-     - 2.91
-     - 1.67 (own sweep)
-     -
-     - 1.63
-     - 2.88
-   * - loop_phase_margin (≥ 45°)
-     - 80.5° at 63 kHz
-     - 80.4° at 77 kHz
-     - 81.5° at 65 kHz
-     - 81.7° at 67 kHz
-     - 81.4° at 68 kHz
-     - 80.6° at 62 kHz
-   * - startup_settle, worst of 4 (≤ 100 µs)
-     - 18.0
-     - 18.6
-     - 20.9
-     - 17.6
-     - 20.5
-     - 20.9
-   * - startup_alive, least of 4 (≥ 0.5 µA)
+   * - Case
+     - line_regulation, worst code (≤ 5 mV/V)
+     - loop_phase_margin (≥ 45°)
+     - startup_settle (≤ 100 µs)
+     - startup_alive (≥ 0.5 µA)
+     - powerdown_current (≤ 1 µA)
+     - restart_settle (≤ 100 µs)
+   * - ss, 85 C
+     - 2.93
+     - 62.9
+     - 26.0
      - 0.92
-     - 1.22
+     - 0.0073
+     - 11.2
+   * - ff, 85 C
+     - 2.98
+     - 63.3
+     - 23.9
+     - 1.21
+     - 0.22
+     - 9.3
+   * - ff, −40 C
+     - 1.52
+     - 64.8
+     - 18.9
      - 0.87
-     - 0.91
+     - 0.0024
+     - 8.4
+   * - ss, RC low
+     - 1.54
+     - 63.6
+     - 20.2
      - 0.93
+     - 0.0015
+     - 9.4
+   * - ff, RC high
+     - 2.93
+     - 63.5
+     - 21.2
      - 0.87
-   * - powerdown_current, worst of 4 (≤ 1 µA)
-     - 0.0072
      - 0.22
-     - 0.00053
-     - 0.00096
-     - 0.00037
-     - 0.22
-   * - powerdown_vref, worst of 4 (≤ 10 mV)
-     - 0.0033
-     - 0.013
-     - 0.00007
-     - 0.0004
-     - 0.00009
-     - 0.013
-   * - restart_settle, worst of 4 (≤ 100 µs)
-     - 11.8
-     - 9.2
-     - 9.8
+     - 10.4
+   * - sf, −40 C, RC low
+     - 1.51
+     - 64.5
+     - 19.8
+     - 0.88
+     - 0.0016
+     - 8.8
+   * - sf, 85 C, RC low
+     - 2.94
+     - 63.2
+     - 25.4
+     - 1.23
+     - 0.016
+     - 9.5
+   * - sf, −40 C, RC high
+     - 1.57
+     - 64.6
+     - 22.1
+     - 0.63
+     - 0.0016
+     - 10.2
+   * - sf, 85 C, RC high
+     - 2.88
+     - 63.4
+     - 21.5
+     - 0.88
+     - 0.016
+     - 10.7
+   * - fs, −40 C, RC low
+     - 1.53
+     - 64.0
+     - 19.3
+     - 0.92
+     - 0.0023
+     - 8.9
+   * - fs, 85 C, RC low
+     - 3.08
+     - 62.8
+     - 27.9
+     - 1.27
+     - 0.25
+     - 12.7
+   * - fs, −40 C, RC high
+     - 1.59
+     - 64.0
+     - 21.5
+     - 0.66
+     - 0.0023
+     - 10.0
+   * - fs, 85 C, RC high
+     - 3.02
+     - 63.0
+     - 26.8
+     - 0.91
+     - 0.25
      - 10.9
-     - 10.5
-     - 11.4
+
+The 4 samples of the rows without samples stayed inside their limits too
+(line regulation at most 3.14 mV/V and phase margin at least 62.7°, both at
+fs, 85 C, resistors low). VREF in power-down stayed at or below 0.016 mV.
+The loop's phase margin is about 17° below the figures of the run with the
+extracted core further down, at every case alike. The same loop runs at tt,
+slow and fast give the same margin with the first and the present trim
+gates (see the trim ladder), so the drop comes with the curvature-corrected
+core and not with the ladder.
+
+The trim step rows, smallest and largest step in mV, the worst of the
+nominal die and the samples (4 at the first five cases, 30 at sf and fs):
+
+.. list-table:: Trim steps at the crossings, schematic core
+   :header-rows: 1
+
+   * - Case
+     - Temperatures
+     - trim_step_min (≥ 4 mV)
+     - trim_step_max (≤ 12 mV)
+   * - ss, 1.62 V
+     - 85 C
+     - 9.07
+     - 10.17
+   * - ff, 1.62 V
+     - 85 C
+     - 9.18
+     - 10.09
+   * - ff, 1.62 and 1.98 V
+     - −40 C
+     - 5.91
+     - 6.38
+   * - ss, RC low, 1.62 V
+     - −40 and 85 C
+     - 5.84
+     - 10.39
+   * - ff, RC high, 1.98 V
+     - −40 and 85 C
+     - 5.92
+     - 10.00
+   * - sf, RC low, 1.62 and 1.98 V
+     - −40 and 85 C
+     - 5.72
+     - 10.99
+   * - sf, RC high, 1.62 and 1.98 V
+     - −40 and 85 C
+     - 5.76
+     - 10.73
+   * - fs, RC low, 1.62 and 1.98 V
+     - −40 and 85 C
+     - 5.90
+     - 10.53
+   * - fs, RC high, 1.62 and 1.98 V
+     - −40 and 85 C
+     - 5.90
+     - 10.39
 
 The block benches have no rows. Their figures are held here against the
-plan's budgets: every trim gate at most 0.15 of a unit resistor, at most 90 Ω
-of summed Ron change over 1.62 to 1.98 V, and at most 1 nA of injector
-leakage into pgate. Each cell is the range over the 4 samples.
+design's own budgets: every trim pfet at most 0.15 of a unit resistor, at
+most 90 Ω of summed Ron change over 1.62 to 1.98 V, and at most 1 nA of
+injector leakage into pgate. Each cell is the range over the nominal die and the 4 samples, and
+over both supplies where the case has two. corbit_startup and corbit_testmux
+hold no kit resistor or capacitor, so their figures at sf and fs are the same
+with the passives low and high, and are given once.
 
-.. list-table:: Block benches at the crossings
+.. list-table:: Trim and test mux benches at the crossings, schematic core
    :header-rows: 1
 
-   * - Figure
-     - ss 85 C
-     - ff 85 C
-     - ff −40 C 1.62 V
-     - ff −40 C 1.98 V
-     - ss RC low
-     - ff RC high
-   * - trim_switches ron_ratio_max
-     - 0.138 to 0.139
-     - 0.108 to 0.109
-     - 0.073
-     - 0.069 to 0.070
-     - 0.133 to 0.136
-     - 0.078 to 0.079
-   * - trim_switches ron_line_ohm
-     - 40.1 to 40.6
-     - 15.9 to 16.0
-     - 13.7 to 13.8
-     - 13.7 to 13.8
-     - 39.9 to 40.6
-     - 16.1 to 16.2
-   * - testmux_switches ron_vref_ohm
+   * - Case
+     - trim_switches pfet_ratio_max
+     - trim_switches ron_line_ohm
+     - trim_switches pgate_switch_ns
+     - testmux_switches ron_vref_ohm
+     - testmux_switches ron_vbe_ohm
+     - testmux_switches leak_na
+   * - ss, 85 C
+     - 0.083 to 0.084
+     - 11.5 to 11.6
+     - 1.47 to 1.61
      - 158
-     - 122
-     - 101
-     - 102
-     - 146
-     - 123
-   * - testmux_switches ron_vbe_ohm
-     - 97
-     - 73 to 74
-     - 100 to 101
-     - 37
-     - 209 to 215
-     - 48
-   * - testmux_switches error_mv (absolute)
-     - 0.0000016
-     - 0.0000071
-     - 0.0000003
-     - 0.0000002
-     - 0.0000003
-     - 0.0000012
-   * - testmux_switches leak_na
+     - 97 to 98
      - 0.018 to 0.022
+   * - ff, 85 C
+     - 0.064
+     - 4.3
+     - 1.30 to 1.42
+     - 122
+     - 73 to 74
      - 0.16 to 0.17
+   * - ff, −40 C
+     - 0.041 to 0.042
+     - 3.6
+     - 1.07 to 1.59
+     - 101 to 102
+     - 37 to 101
+     - 0.0025 to 0.0035
+   * - ss, RC low
+     - 0.077 to 0.078
+     - 10.8 to 11.1
+     - 1.75 to 1.87
+     - 146
+     - 209 to 215
      - 0.0035
-     - 0.0025
-     - 0.0035
+   * - ff, RC high
+     - 0.048
+     - 4.3
+     - 0.85 to 0.92
+     - 122 to 123
+     - 48
      - 0.065 to 0.080
-   * - startup_block inject_pgate_ua
-     - 3.74 to 3.78
-     - 5.07 to 5.12
-     - 7.91 to 8.00
-     - 13.0 to 13.1
-     - 5.63 to 5.70
-     - 7.76 to 7.81
-   * - startup_block off_leak_pgate_na
-     - 0.0016
-     - 0.0020
-     - 0.0010
-     - 0.0010
-     - 0.0010
-     - 0.0020
-   * - startup_block threshold_isense_ua
-     - 0.045 to 0.053
-     - 0.074 to 0.085
-     - 0.066 to 0.080
-     - 0.159 to 0.186
-     - 0.042 to 0.052
-     - 0.148 to 0.167
-   * - startup_block threshold_bsense_ua
-     - 0.042 to 0.051
-     - 0.068 to 0.083
-     - 0.060 to 0.078
-     - 0.147 to 0.182
-     - 0.038 to 0.050
-     - 0.139 to 0.164
-   * - startup_block idd_ua
-     - 0.19 to 0.21
-     - 0.30 to 0.32
-     - 0.26 to 0.29
-     - 0.65 to 0.69
-     - 0.19 to 0.21
-     - 0.61 to 0.65
-   * - startup_block ramp_pgate (µs)
-     - 17.2 to 17.3
-     - 14.5 to 14.6
-     - 11.2
-     - 11.3
-     - 12.6
-     - 14.7 to 14.8
+   * - sf, −40 C, RC low
+     - 0.097 to 0.099
+     - 16.9 to 17.3
+     - 1.15 to 1.74
+     - 159 to 171
+     - 43 to 148
+     - 0.0025 to 0.0035
+   * - sf, 85 C, RC low
+     - 0.131 to 0.133
+     - 15.7 to 15.9
+     - 1.15 to 1.55
+     - 163 to 170
+     - 52 to 85
+     - 0.081 to 0.100
+   * - sf, −40 C, RC high
+     - 0.073 to 0.074
+     - 17.0 to 17.4
+     - 0.99 to 1.61
+     -
+     -
+     -
+   * - sf, 85 C, RC high
+     - 0.099 to 0.100
+     - 17.5 to 24.6
+     - 0.96 to 1.39
+     -
+     -
+     -
+   * - fs, −40 C, RC low
+     - 0.039 to 0.040
+     - 3.2
+     - 1.10 to 1.73
+     - 99 to 100
+     - 42 to 131
+     - 0.0025 to 0.0035
+   * - fs, 85 C, RC low
+     - 0.061 to 0.062
+     - 3.9
+     - 1.01 to 1.59
+     - 122 to 123
+     - 52 to 83
+     - 0.014 to 0.35
+   * - fs, −40 C, RC high
+     - 0.030
+     - 3.2
+     - 0.85 to 1.55
+     -
+     -
+     -
+   * - fs, 85 C, RC high
+     - 0.046
+     - 3.9
+     - 0.93 to 1.47
+     -
+     -
+     -
 
-The start-up thresholds reach 0.19 µA at ff, −40 C and 1.98 V, above the 0.05
-to 0.15 µA quoted in corbit_startup, because the reference pfets carry more
+The largest pfet Ron, 0.133 of a unit, is at sf, 85 C, resistors low, the
+case that the pfets are sized at. At sf, 85 C, resistors high the summed Ron
+change read 17.5 to 24.6 Ω over the four samples while each gate's Ron moved
+by under 1 %. We did not look into that spread. Even at 6.8 µA, the most
+that the ladder carries (85 C, resistors low), 24.6 Ω moves VREF by 0.17 mV
+over the supply range (0.46 mV/V). The test mux error stayed below
+0.00003 mV everywhere.
+
+.. list-table:: Start-up block at the crossings, schematic core
+   :header-rows: 1
+
+   * - Case
+     - inject_pgate_ua
+     - off_leak_pgate_na
+     - threshold_isense_ua
+     - threshold_bsense_ua
+     - idd_ua
+     - ramp_pgate (µs)
+   * - ss, 85 C
+     - 3.74 to 3.78
+     - 0.0015 to 0.0016
+     - 0.045 to 0.053
+     - 0.042 to 0.051
+     - 0.19 to 0.21
+     - 17.2 to 17.3
+   * - ff, 85 C
+     - 5.07 to 5.12
+     - 0.0019 to 0.0020
+     - 0.074 to 0.085
+     - 0.069 to 0.083
+     - 0.30 to 0.32
+     - 14.5 to 14.6
+   * - ff, −40 C
+     - 7.91 to 13.1
+     - 0.0010
+     - 0.066 to 0.186
+     - 0.060 to 0.182
+     - 0.26 to 0.69
+     - 11.2 to 11.3
+   * - ss, RC low
+     - 5.63 to 5.70
+     - 0.0010
+     - 0.042 to 0.052
+     - 0.038 to 0.050
+     - 0.19 to 0.21
+     - 12.6
+   * - ff, RC high
+     - 7.76 to 7.81
+     - 0.0019 to 0.0020
+     - 0.148 to 0.167
+     - 0.139 to 0.164
+     - 0.61 to 0.65
+     - 14.7 to 14.8
+   * - sf, −40 C
+     - 7.35 to 12.1
+     - 0.0010
+     - 0.052 to 0.152
+     - 0.047 to 0.149
+     - 0.21 to 0.57
+     - 11.4 to 11.6
+   * - sf, 85 C
+     - 4.74 to 7.23
+     - 0.0022 to 0.0024
+     - 0.057 to 0.136
+     - 0.053 to 0.133
+     - 0.22 to 0.50
+     - 14.7 to 15.2
+   * - fs, −40 C
+     - 6.13 to 10.6
+     - 0.0010
+     - 0.053 to 0.151
+     - 0.048 to 0.148
+     - 0.24 to 0.62
+     - 12.3 to 12.4
+   * - fs, 85 C
+     - 4.04 to 6.46
+     - 0.0014 to 0.0015
+     - 0.059 to 0.137
+     - 0.055 to 0.135
+     - 0.27 to 0.58
+     - 16.8 to 17.0
+
+In the first crossing run, on the core before it was drawn, the start-up
+thresholds reached 0.19 µA at ff, −40 C and 1.98 V, above the 0.05 to
+0.15 µA then quoted in corbit_startup, because the reference pfets carry more
 current at the higher supply. In the startup runs of that case the core
-branch carries 4.6 µA and the bias branch 0.91 µA or more, so the senses (a
-tenth and a half of those) carry about 0.46 and 0.45 µA, more than twice the
-threshold. The threshold comment in corbit_startup now gives the wider range.
+branch carried 4.6 µA and the bias branch 0.91 µA or more, so the senses (a
+tenth and a half of those) carried about 0.46 and 0.45 µA, more than twice
+the threshold. The threshold comment in corbit_startup now gives the wider
+range.
 
 An operating point of the core with the test mux left out of the deck gave
 VREF 8 mV high and an erratic supply sweep. That deck had left the tester's
@@ -597,9 +920,10 @@ transient operating point and returned an unsettled state. A transient of the
 same deck settled at 1.1994 V, as with the mux in place. Every bench keeps the
 mux, whose switches give the test pin a DC path, so no bench is affected.
 
-With the core drawn, ``SIM_JOBS=4 make crossings`` was run once more, so that
-every bench that holds the core simulated its extracted netlist (signoff lists
-every other block as schematic, and corbit_core not). Every row again held at
+With the core drawn, before the curvature correction and with the first
+trim gates, ``SIM_JOBS=4 make crossings`` ran the first five cases once, so
+that every bench that holds the core simulated its extracted netlist (signoff
+lists every other block as schematic, and corbit_core not). Every row held at
 every crossing, with the figures below, each the worst of the nominal die and
 4 samples.
 
