@@ -328,6 +328,78 @@ What was built
    die reads 23.2 ppm/C at tt, 30.6 at slow and 29.7 at fast, against the
    project's own limit of 40.
 
+The spread of the trimmed TC
+   The nominal die is at 4 to 5 ppm/C, but the dice spread much wider than the
+   plan's budget for them (33 ppm/C on the worst die, from the input offset
+   alone). With the sign-off's own seeds on the extracted core
+   (``signoff sim signoff/corbit.toml trim --corner tt,slow,fast``, 30 samples
+   a corner), the worst die reads 44.1 ppm/C at tt, 51.5 at slow and 45.2 at
+   fast, and 9 of the 270 values are over the project's 40. The same command
+   on the schematic gave 23.2, 30.6 and 29.7, and with ``--seed 7`` and 60
+   samples at tt it gave 39.6 on the schematic and 36.7 extracted, so which
+   side of 40 the worst die lands on is a matter of the draw.
+
+   Two terms set each die's slope after trim. The trim residue r, within
+   ±4 mV of 1.200 V, tilts VREF by about 3.7 µV/K per mV, because the trim
+   scales the PTAT term (codes 6 to 10 on the nominal die read −52 to +58 µV/K,
+   sweep outside the project). The rest is mismatch. To split it, the trim was
+   interpolated to exactly 1.200 V (so r = 0) on 30 seeded samples at tt, with
+   the kit's mismatch coefficients set to zero in a copy of its global
+   parameters for all but one family of devices (runs outside the project):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Mismatch on
+        - σ of the trimmed slope
+      * - every device
+        - 13.9 µV/K
+      * - PNPs only
+        - 10.0 µV/K
+      * - MOS only
+        - 10.2 µV/K (pfet_01v8 8.6, nfet_01v8_lvt 4.4, nfet_01v8 3.0)
+      * - resistors only
+        - 1.0 µV/K
+
+   Two causes were missing from the budget. The kit ties each PNP's XTI to its
+   IS mismatch (XTI = 5 (1 + mm_is)), so one σ of D0 bends VBE0 by ±0.057 mV
+   over −40 to 85 C, which ΔVBE carries into VREF with a gain near 9.5. A short
+   Python model of the kit's PNP puts that at 9.6 µV/K for D0 and 3.0 for the
+   eight D1 together. And a threshold error in a moderate-inversion mirror
+   gives a current error that follows gm/ID(T), so PM0, PM1 and PM2 tilt VREF
+   directly. Shifting one device's threshold by 0.2 mV through a source in
+   series with its gate (sweeps outside the project) and scaling to the kit's
+   σ gives per device: PM1 5.1 µV/K, PM2 3.8, PM0 3.2, each fold source 3.3,
+   PM4 1.9, each pair device 2.9, each half of the nfet mirror 2.2, and under
+   1 µV/K for the cascodes and the resistors of the curvature branch.
+
+   A third attempt was judged on the schematic against the same 30 seeds:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Core
+        - σ of the trimmed slope
+      * - as built
+        - 13.9 µV/K
+      * - D0 as two devices, D1 as sixteen, D3 as two
+        - 10.4 µV/K
+      * - PM0 to PM2 at W = 200, L = 9 µm (gm/ID about 12, same area)
+        - 13.4 µV/K
+      * - both
+        - 10.0 µV/K
+
+   Only the doubled diodes help, and they need a PNP array of 21 matched
+   devices inside a ring of dummies, about 1,000 µm² more than the core's
+   40,000 µm². Scaled by 10.4 / 13.9, the mismatch part of the worst slow die
+   above still leaves it near 41 ppm/C. Larger mirrors or fold sources cost
+   more area for less, and the fold sources also slow the late bias release.
+   So the project's 40 ppm/C on the worst of 30 dice at every corner was not
+   reached, and its row stands on the pending list with these figures. The
+   locked 150 ppm/C holds with a wide margin. Taking the PNPs' and the
+   amplifier's errors out of the slope needs the offset chopped and the 1:8
+   pair rotated, which is later work.
+
 Offset
    Each 0.1 mV of input offset, trimmed out by the PTAT term, leaves about
    3 µV/K of slope, so the amplifier was resized for an input-referred σ near

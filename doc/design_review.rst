@@ -233,3 +233,144 @@ was drawn, and three benches were timed. Nothing else was simulated for it.
      - PM0 to PM3 are all drawn in 10 µm fingers (30, 30, 30 and 3), with
        PM3 as one more column beside the dummies of the middle rows.
      - LVS of the core (146 devices and 13 ports match)
+
+Review of the signed-off design
+-------------------------------
+
+The signed-off design was run again in a fresh clone, and its netlists, drawn
+core, model, logic and flow reports, tests and planted faults were read. Some
+cases were run on the extracted core outside the project. The repairs below
+came with the curvature correction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Metal over the resistor bodies differed between R1 and R2 (met1 over
+       25 % of each R1 unit against 1 % of R2's, met2 and met3 tracks across
+       R1). Cover shifts poly resistance and its drift, which trim removes
+       only at 27 C.
+     - medium
+     - No metal over any resistor body, dummies included. R1 is joined head
+       to head in channels between the rows, as R2 is.
+     - ``layout/checks.py`` on every build (met1 to met4 cover 0 % of all
+       163 bodies) and its tests
+   * - 18
+     - The test_pin row read TEST against VREF in the same run, so a shift
+       of VREF caused by the mux could not show and the row could not fail.
+     - medium
+     - The testpin bench takes VREF with sel 00 and TEST with sel 01 at the
+       same code.
+     - test_pin row (0.0075 mV at fast, extracted), testpin tests with a
+       known difference and swapped frames
+   * - 19
+     - PM1 took the places of the common centroid less often than PM0 and
+       PM2, so a parabolic gradient moved it against them.
+     - low
+     - Six mirror rows, in which PM0, PM1 and PM2 each take each place twice.
+     - ``layout/checks.py`` asserts equal first and second moments (120 for
+       each)
+   * - 20
+     - model_agreement was judged on the nominal die, where every mismatch
+       term is zero. A flipped sign of the PM0 term passed every test.
+     - high
+     - The row is held over 30 samples a corner. The model solves the loop
+       as the circuit stands, with tests of mirror ratios above and below 1.
+     - model_agreement over 30 samples at tt, slow and fast, model tests,
+       and the mutants listed in the design notes
+   * - 21
+     - The yield could not fail on its ±10 mV criterion, its parameters were
+       drawn as independent, and σ from 30 samples was taken as exact.
+     - medium
+     - The yield is reported as the trim range's headroom in σ and the TC
+       tail, from the samples' joint covariance with σ at its 95 % upper
+       bound. The model's TC is printed beside the trim bench's for each die.
+     - ``make yield``, yield tests
+   * - 22
+     - The model's noise, its noise record and the yield script had no tests,
+       and mutants (noise gain doubled, noise summed linearly, yield σ
+       doubled, PTAT inverted) passed.
+     - medium
+     - Known-answer tests for each, and a missing or garbled record that
+       must fail.
+     - model and yield tests, each mutant caught
+   * - 23
+     - The flow took setup slack at slow and hold slack at fast only, and a
+       slew violation appended to a real report still passed.
+     - medium
+     - Setup and hold at both corners, worst taken. Any line of the violator
+       section fails the run.
+     - flow rows, flow report tests with each kind of violator
+   * - 24
+     - The trim-step rows ran on the nominal die only.
+     - medium
+     - The rows are held over 30 samples a corner.
+     - trim_step_min and trim_step_max over 30 samples at −40 and 85 C
+   * - 25
+     - The documented production command stopped with ModuleNotFoundError.
+     - low
+     - One documented command, ``python3 -m corbit.procedure TABLE``, and a
+       clear message from the other form.
+     - a test that runs the command in a subprocess
+   * - 26
+     - Changing the fuse code while running moves VREF by about 90 mV beyond
+       the new level for about 2 µs.
+     - low
+     - The datasheet states it, because the fuse code is static in the
+       application.
+     - fuse_change bench (datasheet)
+   * - 27
+     - The wire resistance in R1's path was not extracted (about 10 to 20 Ω
+       of met3 and met4 in series with 10.8 kΩ).
+     - low
+     - R1's path and the D1 return are wired short on low metal, and one
+       resistance extraction of those nets is recorded.
+     - ``layout/wire_resistance.py`` (Magic's resistance extraction) and its
+       tests, figures in the design notes
+   * - 28
+     - Documents that cited the plan, files that opened with a summary of
+       their ports, facts strung along with semicolons, plots that named
+       neither run nor view.
+     - low
+     - Rewritten in the project's own terms.
+     - reading of the changed files
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - Rs alone on D2 puts the zero slope at 1.200 V but bends VBE2 further,
+       and 90 dice were estimated at 43 ppm/C, 49 with switch drift.
+     - high
+     - Not Rs. Rp on D0 lowers the weight of VBE in VREF, and D3 on an
+       affine current feeds a curvature term into vb. The input offset was
+       brought near 0.2 mV σ. The project's row holds the trimmed TC to
+       40 ppm/C on the worst of 30 samples a corner.
+     - tc_corrected (missed, on the pending list with its analysis in the
+       design notes: the kit's PNP XTI mismatch and the mirrors' threshold
+       mismatch spread the dice wider than the budget assumed), the nominal
+       die at 4.5 to 10.6 ppm/C over the three corners
+   * - 33
+     - At sf, 85 C, 1.62 V with resistors low, the largest trim step reached
+       11.97 mV against 12, because the bypass pfets' Ron was 0.18 to 0.21 of
+       a unit.
+     - medium
+     - The bypass pfets are sized for at most 0.15 of a unit there, and the
+       crossings gain sf and fs at −40 and 85 C with both resistor extremes.
+     - ``make crossings`` (largest step 10.99 mV at sf, schematic), the
+       trim_switches block bench
