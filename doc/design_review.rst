@@ -230,9 +230,10 @@ was drawn, and three benches were timed. Nothing else was simulated for it.
      - PM3's 30 µm cannot be built from 20 µm fingers within LVS's 1 % on
        sizes.
      - medium
-     - PM0 to PM3 are all drawn in 10 µm fingers (30, 30, 30 and 3), with
-       PM3 as one more column beside the dummies of the middle rows.
-     - LVS of the core (146 devices and 13 ports match)
+     - PM0 to PM3 are drawn in fingers of one width, so LVS merges them to
+       the schematic's sizes (now 36, 36, 36 and 4 fingers of 8.3 µm, with
+       PM3 in islands beside the middle rows).
+     - LVS of the core (185 devices and 13 ports match)
 
 Review of the signed-off design
 -------------------------------
