@@ -1545,7 +1545,7 @@ STRAPS = ["vd1"]
 
 PORTS = ["VDD", "VSS", "PD", "vbn", "vbnc", "vbp", "vbpc", "amp_out", "pgate", "vref",
          "ladtop", "vbe", "isense"]
-PROBES = ["va", "vb", "vd1"]
+PROBES = ["va", "vb", "vd1", "vd3"]
 
 
 def place(top, cell, x, y, flip=False):

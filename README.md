@@ -186,7 +186,7 @@ and to Magic's own capacitance.
 | vref | output branch top, VREF |
 | ladtop, vbe | ends of the trim ladder, from R2 and to D2 |
 | isense | PM3's sense current to corbit_startup |
-| va, vb, vd1 | labelled for probing only: D0's emitter, R1's top and the D1 emitters |
+| va, vb, vd1, vd3 | labelled for probing only: D0's emitter, R1's top, the D1 emitters and D3's emitter |
 
 ## Ports
 
