@@ -5,13 +5,16 @@ current, set by VT ln 8 across R1 between a single pnp_05v5 diode and eight in
 parallel, is mirrored into an output branch, where VREF = VBE + (R2 + ladder) / R1 ·
 VT ln 8. A 4-bit ladder of res_high_po segments at the diode end of that branch
 scales the PTAT term, so the production tester can trim VREF once, at 27 C and
-1.80 V, without adding slope. A three-wire tester port overrides the fuse code
-and routes VREF or the diode voltage to an analog test pin.
+1.80 V, without adding slope. Two small branches in the core put the trimmed
+output's zero slope at 1.200 V and take out most of its curvature: Rp drains a
+VBE-proportional current from D0, and a third diode D3, on an affine current,
+feeds a T ln T term into vb through Rc. A three-wire tester port overrides the
+fuse code and routes VREF or the diode voltage to an analog test pin.
 
 ```
  PD ------+--------------------+--------------------------------+
           v                    v                                v
-      [startup] --kick--> [bias] --vbn vbnc vbp vbpc--> [core: amp, PM0-PM2, D0 | 8 x D1, R1, R2, D2]
+      [startup] --kick--> [bias] --vbn vbnc vbp vbpc--> [core: amp, PM0-PM4, D0 + Rp | 8 x D1, R1, R2, D2, D3 + Rs3, Rc]
           ^   ^              |                           |  amp_out == pgate
           |   +-- bsense ----+                           |
           +------ isense --------------------------------+
@@ -33,17 +36,16 @@ simulates its extracted netlist.
 ## Results
 
 Each figure below says whether it comes from the schematic or from the drawn
-core, extracted. Schematic figures are from `signoff sim signoff/corbit.toml
-BENCH --corner C`, run on the schematic core before it was drawn. Extracted
-figures are from the whole `signoff run` of `bash .ci/run` in a fresh clone,
-in which every row simulated the extracted corbit_core with the other blocks
-as schematics (signoff labels those rows "met on the schematic" for that
-reason). Both sets were made on 2026-12-25. The CI run that made the
-extracted figures took 24 minutes (1,424 s on 8 cores) and ended SIGNOFF
-PASS on both signoff/corbit.toml and signoff/corbit_core.toml, with nothing
-pending. Only the stretch noise row is
-missed, and it gates nothing. The model, logic and flow figures are from that
-run too.
+core, extracted. Extracted figures are from the whole `signoff run` of `bash
+.ci/run` in a fresh clone of commit ce1912d, in which every row simulated the
+extracted corbit_core with the other blocks as schematics (signoff labels
+those rows "met on the schematic" for that reason). That run took 24 minutes
+(1,452 s on 8 cores, 7,991 s of CPU). It ended SIGNOFF OPEN on
+signoff/corbit.toml, with one row open and on the pending list (tc_corrected,
+below), and SIGNOFF PASS on signoff/corbit_core.toml. Schematic figures are
+from `signoff sim signoff/corbit.toml BENCH --corner tt,slow,fast --schematic`
+on the same commit, a run outside CI that left out the system, logic and
+flow benches. Both were made on 2026-12-25.
 
 Corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, −40 C, resistors and
 capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low).
@@ -52,29 +54,42 @@ temperature or supply as the row says.
 
 | Row | Limit | Schematic tt | slow | fast | Extracted tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|---|---|
-| trimmed_vref, 30 samples, 1.62 to 1.98 V | ±10 mV | −4.31 to +3.85 mV | −4.78 to +4.07 mV | −4.45 to +3.58 mV | −4.45 to +3.79 mV | −3.93 to +3.70 mV | −4.65 to +4.38 mV | trim, 27 C |
-| tc_trimmed, worst of 30 samples | ≤ 150 ppm/C | 109.9 | 112.3 | 106.1 | 103.5 | 105.6 | 100.0 | trim, 27 C |
-| function_typical, function_corners | ±10 mV | −0.58 mV (code 8) | +0.05 mV (code 8) | −0.77 mV (code 8) | −0.59 mV (code 8) | +0.05 mV (code 8) | −0.77 mV (code 8) | system, 27 C |
-| startup_settle, worst of 30 | ≤ 100 µs | 20.7 µs | 22.4 µs | 18.6 µs | 19.1 µs | 21.5 µs | 17.1 µs | startup, 1.62 V |
+| trimmed_vref, 30 samples, 1.62 to 1.98 V | ±10 mV | −4.42 to +4.00 mV | −3.38 to +3.39 mV | −4.03 to +4.03 mV | −4.25 to +3.50 mV | −4.23 to +4.27 mV | −4.52 to +3.97 mV | trim, 27 C |
+| tc_trimmed, worst of 30 samples | ≤ 150 ppm/C | 26.4 | 33.7 | 32.9 | 35.0 | 41.9 | 36.4 | trim, 27 C |
+| tc_corrected (own), worst of 30 samples | ≤ 40 ppm/C | 26.4 | 33.7 | 32.9 | 35.0 | **41.9, missed** | 36.4 | trim, 27 C |
+| Trimmed TC, median of 30 samples | | 9.5 | 14.5 | 12.7 | 10.9 | 11.6 | 13.7 | trim, 27 C |
+| Trimmed TC, nominal die (`--samples 0`) | | 3.5 to 4.6 | 10.1 to 11.8 | 7.1 to 8.3 | 3.5 to 4.6 | 10.1 to 11.8 | 7.1 to 8.3 | trim, 27 C |
+| function_typical, function_corners | ±10 mV | | | | −0.32 mV (code 8) | +0.70 mV (code 8) | −0.91 mV (code 8) | system, 27 C |
+| startup_settle, worst of 30 | ≤ 100 µs | 20.0 µs | 22.4 µs | 24.4 µs | 19.4 µs | 22.6 µs | 22.4 µs | startup, 1.62 V |
 | startup_alive, smallest of 30 | ≥ 0.5 µA | 0.91 µA | 0.66 µA | 1.21 µA | 0.91 µA | 0.66 µA | 1.21 µA | startup, 1.62 V |
-| line_regulation, worst of codes 0, 8, 15 | ≤ 5 mV/V | 2.25 | 1.69 | 2.91 | 2.22 | 1.66 | 2.87 | line |
-| trim_step_min, −40 and 85 C | ≥ 4 mV | 5.91 mV | 5.81 mV | 5.96 mV | 5.91 mV | 5.81 mV | 5.96 mV | steps |
-| trim_step_max, −40 and 85 C | ≤ 12 mV | 10.57 mV | 10.77 mV | 10.51 mV | 10.57 mV | 10.77 mV | 10.51 mV | steps |
-| test_pin | ≤ 0.5 mV | | | below 0.001 mV | | | 0.000001 mV | testpin |
-| supply_current | ≤ 60 µA | 21.1 µA | | | 21.1 µA | | | current |
-| noise, 0.1 to 10 Hz (stretch) | ≤ 20 µV rms | 60.3 µV, missed | | | 60.1 µV, missed | | | noise (.noise estimate) |
-| loop_phase_margin | ≥ 45° | 81.0° at 65 kHz | 81.5° at 53 kHz | 80.5° at 78 kHz | 81.2° at 63 kHz | 81.6° at 51 kHz | 80.7° at 75 kHz | loop |
+| line_regulation, worst of codes 0, 8, 15 | ≤ 5 mV/V | 2.18 | 1.59 | 2.98 | 2.18 | 1.59 | 2.98 | line |
+| trim_step_min, 30 samples, −40 and 85 C | ≥ 4 mV | 5.88 mV | 5.84 mV | 5.89 mV | 5.87 mV | 5.82 mV | 5.88 mV | steps |
+| trim_step_max, 30 samples, −40 and 85 C | ≤ 12 mV | 10.55 mV | 10.62 mV | 10.53 mV | 10.46 mV | 10.54 mV | 10.45 mV | steps |
+| test_pin, against VREF with the mux open | ≤ 0.5 mV | | | 0.0081 mV | | | 0.0077 mV | testpin |
+| supply_current | ≤ 60 µA | 26.4 µA | | | 26.4 µA | | | current |
+| noise, 0.1 to 10 Hz (stretch) | ≤ 20 µV rms | 65.0 µV, missed | | | 65.0 µV, missed | | | noise (.noise estimate) |
+| loop_phase_margin | ≥ 45° | 64.3° at 109 kHz | 63.7° at 93 kHz | 63.3° at 131 kHz | 64.8° | 64.1° | 63.7° | loop |
+
+The trimmed TC of the nominal die is 3.5 to 4.6 ppm/C at tt over 1.62 to
+1.98 V. The project's own limit of 40 ppm/C on the worst of 30 dice holds on
+the schematic at every corner, and on the extracted core at tt and fast, but
+two dice of 30 at slow read 41.9 and 41.4 ppm/C. Three attempts and the
+analysis are in the design notes (section "Curvature correction"). The spread
+comes from the kit's PNP mismatch, whose XTI moves with its IS, and from the
+mirrors' threshold mismatch, and the trim residue of up to half a step adds
+to it. The row stands on signoff/pending with these figures. The
+specification's 150 ppm/C holds with a wide margin.
 
 The model and the logic, from the same CI run:
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| model_agreement, model against the extracted core at the transistors' code | ≤ 3 mV | 0.055, 0.007 and 0.122 mV at tt, slow and fast (nominal die); at most 0.34 mV over 30 samples | model |
-| model_diode_ratio (own), 30 samples a corner | 7.7 to 8.8 | 8.20 to 8.31 at every corner | model |
-| logic_bench, RTL and synthesised gates in Icarus | 0 | 0 of 18,608 checks | logic |
+| model_agreement, model against the extracted core at the transistors' code, 30 samples a corner | ≤ 3 mV | 0.11, 0.19 and 0.08 mV at most at tt, slow and fast | model |
+| model_diode_ratio (own), 30 samples a corner | 7.7 to 8.8 | 8.21 to 8.31 at every corner | model |
+| logic_bench, RTL and synthesised gates in Icarus | 0 | 0 failures | logic |
 | logic_reset | 0 | 0 unknown output bits | logic |
-| flow_setup_slack, ss Liberty, 5 % derate, TCK 50 ns | ≥ 0 ns | +13.89 ns | flow |
-| flow_hold_slack, ff Liberty, 5 % derate | ≥ 0 ns | +0.21 ns | flow |
+| flow_setup_slack, worst of the ss and ff Liberty, 5 % derate, TCK 50 ns | ≥ 0 ns | +13.89 ns (at ss) | flow |
+| flow_hold_slack, worst of the ss and ff Liberty, 5 % derate | ≥ 0 ns | +0.21 ns (at ff) | flow |
 | flow_route | 0 | 0 violations | flow |
 | flow_routed_logic, flow_routed_reset (own), routed netlist in the logic bench | 0 | 0 and 0 | flow |
 
@@ -84,7 +99,7 @@ of the project:
 | Fault | Slip | Caught by |
 |---|---|---|
 | fault_circuit | the start-up release wired to the core sense alone, so injection stops while the bias is dead | held_bias_inject |
-| fault_circuit_model | D1 drawn as seven diodes, in the schematic and the layout together | model_diode_ratio (7.16 to 7.24) |
+| fault_circuit_model | D1 drawn as seven diodes, in the schematic and the layout together | model_diode_ratio (7.17 to 7.25) |
 | fault_layout | vias left out of R2's row turns | LVS of the core |
 | fault_logic | the update register loads on the 6th edge of a frame | logic_bench |
 
@@ -93,18 +108,16 @@ held off:
 
 | Row | Limit | Schematic tt | slow | fast | Extracted tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|---|---|
-| powerdown_current, worst of 30 | ≤ 1 µA | 0.0024 µA | 0.0004 µA | 0.25 µA | 0.0031 µA | 0.0016 µA | 0.24 µA | startup, 1.62 V |
-| powerdown_vref, worst of 30 | ≤ 10 mV | 0.0002 mV | 0.0001 mV | 0.014 mV | below 0.002 mV | below 0.001 mV | 0.012 mV | startup, 1.62 V |
-| restart_settle, worst of 30 | ≤ 100 µs | 11.2 µs | 13.3 µs | 9.6 µs | 11.5 µs | 13.3 µs | 9.5 µs | startup, 1.62 V |
+| powerdown_current, worst of 30 | ≤ 1 µA | 0.0028 µA | 0.0015 µA | 0.26 µA | 0.0025 µA | 0.0013 µA | 0.25 µA | startup, 1.62 V |
+| powerdown_vref, worst of 30 | ≤ 10 mV | 0.0002 mV | 0.0001 mV | 0.014 mV | 0.0003 mV | 0.0001 mV | 0.014 mV | startup, 1.62 V |
+| restart_settle, worst of 30 | ≤ 100 µs | 9.8 µs | 10.6 µs | 10.1 µs | 9.9 µs | 10.9 µs | 9.5 µs | startup, 1.62 V |
 | held_bias_inject | ≥ 0.9 of VDD | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | held_bias, 1.62 V |
-| held_bias_release | ≤ 100 µs | 46.4 µs | 59.5 µs | 36.9 µs | 46.2 µs | 59.5 µs | 37.1 µs | held_bias, 1.62 V |
-| ctrl_frames | 0 | 0 | 0 | 0 | 0 | 0 | 0 | ctrl_frame |
+| held_bias_release | ≤ 100 µs | 51.7 µs | 65.8 µs | 42.6 µs | 52.6 µs | 67.0 µs | 42.8 µs | held_bias, 1.62 V |
+| ctrl_frames | 0 | | | | 0 | 0 | 0 | ctrl_frame |
 
-The drawn core on its own, with the core extracted, from
-`signoff run signoff/corbit_core.toml -j 2` on the present layout (a run
-outside CI), from `python3 layout/wire_resistance.py` for the wire, and from
-`signoff sim signoff/corbit.toml trim --corner tt --samples 0` for the
-nominal die:
+The drawn core on its own, from the same CI run (signoff/corbit_core.toml),
+from `python3 layout/wire_resistance.py` for the wire, and from `signoff sim
+signoff/corbit.toml trim --corner tt --samples 0` for the nominal die:
 
 | Check | Result |
 |---|---|
@@ -113,10 +126,10 @@ nominal die:
 | LVS, netgen | 185 devices and 13 ports match |
 | Wiring capacitance, Magic | 6,249 fF |
 | core_loop_phase_margin, extracted | 64.8°, 64.1° and 63.7° at tt, slow and fast |
-| Metal over the 163 resistor bodies | none from met1 to met4; li covers 2.7 % of every 2.85 µm body and 0.4 % of every narrow one |
+| Metal over the 163 resistor bodies | none from met1 to met4, and li over 2.7 % of every 2.85 µm body and 0.4 % of every narrow one |
 | Mirror fingers, second moments about the centroid | equal for PM0, PM1 and PM2 |
-| Wire in R1's path, Magic's estimate | vb 2.4 Ω, R1's links 20.8 Ω, vd1 6.5 Ω; va 26.6 Ω |
-| Nominal die trimmed at tt, extracted | code 8, 4.5 to 5.4 ppm/C from 1.62 to 1.98 V |
+| Wire in R1's path, Magic's estimate | vb 2.4 Ω, R1's links 20.8 Ω, vd1 6.5 Ω, and va 26.6 Ω |
+| Nominal die trimmed at tt, extracted | code 8, 3.5 to 4.6 ppm/C from 1.62 to 1.98 V |
 | fault_layout (vias left out of R2's row turns) | caught by LVS |
 
 The stretch noise goal is missed because of the diodes' base-current flicker
@@ -242,11 +255,15 @@ system bench of the sign-off configuration through `signoff sim`, takes about
 `make check` is the test command that CI runs (`bash .ci/run`). It needs
 ngspice, Yosys with read_slang, Icarus Verilog, OpenROAD, Magic, netgen,
 KLayout, the SKY130 kit under `$PDK_ROOT`, `signoff`, the project's sign-off
-command, and the Python packages of requirements.txt, which `.ci/run` installs. It ends by printing signoff/pending, the list of rows and parts not met
-or not built yet, and the wall time.
+command, and the Python packages of requirements.txt, which `.ci/run`
+installs. It ends by printing signoff/pending, the list of rows and parts not
+met or not built yet, and the wall time.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off.
-While rows stand on the pending list, the run ends SIGNOFF OPEN.
+While rows stand on the pending list, the run ends SIGNOFF OPEN. Today
+signoff/corbit.toml ends SIGNOFF OPEN because of the project's own
+tc_corrected row, so the design is not signed off. Every row of the
+specification is met.
 
 `make test` runs the project's own tests alone. Other targets, outside CI:
 
@@ -255,7 +272,7 @@ While rows stand on the pending list, the run ends SIGNOFF OPEN.
 | `make logic` | the tester port's self-checking bench and reset test in Icarus, on RTL and gates |
 | `make flow` | the tester port through the stock OpenROAD flow, with its slack and route figures |
 | `make yield` | the model bench over 30 samples at tt, then trimmed yield and TC spread over 10,000 model dice |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (figures in the design notes) |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges and at the skewed sf and fs corners (`SCHEMATIC=1` for the schematic core, figures in the design notes) |
 | `make plots RUN=build/signoff/corbit` | the datasheet's plots and tables from the folders of a whole run |
 
 ## Layout of the repository
@@ -273,4 +290,4 @@ While rows stand on the pending list, the run ends SIGNOFF OPEN.
 | signoff/ | sign-off configurations of the whole IP and of the drawn core, the locked limits, and the pending list |
 | crossings/ | the configuration and script of the crossing runs, outside CI |
 | doc/ | datasheet with its plots and their script, design review, design notes and the layout plot |
-| tests/ | tests of the procedure, the measurements, the model's fits, the logic and flow reports and the finger merge, and the planted faults |
+| tests/ | tests of the procedure, the measurements, the model's fits and the yield, the logic and flow reports, the finger merge and the layout checks, and the planted faults |
