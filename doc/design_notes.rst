@@ -337,7 +337,11 @@ The spread of the trimmed TC
    fast, and 9 of the 270 values are over the project's 40. The same command
    on the schematic gave 23.2, 30.6 and 29.7, and with ``--seed 7`` and 60
    samples at tt it gave 39.6 on the schematic and 36.7 extracted, so which
-   side of 40 the worst die lands on is a matter of the draw.
+   side of 40 the worst die lands on is a matter of the draw. Labelling vd3
+   for the model bench renamed a node of the extracted netlist, which changes
+   the order in which the dice are drawn. The CI run of commit ce1912d then
+   read 35.0 ppm/C at tt, 41.9 at slow (two dice over 40) and 36.4 at fast,
+   with medians of 10.9, 11.6 and 13.7 ppm/C.
 
    Two terms set each die's slope after trim. The trim residue r, within
    ±4 mV of 1.200 V, tilts VREF by about 3.7 µV/K per mV, because the trim
@@ -1512,6 +1516,14 @@ Whole run
    capacitors with the same values, in another order and under other names,
    and were otherwise identical. ngspice then loads its matrix in another
    order, and the rounding of a long transient moves with it. We did not rerun
-   the whole check to show that this alone explains the four figures. Sorting
-   and renaming the capacitors when the extraction is reduced would give every
-   build the same netlist.
+   the whole check to show that this alone explains the four figures. The
+   reduction now sorts and renames every device and capacitor, and two
+   extractions of one GDS give byte-identical netlists (see "Drawn core").
+
+   With the curvature correction, the two-frame test pin bench (about 71 s
+   where the old deck took 51 s) and the trim steps over 30 samples,
+   ``.ci/run`` in a fresh clone of commit ce1912d took 1,452 s of wall time
+   and 7,991 s of user and 133 s of system CPU. The spec check of
+   signoff/corbit.toml took 933 s and its faults 495 s. It ended SIGNOFF OPEN
+   on signoff/corbit.toml, with only tc_corrected open, and SIGNOFF PASS on
+   signoff/corbit_core.toml.
