@@ -324,7 +324,10 @@ What was built
    The trim bench on the nominal die (``signoff sim signoff/corbit.toml trim
    --corner C --samples 0 --schematic``) gives code 8 at every corner, and
    tc_ppm of 4.48 to 5.36 at tt, 6.40 to 7.91 at slow and 9.40 to 10.60 at
-   fast. Over 30 samples a corner (the same command with 30 samples) the worst
+   fast. With the trim ladder's bypass pfets resized for the sf corner (see
+   "Trim ladder"), the same command reads 3.52 to 4.64 at tt, 10.15 to 11.83 at
+   slow and 7.10 to 8.29 at fast, on the schematic and on the extracted core
+   alike. Over 30 samples a corner (the same command with 30 samples) the worst
    die reads 23.2 ppm/C at tt, 30.6 at slow and 29.7 at fast, against the
    project's own limit of 40.
 

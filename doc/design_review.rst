@@ -365,7 +365,7 @@ Review of the plan beyond the specification
      - tc_corrected (missed, on the pending list with its analysis in the
        design notes: the kit's PNP XTI mismatch and the mirrors' threshold
        mismatch spread the dice wider than the budget assumed), the nominal
-       die at 4.5 to 10.6 ppm/C over the three corners
+       die at 3.5 to 11.8 ppm/C over the three corners (3.5 to 4.6 at tt)
    * - 33
      - At sf, 85 C, 1.62 V with resistors low, the largest trim step reached
        11.97 mV against 12, because the bypass pfets' Ron was 0.18 to 0.21 of
