@@ -333,7 +333,7 @@ What was built
 
 The spread of the trimmed TC
    The nominal die is at 4 to 5 ppm/C, but the dice spread much wider than the
-   plan's budget for them (33 ppm/C on the worst die, from the input offset
+   TC budget that the core was designed to (33 ppm/C on the worst die, from the input offset
    alone). With the sign-off's own seeds on the extracted core
    (``signoff sim signoff/corbit.toml trim --corner tt,slow,fast``, 30 samples
    a corner), the worst die reads 44.1 ppm/C at tt, 51.5 at slow and 45.2 at
@@ -833,7 +833,7 @@ Diode ratio of the kit's PNP
    The fitted ratio exp(ΔVBE / VT) of D0 against the eight D1 is 8.26 on the
    nominal die, so ΔVBE sits 0.82 mV above VT ln 8 at 5 µA and 27 C (checked
    with the bare devices as well). Through the PTAT gain of 8.75 that is
-   about 7 mV of VREF, four times the 1.8 mV that the plan's review expected,
+   about 7 mV of VREF, four times the 1.8 mV that the design review expected,
    so a model that assumed VT ln 8 would miss the 3 mV agreement row by
    itself.
 
@@ -852,7 +852,7 @@ Trim steps at the slow corner
    ladder at −40 and 85 C) gave a smallest step of 6.04 mV at −40 C and a
    largest of 11.15 mV at 85 C with the first mirrors, and 5.81 and 10.77 mV
    after the mirror change. Both trim step rows are met, so the lvt switches
-   hold at the corner that broke the plan's first switches.
+   hold at the corner that broke the first switch sizes.
 
 Start-up with the bias held at zero
    ``signoff sim signoff/corbit.toml held_bias --corner C`` for C = tt, slow

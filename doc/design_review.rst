@@ -109,10 +109,10 @@ injection node while the core conducts, once on the supply ramp (hold to
 PD high from 150 to 200 µs). It checks that the injector stays on for the
 whole hold and that VREF settles within 100 µs of the bias being let go.
 
-Review of the first landing
----------------------------
+Review of the first cut
+-----------------------
 
-The first landing was run whole in a fresh clone, its netlists, benches and
+The first cut was run whole in a fresh clone, its netlists, benches and
 start-up waveforms were read, and a few runs were repeated outside CI. The
 rows are numbered on from the plan's.
 
