@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Datasheet plots from the run folders of a whole sign-off run: plot_datasheet.py RUN OUT"""
 
+import json
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -36,6 +38,26 @@ def picked_code(folder):
     return int(found[0])
 
 
+# Run and view for the titles
+def run_name(run):
+    try:
+        name = json.loads((run / "report.json").read_text())["name"]
+    except (OSError, ValueError, KeyError) as error:
+        raise MeasureError(f"{run}: no configuration name in report.json ({error})")
+    commit = subprocess.run(["git", "-C", str(run), "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True)
+    if commit.returncode != 0 or not commit.stdout.strip():
+        raise MeasureError(f"{run}: not inside a git checkout, so the run has no commit to name")
+    netlists = run / "netlists"
+    if (netlists / "corbit_core.spice").is_file():
+        view = "core extracted"
+    elif (netlists / "corbit_core.schematic.spice").is_file():
+        view = "schematic"
+    else:
+        raise MeasureError(f"{netlists}: no netlist of corbit_core, so the view is unknown")
+    return f"signoff run {name} at {commit.stdout.strip()}, {view}"
+
+
 def figure(width=5.0, height=3.2):
     plot, axes = plt.subplots(figsize=(width, height), dpi=110)
     axes.grid(True, alpha=0.3)
@@ -50,7 +72,7 @@ def save(plot, path):
 
 
 # Trimmed VREF against temperature, every sample at tt, 1.80 V
-def trimmed_vref(run, out):
+def trimmed_vref(run, out, name):
     plot, axes = figure()
     for folder in sample_folders(run, "trim", "tt_temp_27_vdd_1.8"):
         table = read_wrdata(folder / "tc_1.txt")
@@ -58,13 +80,12 @@ def trimmed_vref(run, out):
     axes.axhline(TARGET_V * 1e3, color="k", lw=0.6, ls="--")
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("Trimmed VREF (mV)")
-    axes.set_title(f"Trimmed VREF, 30 samples, tt, 1.80 V\ncorbit_core extracted, signoff run {run}",
-                   fontsize=9)
+    axes.set_title(f"Trimmed VREF, 30 samples, tt, 1.80 V\n{name}", fontsize=9)
     save(plot, out / "trimmed_vref_temperature.png")
 
 
 # Untrimmed VREF at code 8, and the codes picked, at every corner
-def untrimmed(run, out):
+def untrimmed(run, out, name):
     plot, (spread, codes) = plt.subplots(1, 2, figsize=(8.0, 3.2), dpi=110)
     bins = np.arange(-20, 21, 2)
     for offset, corner in zip((-0.25, 0, 0.25), CORNERS):
@@ -77,8 +98,8 @@ def untrimmed(run, out):
         spread.hist(errors, bins=bins, histtype="step", lw=1.2, label=corner)
         counts = np.bincount(picked, minlength=16)
         codes.bar(np.arange(16) + offset, counts, width=0.25, label=corner)
-    plot.suptitle(f"Untrimmed VREF and picked codes, 30 samples a corner, 27 C, 1.80 V\n"
-                  f"corbit_core extracted, signoff run {run}", fontsize=9)
+    plot.suptitle(f"Untrimmed VREF and picked codes, 30 samples a corner, 27 C, 1.80 V\n{name}",
+                  fontsize=9)
     spread.set_xlabel(f"VREF - 1.200 V at code {UNTRIMMED_CODE} (mV)")
     spread.set_ylabel("Samples")
     codes.set_xlabel("Picked code")
@@ -91,15 +112,15 @@ def untrimmed(run, out):
 
 
 # Start-up on a 10 us ramp to 1.62 V, power-down and restart, sample 1 at each corner
-def startup(run, out):
+def startup(run, out, name):
     plot, (vref, supply) = plt.subplots(2, 1, figsize=(6.0, 4.2), dpi=110, sharex=True)
     for corner in CORNERS:
         table = read_wrdata(sample_folders(run, "startup", f"{corner}_vdd_1.62")[0] / "startup.txt")
         time = column(table, "time") * 1e6
         vref.plot(time, column(table, "v(vref)"), lw=0.9, label=corner)
         supply.plot(time, -column(table, "i(vdd)") * 1e6, lw=0.9, label=corner)
-    vref.set_title(f"Start-up, power-down and restart, sample 1 of each corner, 1.62 V\n"
-                   f"corbit_core extracted, signoff run {run}", fontsize=9)
+    vref.set_title(f"Start-up, power-down and restart, sample 1 of each corner, 1.62 V\n{name}",
+                   fontsize=9)
     vref.set_ylabel("VREF (V)")
     supply.set_ylabel("Supply current (uA)")
     supply.set_ylim(-5, 60)
@@ -111,14 +132,13 @@ def startup(run, out):
 
 
 # Output noise density, tt
-def noise(run, out):
+def noise(run, out, name):
     table = read_wrdata(run / "spec" / "noise" / "tt" / "noise_density.txt")
     plot, axes = figure()
     axes.loglog(column(table, "frequency").real, np.abs(column(table, "onoise_spectrum")) * 1e9)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("VREF noise (nV/rtHz)")
-    axes.set_title(f"Output noise density of VREF, tt (.noise estimate)\n"
-                   f"corbit_core extracted, signoff run {run}", fontsize=9)
+    axes.set_title(f"Output noise density of VREF, tt (.noise estimate)\n{name}", fontsize=9)
     save(plot, out / "noise_density.png")
 
 
@@ -148,8 +168,9 @@ def main(argv):
     run, out = Path(argv[1]), Path(argv[2])
     out.mkdir(parents=True, exist_ok=True)
     try:
+        name = run_name(run)
         for plot in (trimmed_vref, untrimmed, startup, noise):
-            plot(run, out)
+            plot(run, out, name)
         summary(run)
     except MeasureError as error:
         sys.exit(f"plot_datasheet: {error}")
