@@ -6,10 +6,15 @@ once in production at 27 C and 1.80 V through a 4-bit code. A PTAT current,
 set by the difference of two diode voltages (one pnp_05v5 against eight in
 parallel) across R1, is mirrored into an output branch, where
 
-    VREF = VBE2 + (R2 + Rladder(code) + Ron) / R1 · ΔVBE · PM2 / PM1
+    VREF = VBE2 + (R2 + Rladder(code) + Ron) · PM2 / PM1 · I1,  with  I1 = ΔVBE / R1 − Ic
 
 The trim ladder sits at the diode end of the output branch, so the code
-scales the PTAT term only and VREF can be trimmed without adding slope. A
+scales the PTAT term only and VREF can be trimmed without adding slope. Two
+small branches in the core put the trimmed output's zero slope at 1.200 V
+and take out most of its curvature. Rp drains a VBE-proportional current
+from D0, and a third diode D3, fed by PM4 (half a branch) with Rs3 across it,
+runs on a current that is affine in T. D3's voltage then bends against D0's
+by a T ln T term, which Rc feeds into vb as the curvature current Ic. A
 three-wire tester port overrides the fuse code and routes VREF or the diode
 voltage to an analog test pin, and the production procedure picks the code
 from readings of that pin.
@@ -18,7 +23,7 @@ from readings of that pin.
 
    PD ------+--------------------+--------------------------------+
             v                    v                                v
-        [startup] --kick--> [bias] --vbn vbnc vbp vbpc--> [core: amp, PM0-PM2, D0 | 8 x D1, R1, R2, D2]
+        [startup] --kick--> [bias] --vbn vbnc vbp vbpc--> [core: amp, PM0-PM4, D0 + Rp | 8 x D1, R1, R2, D2, D3 + Rs3, Rc]
             ^   ^              |                           |  amp_out == pgate
             |   +-- bsense ----+                           |
             +------ isense --------------------------------+
@@ -32,9 +37,10 @@ from readings of that pin.
 The core loop is closed by a folded-cascode amplifier with an
 nfet_01v8_lvt input pair, which holds D0's emitter (va) and the top of R1 (vb)
 at the same voltage by driving the gates of the matched pfet mirrors PM0 to
-PM2. A self-biased cascode bias feeds the amplifier. The start-up circuit
-injects current into the bias and pulls the mirror gates low until both the
-bias and the core currents are up, and then lets go.
+PM2. PM3 and PM4 share those gates, PM3 for the start-up circuit's sense
+current and PM4 for D3. A self-biased cascode bias feeds the amplifier. The
+start-up circuit injects current into the bias and pulls the mirror gates
+low until both the bias and the core currents are up, and then lets go.
 
 Pins
 ----
@@ -114,13 +120,42 @@ picked code is then blown into the fuses.
 Results
 -------
 
-Unless a row says otherwise, the figures come from the whole sign-off run of
-``bash .ci/run`` in a fresh clone on 2026-12-25 (``signoff run
-signoff/corbit.toml``), read from its run folders with ``make plots``. In
-that run every row simulated the drawn corbit_core as Magic extracted it,
-with the other analog blocks as schematics and the logic as kit-cell
-transistors. Each row below says whether its figure is from the extracted
-core, the schematic or the model.
+The figures come from the runs below, all made on 2026-12-25 on the design
+of commit ce1912d, which holds the curvature-corrected core. Each row names
+its run and says whether the core was simulated from its schematic or as
+Magic extracted it from the drawn layout. The other analog blocks are schematics
+in every run, and the logic is simulated as kit-cell transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What was run
+   * - CI run
+     - ``bash .ci/run`` in a fresh clone, which runs the whole ``signoff run
+       signoff/corbit.toml`` and ``signoff run signoff/corbit_core.toml``.
+       Every row simulated the extracted corbit_core (signoff labels such
+       rows "met on the schematic", because the other blocks are
+       schematics). It took 1,452 s on 8 cores and ended SIGNOFF OPEN on
+       signoff/corbit.toml, with only tc_corrected open and on the pending
+       list, and SIGNOFF PASS on signoff/corbit_core.toml. The stretch
+       noise row is missed there too, and gates nothing. The plots and most
+       tables are read from its folders with ``make plots RUN=RUN_FOLDER``.
+   * - Schematic run
+     - ``signoff sim signoff/corbit.toml trim startup held_bias line steps
+       testpin current noise loop model --corner tt,slow,fast
+       --schematic``, the row benches with the schematic core, outside CI.
+   * - Nominal runs
+     - ``signoff sim signoff/corbit.toml trim --corner C --samples 0`` for
+       C = tt, slow and fast, extracted, and the same with ``--schematic``.
+   * - Supply runs
+     - ``signoff sim signoff/corbit.toml psrr --corner C -j 2`` and the same
+       for fuse_change, C = tt, slow and fast, extracted.
+   * - Yield run
+     - ``make yield YIELD_RUNS="--model RUN_FOLDER --trim RUN_FOLDER"``, with
+       RUN_FOLDER the CI run's folder of signoff/corbit.toml. It takes the
+       model and trim benches' samples from the CI run and runs the model
+       bench on the nominal die at tt itself, extracted.
 
 Corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, −40 C, resistors and
 capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low).
@@ -141,51 +176,83 @@ Reference before and after trim
      - Source
    * - VREF − 1.200 V at code 8, untrimmed, mean and σ of 30 (27 C, 1.80 V)
      -
-     - +1.09 mV, σ 4.99 mV
-     - +1.77 mV, σ 5.02 mV
-     - +0.85 mV, σ 4.94 mV
-     - extracted, trim search
+     - −0.63 mV, σ 3.36 mV
+     - +0.38 mV, σ 3.40 mV
+     - −1.21 mV, σ 3.32 mV
+     - CI run, extracted, trim search
    * - Untrimmed range at code 8
      -
-     - −7.08 to +10.50 mV
-     - −6.44 to +11.21 mV
-     - −7.22 to +10.19 mV
-     - extracted, trim search
+     - −7.04 to +7.00 mV
+     - −6.13 to +8.00 mV
+     - −7.60 to +6.42 mV
+     - CI run, extracted, trim search
    * - Codes picked (code: samples)
      -
-     - 7: 10, 8: 14, 9: 6
-     - 7: 10, 8: 16, 9: 4
-     - 7: 9, 8: 15, 9: 6
-     - extracted, trim search
+     - 7: 3, 8: 23, 9: 4
+     - 7: 4, 8: 22, 9: 4
+     - 7: 2, 8: 22, 9: 6
+     - CI run, extracted, trim search
    * - VREF − 1.200 V after trim, 27 C, VDD 1.62 to 1.98 V
      - ±10 mV
-     - −4.45 to +3.79 mV
-     - −3.93 to +3.70 mV
-     - −4.65 to +4.38 mV
-     - extracted, trim
-   * - Temperature coefficient after trim, −40 to 85 C, box method, worst
+     - −4.25 to +3.50 mV
+     - −4.23 to +4.27 mV
+     - −4.52 to +3.97 mV
+     - CI run, extracted, trim
+   * - Temperature coefficient after trim, −40 to 85 C, box method, worst of
+       30 dice at 1.62 to 1.98 V (tc_trimmed)
      - ≤ 150 ppm/C
-     - 103.5
-     - 105.6
-     - 100.0
-     - extracted, trim
-   * - Temperature coefficient after trim, median of 90 (three supplies)
+     - 35.0
+     - 41.9
+     - 36.4
+     - CI run, extracted, trim
+   * - The same, against the project's own limit (tc_corrected)
+     - ≤ 40 ppm/C
+     - 35.0
+     - **41.9, missed** (2 of 30 dice)
+     - 36.4
+     - CI run, extracted, trim
+   * - The same, median of the 30 dice, each at its worst supply
      -
-     - 70.8
-     - 73.9
-     - 66.3
-     - extracted, trim
+     - 10.9
+     - 11.6
+     - 13.7
+     - CI run, extracted, trim
+   * - The same, nominal die (code 8 at every corner), 1.62 to 1.98 V
+     -
+     - 3.5 to 4.6
+     - 10.1 to 11.8
+     - 7.1 to 8.3
+     - nominal runs, extracted and schematic alike within 0.01 ppm/C
+   * - Worst and median of 30 dice with the schematic core
+     - ≤ 150 and ≤ 40 ppm/C
+     - 26.4 and 9.5
+     - 33.7 and 14.5
+     - 32.9 and 12.7
+     - schematic run, trim
    * - Whole circuit trimmed through the tester port, run from the fuse code
      - ±10 mV
-     - −0.59 mV (code 8)
-     - +0.05 mV (code 8)
-     - −0.77 mV (code 8)
-     - extracted, system
+     - −0.32 mV (code 8)
+     - +0.70 mV (code 8)
+     - −0.91 mV (code 8)
+     - CI run, extracted, system
 
 The untrimmed spread is mostly mismatch. The kit's pnp_05v5 model has no
-process corners, and R2 / R1 and the ladder are ratios of one resistor unit,
-so the three corners centre within 1 mV of each other. The trim range of
-codes 0 to 15 spans 120 mV, far more than the ±11 mV that the samples need.
+process corners, R2 / R1 and the ladder are ratios of one resistor unit, and
+Rp, Rs3 and Rc are the same res_high_po, so the three corners centre within
+1.6 mV of each other. Codes 0 to 15 span 116 to 120 mV in every search, far more than the
+−7.6 to +8.0 mV that the samples need.
+
+The project's own limit of 40 ppm/C on the worst of 30 dice at every corner
+is missed at slow in the CI run. Two of the 30 dice, samples 16 and 3, read
+41.9 and 41.4 ppm/C at 1.62 V (40.8 and 40.1 ppm/C at 1.80 V), and the same
+two are the worst at tt. The dice spread wider than the design's budget,
+because the kit ties each PNP's XTI to its IS mismatch and the mirrors'
+threshold mismatch tilts VREF as gm/ID moves with temperature. The analysis
+and the three attempts at it are in the design notes, section "Curvature
+correction". The row stands on the pending list, and the specification's
+150 ppm/C holds on every die with a margin of 3.6 times. The schematic run
+reads 33.7 ppm/C at worst at slow, and the design notes show the worst die
+landing on either side of 40 with other seeds.
 
 .. image:: plots/untrimmed_vref.png
    :alt: Untrimmed VREF at code 8 and the codes picked, at each corner
@@ -193,11 +260,11 @@ codes 0 to 15 spans 120 mV, far more than the ±11 mV that the samples need.
 .. image:: plots/trimmed_vref_temperature.png
    :alt: Trimmed VREF against temperature, 30 samples at tt, 1.80 V
 
-At tt the trimmed curves bow down at both ends and fall by 6 to 15 mV from −40 to
-85 C. The topology's zero-slope voltage is near 1.23 V, so
-trimming to 1.200 V leaves a slope of about −0.1 mV/K. This is the design's
-largest share of the temperature coefficient, and curvature correction is
-later work.
+At tt the nominal die stays within 0.55 mV from −40 to 85 C (nominal runs).
+The trimmed samples are nearly straight lines, with end-to-end slopes of −41
+to +26 µV/K at tt and a box of 0.7 to 5.1 mV. What is left is each die's own
+tilt, from its mismatch and from the trim residue of up to half a step, which
+tilts VREF because the code scales the PTAT term.
 
 Start-up, power-down and supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -213,60 +280,69 @@ Start-up, power-down and supply
      - Source
    * - Settling within 1 % from a 10 µs ramp to 1.62 V, worst of 30
      - ≤ 100 µs
-     - 19.1 µs
-     - 21.5 µs
-     - 17.1 µs
-     - extracted, startup
+     - 19.4 µs
+     - 22.6 µs
+     - 22.4 µs
+     - CI run, extracted, startup
    * - Smaller of the bias and core branch currents after start-up, least of 30
      - ≥ 0.5 µA
      - 0.91 µA
      - 0.66 µA
      - 1.21 µA
-     - extracted, startup
+     - CI run, extracted, startup
    * - Restart from PD falling, VDD steady, worst of 30
      - ≤ 100 µs
-     - 11.5 µs
-     - 13.3 µs
+     - 9.9 µs
+     - 10.9 µs
      - 9.5 µs
-     - extracted, startup
+     - CI run, extracted, startup
    * - Supply current of the analog part in power-down, worst of 30, 1.62 V
      - ≤ 1 µA
-     - 0.0031 µA
-     - 0.0016 µA
-     - 0.24 µA
-     - extracted, startup
+     - 0.0025 µA
+     - 0.0013 µA
+     - 0.25 µA
+     - CI run, extracted, startup
    * - VREF in power-down, worst of 30
      - ≤ 10 mV
-     - below 0.002 mV
-     - below 0.001 mV
-     - 0.012 mV
-     - extracted, startup
-   * - Restart with the bias held at zero while the core conducts
+     - 0.0003 mV
+     - 0.0001 mV
+     - 0.014 mV
+     - CI run, extracted, startup
+   * - Restart with the bias held at zero while the core conducts, worst of
+       the ramp hold and the power-down hold
      - ≤ 100 µs
-     - 46.2 µs
-     - 59.5 µs
-     - 37.1 µs
-     - extracted, held_bias
+     - 52.6 µs
+     - 67.0 µs
+     - 42.8 µs
+     - CI run, extracted, held_bias
    * - Supply current, settled, with the logic
      - ≤ 60 µA
-     - 21.1 µA
+     - 26.4 µA
      -
      -
-     - extracted, current
+     - CI run, extracted, current
+   * - The same at each corner's own supply and temperature
+     -
+     - 26.4 µA
+     - 18.5 µA
+     - 36.9 µA
+     - schematic run, current
    * - Line regulation, VDD 1.62 to 1.98 V, worst of codes 0, 8 and 15
      - ≤ 5 mV/V
-     - 2.22
-     - 1.66
-     - 2.87
-     - extracted, line
+     - 2.18
+     - 1.59
+     - 2.98
+     - CI run, extracted, line
 
 .. image:: plots/startup.png
    :alt: Start-up on a 10 µs ramp to 1.62 V, power-down at 300 µs and restart at 350 µs
 
-The start-up plot shows sample 1 of each corner: the supply ramps to 1.62 V
+The start-up plot shows sample 1 of each corner. The supply ramps to 1.62 V
 in 10 µs, PD is high from 300 to 350 µs, and the circuit restarts when PD
 falls. The power-down current is largest at the fast corner, at ff and
-85 C.
+85 C. The supply current includes PM4's half branch, the amplifier's pair at
+1 µA a side and the bias block's vbp line at three units, which came with
+the curvature correction (design notes, section "Curvature correction").
 
 Trim ladder and test pin
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -280,31 +356,33 @@ Trim ladder and test pin
      - slow
      - fast
      - Source
-   * - Smallest code step, at −40 and 85 C
+   * - Smallest code step, at −40 and 85 C, 30 samples
      - ≥ 4 mV
-     - 5.91 mV
-     - 5.81 mV
-     - 5.96 mV
-     - extracted, steps
-   * - Largest code step, at −40 and 85 C
+     - 5.87 mV
+     - 5.82 mV
+     - 5.88 mV
+     - CI run, extracted, steps
+   * - Largest code step, at −40 and 85 C, 30 samples
      - ≤ 12 mV
-     - 10.57 mV
-     - 10.77 mV
-     - 10.51 mV
-     - extracted, steps
-   * - Test pin against internal VREF, 10 pF behind 1 kΩ, 85 C
+     - 10.46 mV
+     - 10.54 mV
+     - 10.45 mV
+     - CI run, extracted, steps
+   * - Test pin against VREF with the mux open, 10 pF behind 1 kΩ, 85 C
      - ≤ 0.5 mV
      -
      -
-     - 0.000001 mV
-     - extracted, testpin
+     - 0.0077 mV
+     - CI run, extracted, testpin
 
-Steps are monotonic at every corner. They are 5.8 to 6.8 mV at −40 C and
-8.7 to 10.8 mV at 85 C, because the PTAT term grows with absolute
-temperature and the resistors' own coefficient adds to it.
+Steps are monotonic at every corner. They are 5.8 to 6.7 mV at −40 C and
+9.0 to 10.5 mV at 85 C, because the PTAT term grows with absolute
+temperature and the resistors' own coefficient adds to it. The testpin
+bench reads VREF with sel 00 and TEST with sel 01 at the same code, so the
+mux's own load on VREF counts.
 
-Loop, noise and output
-~~~~~~~~~~~~~~~~~~~~~~
+Loop and noise
+~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -317,70 +395,65 @@ Loop, noise and output
      - Source
    * - Phase margin of the core loop, broken at the amplifier output
      - ≥ 45°
-     - 81.2°
-     - 81.6°
-     - 80.7°
-     - extracted, loop
+     - 64.8° at 104 kHz
+     - 64.1° at 89 kHz
+     - 63.7° at 125 kHz
+     - CI run, extracted, loop
    * - Output noise, 0.1 to 10 Hz, .noise estimate
      - ≤ 20 µV rms (stretch)
-     - 60.1 µV rms, missed
+     - 65.0 µV rms, missed
      -
      -
-     - extracted, noise
+     - CI run, extracted, noise
    * - Output noise density at 1 Hz
      -
-     - 27.9 µV/√Hz
+     - 30.2 µV/√Hz
      -
      -
-     - extracted, noise
-   * - Output resistance of VREF at code 8
-     -
-     - 99.1 kΩ
-     - 109.2 kΩ
-     - 87.6 kΩ
-     - extracted, output (``signoff sim signoff/corbit.toml output --corner C``)
+     - CI run, extracted, noise
 
 .. list-table:: Noise contributors at tt, 0.1 to 10 Hz, referred to VREF
    :header-rows: 1
 
    * - Contributor
-     - Closed loop (noise bench, extracted)
-     - Model (block noise runs)
-   * - D0, D1 and D2, base-current flicker
-     - 53.3 µV
-     - 53.5 µV (D0, D1) and 4.6 µV (D2)
+     - Closed loop (CI run, extracted, noise)
+     - Model of the nominal die (yield run, extracted, model)
+   * - Diodes, base-current flicker
+     - 62.1 µV
+     - 61.4 µV (D0, D1 and D3) and 4.6 µV (D2)
    * - Amplifier input pair
-     - 15.0 µV
-     - 24.7 µV for the whole amplifier
-   * - Amplifier's other devices and PM3
-     - 19.3 µV
+     - 7.1 µV
+     - 12.8 µV for the whole amplifier
+   * - Amplifier's other devices, PM3 and PM4
+     - 10.8 µV
      -
    * - Mirrors PM0 to PM2
-     - 12.9 µV
-     - 11.0 µV (PM0, PM1) and 7.0 µV (PM2)
+     - 13.7 µV
+     - 11.7 µV (MOS at va and vb, PM0, PM1 and PM4 among them) and 7.0 µV (PM2)
    * - Resistors
      - 0.4 µV
-     - 0.4 µV (resistors) and 0.03 µV (switches)
+     - 0.4 µV (R1, Rp, Rs3 and Rc) and 0.1 µV (R2 and the ladder)
+   * - Other blocks
+     - 0.01 µV
+     - 0.01 µV (ladder and mux switches)
    * - Total
-     - 60.1 µV
-     - 60.5 µV
+     - 65.0 µV
+     - 64.3 µV
 
 .. image:: plots/noise_density.png
    :alt: Output noise density of VREF at tt
 
 The noise is flicker noise throughout the band. Contributors add as powers,
-so the diodes set the total.
+so the diodes set the total. The model's shares are read with the mirror
+gates held, at the amplifier's inputs (va and vb) or at VREF, and referred
+to VREF through the model's gains.
 
 Supply rejection and the fuse code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures of this section are not from the CI run. Each comes from one run
-of its bench, ``signoff sim signoff/corbit.toml BENCH --corner C`` with C = tt,
-slow and fast, in which the drawn corbit_core was simulated as Magic extracted
-it and the other blocks as schematics.
-
-The psrr bench puts a small signal on VDD and reads it at VREF, with code 8,
-the test mux open and VREF loaded by its 2 pF.
+The figures of this section are from the supply runs, which are not part of
+CI. The psrr bench puts a small signal on VDD and reads it at VREF, with
+code 8, the test mux open and VREF loaded by its 2 pF.
 
 .. list-table::
    :header-rows: 1
@@ -391,35 +464,37 @@ the test mux open and VREF loaded by its 2 pF.
      - fast
      - Source
    * - at 10 Hz
-     - 58.6 dB
-     - 54.3 dB
-     - 60.9 dB
-     - extracted, psrr
+     - 57.7 dB
+     - 53.8 dB
+     - 59.8 dB
+     - supply runs, extracted, psrr
    * - at 1 kHz
-     - 52.6 dB
-     - 50.3 dB
-     - 54.2 dB
-     - extracted, psrr
+     - 55.0 dB
+     - 52.2 dB
+     - 56.8 dB
+     - supply runs, extracted, psrr
    * - at 100 kHz
-     - 18.2 dB
-     - 18.1 dB
-     - 18.6 dB
-     - extracted, psrr
+     - 20.9 dB
+     - 20.4 dB
+     - 21.6 dB
+     - supply runs, extracted, psrr
    * - at 1 MHz
-     - 17.2 dB
-     - 17.2 dB
-     - 17.2 dB
-     - extracted, psrr
+     - 14.1 dB
+     - 15.2 dB
+     - 13.2 dB
+     - supply runs, extracted, psrr
 
-Above the loop's unity-gain frequency, about 65 kHz, the rejection flattens at
-17 to 18 dB, so supply noise in that range reaches VREF divided by only about 7.
+Above the loop's unity-gain frequency, 89 to 125 kHz, the rejection keeps
+falling, to 13 to 15 dB at 1 MHz, so supply noise in that range reaches
+VREF divided by only about 5.
 
 The fuse code is static in the application. It is blown once after trim and
 must not change while the part runs. The fuse_change bench shows why. It
 powers the whole IP up with TEN low and the fuse pins at code 7, and at 40 µs
 moves all four pins to code 8 at once, with 5 ns edges through 1 kΩ. VREF
-leaves its level by about 0.1 V before it settles at the new one. At tt the
-excursion is a dip below the new level, deepest 0.1 µs after the change.
+dips below its new level by up to 0.2 V before it settles. The dip is
+deepest 0.15 to 0.19 µs after the change at every corner, as read from a
+copy of each run's deck with a minimum and a maximum measurement added.
 
 .. list-table::
    :header-rows: 1
@@ -430,20 +505,20 @@ excursion is a dip below the new level, deepest 0.1 µs after the change.
      - fast
      - Source
    * - Settled step from code 7 to code 8
-     - 8.71 mV
-     - 6.76 mV
-     - 10.50 mV
-     - extracted, fuse_change
+     - 8.25 mV
+     - 6.37 mV
+     - 10.01 mV
+     - supply runs, extracted, fuse_change
    * - Largest excursion of VREF beyond its new level
-     - 99.1 mV
-     - 92.0 mV
-     - 95.0 mV
-     - extracted, fuse_change
+     - 174 mV
+     - 202 mV
+     - 162 mV
+     - supply runs, extracted, fuse_change
    * - Time from the change until VREF stays within 1 % of its new level
-     - 0.64 µs
-     - 0.69 µs
-     - 0.55 µs
-     - extracted, fuse_change
+     - 0.91 µs
+     - 1.07 µs
+     - 0.77 µs
+     - supply runs, extracted, fuse_change
 
 Model
 ~~~~~
@@ -468,8 +543,9 @@ the amplifier holds vb at va plus its offset, with these loads on its inputs.
 Rp takes a VBE-proportional share of D0's current, which puts the zero
 slope at 1.200 V. D3 runs on what Rs3 leaves of PM4's current, which is
 affine in T, so VBE3 − VBE0 carries a T ln T part, and Rc feeds it into vb as
-the curvature current Ic. On the nominal die at tt and 27 C, Rp takes
-0.82 µA, D3 carries 1.23 µA and Ic is −271 nA (it flows from vb into vd3).
+the curvature current Ic. On the nominal die at tt and 27 C (yield run,
+extracted), Rp takes 0.82 µA, D3 carries 1.23 µA and Ic is −271 nA (it flows
+from vb into vd3).
 
 Every parameter comes from block runs of the same die inside one command
 bench. The diodes are swept at forced currents and five temperatures, with
@@ -491,67 +567,66 @@ procedure picked on them.
      - Source
    * - Model against transistors, trimmed VREF at 27 C, 1.80 V, worst of 30 samples
      - ≤ 3 mV
-     - 0.099 mV
-     - 0.163 mV
-     - 0.105 mV
-     - model and schematic, model
+     - 0.113 mV
+     - 0.190 mV
+     - 0.080 mV
+     - CI run, model and extracted, model
    * - The same, median of 30 samples
      -
-     - 0.053 mV
-     - 0.118 mV
-     - 0.026 mV
-     - model and schematic, model
+     - 0.047 mV
+     - 0.122 mV
+     - 0.036 mV
+     - CI run, model and extracted, model
    * - The same on the nominal die
      -
-     - 0.053 mV
+     - 0.048 mV
      -
      -
-     - model and schematic, model
+     - yield run, model and extracted, model
    * - Fitted diode ratio exp(ΔVBE / VT), 30 samples
      - 7.7 to 8.8 (project's own)
-     - 8.20 to 8.31
-     - 8.20 to 8.30
-     - 8.20 to 8.32
-     - model, model
+     - 8.21 to 8.30
+     - 8.21 to 8.29
+     - 8.21 to 8.31
+     - CI run, model
    * - Curvature current Ic at 27 C, 30 samples
      -
-     - −275 to −267 nA
-     - −254 to −246 nA
-     - −308 to −298 nA
-     - model
+     - −277 to −267 nA
+     - −255 to −247 nA
+     - −309 to −298 nA
+     - CI run, model
    * - PTAT gain K, nominal die
      -
-     - 8.82
+     - 8.81
      -
      -
-     - model
+     - yield run, model
    * - Equivalent input offset, σ over 30 samples
      -
-     - 0.21 mV
-     - 0.21 mV
-     - 0.21 mV
-     - model
+     - 0.22 mV
+     - 0.23 mV
+     - 0.22 mV
+     - CI run, model
 
-These figures are from ``signoff sim signoff/corbit.toml model --corner C
---samples 30 --schematic`` at each corner and ``--samples 0`` at tt, run on
-2026-12-25 with the curvature-corrected core as a schematic, because its
-layout was not drawn yet. The model picked the transistors' code on all 90
-samples. With seven D1 (the planted fault, applied to a copy of the project)
-the same run at tt fitted a diode ratio of 7.16 to 7.25 on all 30 samples,
-outside the row's window, while the model still agreed within 0.16 mV.
+The model picked the transistors' code on 89 of the 90 samples. On the
+other (fast, sample 9) it picked code 8 where the transistors picked 7, and
+the agreement row is judged at the transistors' code. With seven D1 (the
+planted fault fault_circuit_model, applied to a copy of the project in the
+CI run) the fitted diode ratio read 7.17 to 7.25 on all 90 samples, outside
+the row's window, while the model still agreed within 0.25 mV.
 
 Trim headroom and TC spread
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make yield`` draws 10,000 dice at tt around the nominal die and trims
+The yield run draws 10,000 dice at tt around the nominal die and trims
 each with the production procedure on its model readings. The dice come
-from the joint covariance of eleven fitted parameters over the 30 samples of
-the model bench (VBE2, ΔVBE and VBE3, R2, the ladder unit, Rp, Rs3 and Rc
-against R1, PM2/PM1, PM4/PM1 and Vos), so that parameters which share a
-device keep their correlation. The resistor ratios all share R1, for
-example, and correlate by 0.4 to 0.8. We do not take the 30 samples' σ as
-exact. Every σ is raised to its 95 % one-sided upper confidence bound,
-s · √(29 / χ²₀.₀₅,₂₉), which is 1.28 times the sample's σ.
+from the joint covariance of eleven fitted parameters over the 30 samples
+of the model bench at tt (VBE2, ΔVBE and VBE3, R2, the ladder unit, Rp, Rs3
+and Rc against R1, PM2/PM1, PM4/PM1 and Vos), so that parameters which
+share a device keep their correlation. R2, the ladder unit, Rp and Rs3 all
+share R1, for example, and correlate by 0.4 to 0.7. We do not take the 30
+samples' σ as exact. Every σ is raised to its 95 % one-sided upper
+confidence bound, s · √(29 / χ²₀.₀₅,₂₉), which is 1.28 times the sample's σ.
 
 A die's trimmed error is capped at half a step at the trim point, so the
 ±10 mV row cannot show a loss of yield there. What can fail is the trim
@@ -559,40 +634,41 @@ range, so the headroom is given in σ at each end. At the low end code 15
 must still reach 1.200 V, and at the high end code 0 must. The TC tail is
 given against the specification's 150 ppm/C and the project's 40 ppm/C.
 
-.. list-table:: Trim headroom and TC spread, model, tt, 10,000 dice (seed 1)
+.. list-table:: Trim headroom and TC spread, yield run, model, tt, 10,000 dice (seed 1)
    :header-rows: 1
 
    * - Figure
      - Result
    * - Headroom of code 15 (VREF too low), model dice
-     - 15.4 σ
+     - 11.8 σ
    * - Headroom of code 0 (VREF too high), model dice
-     - 22.1 σ
-   * - The same from the 30 transistor searches, σ at its bound
-     - 15.1 σ and 21.7 σ
+     - 17.4 σ
+   * - The same from the 30 transistor searches of the CI run, σ at its bound
+     - 11.4 σ and 17.1 σ
    * - Dice refused by the procedure
      - 0
-   * - TC, median and worst
-     - 7.4 and 42.7 ppm/C
+   * - TC at 1.80 V, median and worst
+     - 8.0 and 40.4 ppm/C
    * - Dice over 150 ppm/C
      - 0 of 10,000
    * - Dice over 40 ppm/C
      - 1 of 10,000
    * - Untrimmed at code 8
-     - +0.42 mV mean, σ 3.23 mV
+     - −0.13 mV mean, σ 4.20 mV over the model dice
    * - Codes picked (code: dice)
-     - 7: 1115, 8: 7911, 9: 974
+     - 6: 14, 7: 1526, 8: 6583, 9: 1844, 10: 33
 
-These figures are from ``python3 model/yield_prediction.py`` on the
-schematic runs of the agreement rows above and on ``signoff sim
-signoff/corbit.toml trim --corner tt --samples 30 --schematic`` of the same
-day. The model has no supply term, so it judges each die at 1.80 V only,
-and it covers mismatch at tt and no process spread.
+The model has no supply term, so it judges each die at 1.80 V only, and it
+covers mismatch at tt and no process spread. Its tail of 1 in 10,000 over
+40 ppm/C at tt is in line with the transistors, whose worst of 30 at tt is
+35.0 ppm/C, but it says nothing of the slow corner, where the CI run missed
+the row.
 
 The same script prints the model's TC beside the trim bench's for every
-sample, both at the picked code and 1.80 V. At tt the model reads 0.2 to
-2.0 ppm/C from the transistors on every sample, above on some dice and
-below on others (the trim bench's TC over 30 samples is 3.4 to 22.1 ppm/C).
+sample of the CI run, both at the picked code and 1.80 V. The two differ by
+1.1 to 2.1 ppm/C at tt, above on some dice and below on others, and by at
+most 2.2 ppm/C over all 90 samples (the trim bench's TC at 1.80 V and tt
+spans 4.7 to 33.9 ppm/C).
 
 Logic
 ~~~~~
@@ -607,33 +683,35 @@ Logic
    * - Mismatches against the reference model, RTL and synthesised gates
      - 0
      - 0 (18,608 checks over 908 frames)
-     - Icarus, logic
+     - CI run, Icarus, logic
    * - Outputs unknown after reset
      - 0
      - 0 (384 checks)
-     - Icarus, logic
-   * - Worst setup slack, ss Liberty at −40 C and 1.60 V, 5 % derate, TCK 50 ns
+     - CI run, Icarus, logic
+   * - Worst setup slack, 5 % derate, TCK 50 ns, ss Liberty at −40 C and
+       1.60 V, and ff Liberty at −40 C and 1.95 V
      - ≥ 0 ns
-     - +13.89 ns
-     - OpenROAD, flow
-   * - Worst hold slack, ff Liberty at −40 C and 1.95 V, 5 % derate
+     - +13.89 ns at ss, +14.68 ns at ff
+     - CI run, OpenROAD, flow
+   * - Worst hold slack, 5 % derate, the same two Liberty corners
      - ≥ 0 ns
-     - +0.21 ns
-     - OpenROAD, flow
+     - +0.72 ns at ss, +0.21 ns at ff
+     - CI run, OpenROAD, flow
    * - Detailed-route violations
      - 0
      - 0
-     - OpenROAD, flow
+     - CI run, OpenROAD, flow
    * - Routed netlist in the logic bench and reset test
      - 0
      - 0 and 0
-     - Icarus, flow
+     - CI run, Icarus, flow
    * - Tester-port frames at transistor level, between frame ends
      - 0
      - 0 at tt, slow and fast
-     - kit-cell transistors, ctrl_frame
+     - CI run, kit-cell transistors, ctrl_frame
 
-The routed block holds 81 cells (16 flip-flops) on 57 by 57 µm.
+The setup and hold rows take the worse of the two corners. The routed block
+holds 81 cells (16 flip-flops) on 57 by 57 µm.
 
 Layout
 ~~~~~~
@@ -642,31 +720,41 @@ Layout
    :alt: Layout of corbit_core
    :width: 400
 
-The drawn core is 144.10 by 180.74 µm, 26,045 µm², with no Magic or KLayout
-DRC violation and an LVS match of 146 devices and 13 ports in netgen
-(``signoff run signoff/corbit_core.toml`` of the same CI run). The other
-blocks are not drawn yet.
+The drawn core is 153.42 by 259.14 µm, 39,758 µm² against the project's
+goal of 40,000 µm², with no Magic or KLayout DRC violation and an LVS match
+of 185 devices and 13 ports in netgen (``signoff run
+signoff/corbit_core.toml`` of the CI run). Magic extracts 6,249 fF of wiring
+capacitance, and the core's own loop row gives 64.8°, 64.1° and 63.7° at tt,
+slow and fast without mismatch. The other blocks are not drawn yet.
 
 Known limits
 ------------
 
-The stretch noise goal of 20 µV rms from 0.1 to 10 Hz is missed by three
-times. Most of the noise is the base-current flicker noise of the pnp_05v5
-diodes, which the 1:8 ratio and the branch currents of the plan fix, and
-which reaches VREF with the offset gain K + 1/ln 8, about 9.2.
+The project's 40 ppm/C on the trimmed TC of the worst of 30 dice is missed at
+slow in the CI run (41.9 ppm/C, 2 of 30 dice), as given under "Reference
+before and after trim". The specification's 150 ppm/C holds on every die.
+
+The stretch noise goal of 20 µV rms from 0.1 to 10 Hz is missed by more than
+three times. Most of the noise is the base-current flicker noise of the
+pnp_05v5 diodes, which the 1:8 ratio and the branch currents fix, and which
+reaches VREF with the offset gain K + 1/ln 8, about 9.3.
 
 The kit's pnp_05v5 model has no process corners, only mismatch. Every
 corner of this sheet therefore holds the same diode, and the spread of VBE
 from wafer to wafer is not covered by any row. The trim range leaves at
-least 45 mV of room on each side of the samples to absorb it.
+least 46 mV of room on each side of the samples to absorb it (CI run, code 0
+at most 1.144 V and code 15 at least 1.247 V).
 
-VREF is unbuffered, with an output resistance of about 100 kΩ (87.6 to
-109.2 kΩ over the corners). A load draws its current through that
-resistance: 1 GΩ of tester input costs about 0.1 mV, but a 10 MΩ meter on
-VREF would read about 12 mV low. The test pin has the same source, so the
-production tester must read TEST with an input resistance of 1 GΩ or more.
-Any resistive load on VREF in the application needs a buffer, which is
-later work.
+VREF is unbuffered. Its source resistance is that of the output branch,
+R2, the ladder and its switches (96.9 kΩ at code 8 on the nominal die at tt,
+from the model bench's fit in the yield run) in series with D2 (about 5 kΩ
+at 4.9 µA), so about 100 kΩ. This is an estimate from the fitted resistors,
+since no output-resistance run was made on this core. A load draws its
+current through that resistance. 1 GΩ of tester input costs about 0.1 mV,
+but a 10 MΩ meter on VREF would read about 12 mV low. The test pin has the
+same source, so the production tester must read TEST with an input
+resistance of 1 GΩ or more. Any resistive load on VREF in the application
+needs a buffer, which is later work.
 
 Only corbit_core is drawn. The bias, start-up, trim ladder, test mux and
 the logic are simulated as schematics (the logic as kit-cell transistors),
