@@ -614,6 +614,18 @@ Line regulation and TC
    signoff/corbit.toml loop --corner tt,slow,fast --schematic -j 2`` gives
    64.4, 63.7 and 63.3 degrees of phase margin with either set of gates.
 
+Fuse code changed while running
+   With the wider pfets, VREF dips further when the fuse code steps from 7 to
+   8 while the part runs. ``signoff sim signoff/corbit.toml fuse_change
+   --corner C`` on the extracted core read 99, 92 and 95 mV beyond the new
+   level at tt, slow and fast with the first gates (before the curvature
+   correction), and reads 174, 202 and 162 mV now, back within 1 % in 0.91,
+   1.07 and 0.77 µs. The wider gates most likely couple more charge into the
+   ladder's nodes as they switch, but we did not separate that from the core's
+   own change. The fuse code is static in the application, so the gates were
+   left as sized, and the datasheet states the figure. A break-before-make
+   drive of the gates would lower it.
+
 Drawn core
 ----------
 
