@@ -614,6 +614,12 @@ Line regulation and TC
    signoff/corbit.toml loop --corner tt,slow,fast --schematic -j 2`` gives
    64.4, 63.7 and 63.3 degrees of phase margin with either set of gates.
 
+Test pin row read as not measured
+   With TEST read in its own frame against VREF with the mux open, the
+   test_pin figure at fast is 0.0075 to 0.0077 mV against 0.5 mV, and signoff
+   took it for a figure printed without its unit prefix and reported the row
+   as not measured. ``error_mv`` is now in the testpin bench's ``as_printed``.
+
 Fuse code changed while running
    With the wider pfets, VREF dips further when the fuse code steps from 7 to
    8 while the part runs. ``signoff sim signoff/corbit.toml fuse_change
@@ -848,6 +854,28 @@ Diode ratio of the kit's PNP
    about 7 mV of VREF, four times the 1.8 mV that the design review expected,
    so a model that assumed VT ln 8 would miss the 3 mV agreement row by
    itself.
+
+Curvature branches in the model's block runs
+   The model now solves the loop with Rp, D3, Rs3 and Rc, each fitted from
+   block runs of the same die. Three failures were met on the way. Cancelling
+   the shunts in the diode sweep with the resistor values named in the netlist
+   left a net negative conductance on vd3, because the simulated resistors sit
+   about 6 % above the named ones, and the sweep settled at −0.66 V. Each
+   cancelling conductance is now 95 % of the die's own resistor measured at
+   27 C. VREF was still forced during the diode sweep, so current flowed
+   through R2 into D2 and the model was 18 mV off, so that forcer is released
+   before the sweep. In the yield run a temperature that had settled stopped
+   the iteration for the others, and a settled temperature now stays put
+   while the rest converge.
+
+Node forced by the model bench missing from the extracted core
+   On the extracted core every model run stopped with "the decks drew
+   different dice": the test pin read 1.1979 V in the search and 1.1351 V in a
+   block deck at code 8. vd3 was not labelled in the layout, so the extracted
+   netlist named it a_…, and the bench's forcers on ``xcore.vd3`` landed on a
+   node of their own. vd3 is now a probe label like va, vb and vd1, and
+   ``signoff sim signoff/corbit.toml model --corner tt,slow,fast`` gives an
+   agreement of 0.19 mV at most over 90 samples.
 
 Reset of the tester port in RTL and in gates
    A bit counter left out of the clear passes the reset test on the RTL with

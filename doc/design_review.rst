@@ -268,8 +268,8 @@ came with the curvature correction.
      - medium
      - The testpin bench takes VREF with sel 00 and TEST with sel 01 at the
        same code.
-     - test_pin row (0.0075 mV at fast, extracted), testpin tests with a
-       known difference and swapped frames
+     - test_pin row (0.0077 mV at fast, extracted, in the CI run of commit
+       ce1912d), testpin tests with a known difference and swapped frames
    * - 19
      - PM1 took the places of the common centroid less often than PM0 and
        PM2, so a parabolic gradient moved it against them.
@@ -365,7 +365,9 @@ Review of the plan beyond the specification
      - tc_corrected (missed, on the pending list with its analysis in the
        design notes: the kit's PNP XTI mismatch and the mirrors' threshold
        mismatch spread the dice wider than the budget assumed), the nominal
-       die at 3.5 to 11.8 ppm/C over the three corners (3.5 to 4.6 at tt)
+       die at 3.5 to 11.8 ppm/C over the three corners (3.5 to 4.6 at tt,
+       ``signoff sim signoff/corbit.toml trim --corner C --samples 0``,
+       extracted)
    * - 33
      - At sf, 85 C, 1.62 V with resistors low, the largest trim step reached
        11.97 mV against 12, because the bypass pfets' Ron was 0.18 to 0.21 of
