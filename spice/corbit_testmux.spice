@@ -1,6 +1,6 @@
-* corbit_testmux: transmission-gate mux of vref and vbe onto the test pin
+* corbit_testmux: transmission-gate mux of vref, vbe and vrefbuf onto the test pin
 
-.subckt corbit_testmux VDD VSS vref vbe sel_vref sel_vbe test
+.subckt corbit_testmux VDD VSS vref vbe vrefbuf sel_vref sel_vbe sel_buf test
 
 * Wells
 * Both legs keep their wells on the rails. A well tied to its own input would be
@@ -22,6 +22,11 @@ xpr test vref_on_b vref VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 
 xnb test vbe_on vbe VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 xpb test vbe_on_b vbe VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
+* vrefbuf leg
+* The same switch as the vref leg, because vrefbuf sits at the same level.
+xnf test vrefbuf_on vrefbuf VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpf test vrefbuf_on_b vrefbuf VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+
 * Select drivers
 * The first inverter drives the pfet gate, the second the nfet gate.
 xsa_vref vref_on_b sel_vref VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -34,16 +39,25 @@ xsb_vbe vbe_on_b sel_vbe VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29
 xsc_vbe vbe_on vbe_on_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsd_vbe vbe_on vbe_on_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+xsa_buf vrefbuf_on_b sel_buf VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsb_buf vrefbuf_on_b sel_buf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc_buf vrefbuf_on vrefbuf_on_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsd_buf vrefbuf_on vrefbuf_on_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Wire loads
 cw_VDD VDD VSS 10f $ 100 um of supply rail
 cw_vref vref VSS 5f $ 50 um from the core
 cw_vbe vbe VSS 5f $ 50 um from the ladder
 cw_sel_vref sel_vref VSS 8f $ 80 um from the logic
 cw_sel_vbe sel_vbe VSS 8f $ 80 um from the logic
+cw_vrefbuf vrefbuf VSS 5f $ 50 um from the buffer
+cw_sel_buf sel_buf VSS 8f $ 80 um from the logic
 cw_test test VSS 20f $ 200 um to the pad
 cw_vref_on vref_on VSS 2f $ 20 um
 cw_vref_on_b vref_on_b VSS 3f $ 30 um
 cw_vbe_on vbe_on VSS 3f $ 30 um
 cw_vbe_on_b vbe_on_b VSS 3f $ 30 um
+cw_vrefbuf_on vrefbuf_on VSS 2f $ 20 um
+cw_vrefbuf_on_b vrefbuf_on_b VSS 3f $ 30 um
 
 .ends corbit_testmux
