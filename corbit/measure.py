@@ -62,12 +62,34 @@ def window_mean(time, values, start, stop):
     return float(np.mean(np.interp(grid, time, values)))
 
 
+def window_samples(time, values, start, stop):
+    """Samples of a waveform from start to stop, refusing a window that holds fewer than two."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"the window {start:g} to {stop:g} s holds "
+                           f"{np.count_nonzero(inside)} samples, fewer than two")
+    return values[inside]
+
+
+def sampled_mean(time, values, start, stop):
+    """Time-weighted mean over a window that holds two or more samples of the run."""
+    window_samples(time, values, start, stop)
+    return window_mean(time, values, start, stop)
+
+
 def settle_time(time, values, final, band, start=0.0, stop=None):
     """Time after start at which the waveform last enters final +- band * |final|.
 
     Raises when the waveform is outside the band at the end of the window,
     because it then never settled within the run.
     """
+    return settle_within(time, values, final, band * abs(final), start, stop)
+
+
+def settle_within(time, values, final, tolerance, start=0.0, stop=None):
+    """Time after start at which the waveform last enters final +- tolerance (volts)."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     stop = time[-1] if stop is None else stop
@@ -75,7 +97,7 @@ def settle_time(time, values, final, band, start=0.0, stop=None):
     if np.count_nonzero(inside) < 2:
         raise MeasureError(f"no samples between {start:g} and {stop:g} s")
     window_time = time[inside]
-    error = np.abs(values[inside] - final) - band * abs(final)
+    error = np.abs(values[inside] - final) - tolerance
     if error[-1] > 0:
         raise MeasureError(f"the waveform is still outside the band at {stop:g} s")
     outside = np.flatnonzero(error > 0)
@@ -158,3 +180,58 @@ def phase_margin(frequency, loop):
     crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
     margin = 180.0 + math.degrees(crossing_phase)
     return float(margin), float(ugf), float(20 * math.log10(magnitude[0]))
+
+
+def edges(time, values, level):
+    """Rising and falling crossings of a level, in seconds, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    above = values >= level
+    change = np.flatnonzero(above[1:] != above[:-1])
+    slope = (time[change + 1] - time[change]) / (values[change + 1] - values[change])
+    crossing = time[change] + (level - values[change]) * slope
+    rising = above[change + 1]
+    return crossing[rising], crossing[~rising]
+
+
+def value_at_log_frequency(frequency, values, at):
+    """A real quantity read at one frequency by interpolation in log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values)
+    if np.iscomplexobj(values):
+        raise MeasureError("a complex vector where a real one (such as a gain in dB) was expected")
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("the frequency axis must be positive and rise")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"the axis covers {frequency[0]:g} to {frequency[-1]:g} Hz "
+                           f"and does not reach {at:g} Hz")
+    return float(np.interp(math.log10(at), np.log10(frequency), values))
+
+
+def band_limited(frequency, density, low, high):
+    """A noise density cut to low and high Hz, with both ends read in log-log.
+
+    The axis must span the band. Small rounding of ngspice's end points
+    (1 part in 1e6) is taken as reaching them.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.abs(np.asarray(density))
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("the noise spectrum needs a positive, rising frequency axis")
+    if density.shape != frequency.shape:
+        raise MeasureError(f"the noise density has {density.size} points for "
+                           f"{frequency.size} frequencies")
+    if frequency[0] > low * (1 + 1e-6) or frequency[-1] < high * (1 - 1e-6):
+        raise MeasureError(f"the spectrum covers {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                           f"not {low:g} to {high:g} Hz")
+    low, high = max(low, frequency[0]), min(high, frequency[-1])
+    inside = (frequency > low) & (frequency < high)
+    log_frequency = np.log10(frequency)
+    log_density = np.log10(np.maximum(density, 1e-300))
+
+    def at(point):
+        return 10 ** np.interp(math.log10(point), log_frequency, log_density)
+
+    axis = np.concatenate([[low], frequency[inside], [high]])
+    values = np.concatenate([[at(low)], density[inside], [at(high)]])
+    return axis, values

@@ -6,9 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from corbit.measure import (MeasureError, box_tc_ppm, code_steps_mv, column,
-                            line_regulation_mv_per_v, phase_margin, read_wrdata,
-                            settle_time, tian_loop_gain, window_mean)
+from corbit.measure import (MeasureError, band_limited, box_tc_ppm, code_steps_mv, column,
+                            edges, line_regulation_mv_per_v, phase_margin, read_wrdata,
+                            sampled_mean, settle_time, settle_within, tian_loop_gain,
+                            value_at_log_frequency, window_mean, window_samples)
 
 CASES = Path(__file__).parent / "cases" / "measure"
 
@@ -20,6 +21,16 @@ def test_read_real_and_complex_tables():
     ac = read_wrdata(CASES / "ac_ok.txt")
     assert ac["v(a)"][1] == pytest.approx(0.9 - 0.2j)
     assert ac["i(vi)"][0] == pytest.approx(0.002 + 0.003j)
+
+
+def test_read_dc_and_noise_tables():
+    # a dc sweep of a current source names its scale i-sweep, and the noise spectrum is real
+    dc = read_wrdata(CASES / "dc_ok.txt")
+    assert list(dc) == ["i-sweep", "v(vref)", "v(vrefbuf)"]
+    assert dc["i-sweep"][1] == pytest.approx(5e-6)
+    noise = read_wrdata(CASES / "noise_ok.txt")
+    assert list(noise) == ["frequency", "onoise_spectrum"]
+    assert not np.iscomplexobj(noise["onoise_spectrum"])
 
 
 @pytest.mark.parametrize("name", ["garbled.txt", "ragged.txt", "not_finite.txt", "absent.txt"])
@@ -151,3 +162,77 @@ def test_tian_probe_on_a_loaded_loop():
     loop = tian_loop_gain(v_b1, i_1, v_b2, i_2)
     assert loop == pytest.approx(gm / (1 / load + 1 / r_in), rel=1e-9)
     assert abs(loop[0]) == pytest.approx(500, rel=1e-4)
+
+
+
+# Windows, edges and bands
+
+def test_window_of_one_sample_is_refused():
+    time = np.array([0.0, 1e-6, 3e-6, 4e-6])
+    volts = np.array([1.0, 2.0, 4.0, 5.0])
+    assert list(window_samples(time, volts, 0.5e-6, 3.5e-6)) == [2.0, 4.0]
+    assert sampled_mean(time, volts, 1e-6, 3e-6) == pytest.approx(3.0)
+    with pytest.raises(MeasureError, match="1 samples, fewer than two"):
+        sampled_mean(time, volts, 1.5e-6, 3.5e-6)
+    assert window_mean(time, volts, 1.5e-6, 3.5e-6) == pytest.approx(3.5)
+
+
+def test_settle_within_an_absolute_band():
+    time = np.linspace(0, 10e-6, 10001)
+    tau = 1e-6
+    falling = 1.2 - 3e-3 * np.exp(-time / tau)
+    # 3 mV to 0.3 mV takes tau ln 10, on either side of the final value
+    assert settle_within(time, falling, 1.2, 0.3e-3) == pytest.approx(tau * math.log(10), rel=1e-3)
+    rising = 1.2 + 3e-3 * np.exp(-time / tau)
+    assert settle_within(time, rising, 1.2, 0.3e-3, start=1e-6) == pytest.approx(
+        tau * math.log(10) - 1e-6, rel=1e-3)
+    with pytest.raises(MeasureError, match="still outside"):
+        settle_within(time, falling, 1.2, 1e-9)
+
+
+def test_edges_of_a_pulse_train():
+    time = np.linspace(0, 10e-6, 1001)
+    # 1 V pulses from 2 to 3 us and 6 to 7 us, with 100 ns ramps
+    pulse = np.interp(time, [0, 2e-6, 2.1e-6, 3e-6, 3.1e-6, 6e-6, 6.1e-6, 7e-6, 7.1e-6, 10e-6],
+                      [0, 0, 1, 1, 0, 0, 1, 1, 0, 0])
+    rising, falling = edges(time, pulse, 0.5)
+    assert rising == pytest.approx([2.05e-6, 6.05e-6], abs=1e-12)
+    assert falling == pytest.approx([3.05e-6, 7.05e-6], abs=1e-12)
+    rising, falling = edges(time, pulse, 0.25)
+    assert rising == pytest.approx([2.025e-6, 6.025e-6], abs=1e-12)
+    assert falling == pytest.approx([3.075e-6, 7.075e-6], abs=1e-12)
+    rising, falling = edges(time, 1 - pulse, 0.5)
+    assert rising == pytest.approx([3.05e-6, 7.05e-6], abs=1e-12)
+
+
+def test_value_at_log_frequency():
+    frequency = np.array([100.0, 10e3])
+    gain = np.array([-60.0, -20.0])
+    # halfway in log frequency, far from halfway in frequency
+    assert value_at_log_frequency(frequency, gain, 1e3) == pytest.approx(-40.0)
+    assert value_at_log_frequency(frequency, gain, 100.0) == pytest.approx(-60.0)
+    with pytest.raises(MeasureError, match="does not reach 100000 Hz"):
+        value_at_log_frequency(frequency, gain, 100e3)
+    with pytest.raises(MeasureError, match="does not reach 10 Hz"):
+        value_at_log_frequency(frequency, gain, 10.0)
+    with pytest.raises(MeasureError, match="complex"):
+        value_at_log_frequency(frequency, gain + 1j, 1e3)
+    with pytest.raises(MeasureError, match="rise"):
+        value_at_log_frequency(frequency[::-1], gain, 1e3)
+
+
+def test_band_limited_density():
+    frequency = np.logspace(0, 7, 15)
+    # 1 / root f: log-log interpolation is exact at the band's ends
+    density = 1e-6 / np.sqrt(frequency)
+    axis, values = band_limited(frequency, density, 10.0, 1e6)
+    assert axis[0] == pytest.approx(10.0) and axis[-1] == pytest.approx(1e6)
+    assert np.all((axis >= 10.0) & (axis <= 1e6))
+    assert values == pytest.approx(1e-6 / np.sqrt(axis), rel=1e-9)
+    axis, values = band_limited(frequency, density, 3.0, 3e5)
+    assert values[0] == pytest.approx(1e-6 / math.sqrt(3.0), rel=1e-9)
+    assert values[-1] == pytest.approx(1e-6 / math.sqrt(3e5), rel=1e-9)
+    with pytest.raises(MeasureError, match=r"not 0.1 to 1e\+06 Hz"):
+        band_limited(frequency, density, 0.1, 1e6)
+    with pytest.raises(MeasureError, match=r"not 10 to 1e\+08 Hz"):
+        band_limited(frequency, density, 10.0, 1e8)
