@@ -8,9 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-from corbit.measure import (MeasureError, box_tc_ppm, code_steps_mv, column,
-                            line_regulation_mv_per_v, phase_margin, read_wrdata,
-                            settle_time, tian_loop_gain, window_mean)
+from corbit.measure import (MeasureError, band_limited, box_tc_ppm, code_steps_mv, column,
+                            edges, line_regulation_mv_per_v, phase_margin, read_wrdata,
+                            sampled_mean, settle_time, settle_within, tian_loop_gain,
+                            value_at_log_frequency, window_mean, window_samples)
 from corbit.regulation import REGULATING_V
 
 R1_UNITS = 13
@@ -23,6 +24,14 @@ def regulating(volts, where):
     if np.any(volts < low) or np.any(volts > high):
         raise MeasureError(f"VREF of {volts.min():.4f} to {volts.max():.4f} V in {where} "
                            f"is outside {low} to {high} V, so the core is not regulating")
+
+
+def driving(volts, where):
+    """Refuse a VREFBUF outside the window in which VREF regulates (a buffer that is off or stuck)."""
+    low, high = REGULATING_V
+    if not low <= volts <= high:
+        raise MeasureError(f"VREFBUF of {volts:.4f} V in {where} is outside {low} to {high} V, "
+                           f"so the buffer is not driving")
 
 
 def steps(folder):
@@ -207,6 +216,14 @@ def startup(folder):
         ("restart_settle_us", settle_time(time, vref, final, SETTLE_BAND, 350e-6) * 1e6),
         ("min_branch_ua", smaller_branch(490e-6, 500e-6)),
     ]
+
+    vrefbuf = column(table, "v(vrefbuf)")
+    buffer_final = window_mean(time, vrefbuf, 290e-6, 300e-6)
+    driving(buffer_final, "the settled start-up run")
+    figures += [
+        ("buffer_settle_us", settle_time(time, vrefbuf, buffer_final, SETTLE_BAND, 0.0, 300e-6) * 1e6),
+        ("buffer_restart_us", settle_time(time, vrefbuf, buffer_final, SETTLE_BAND, 350e-6) * 1e6),
+    ]
     return figures
 
 
@@ -271,8 +288,159 @@ def testpin(folder):
     return {"error_mv": abs(test - vref) * 1e3}
 
 
+# Buffered output
+
+LOAD_SWEEP_A = 100e-6
+ZERO_LOAD_A = 1e-12
+
+
+def buffer_dc(folder):
+    table = read_wrdata(folder / "buffer_dc.txt")
+    load = column(table, "i-sweep")
+    vref = column(table, "v(vref)")
+    vrefbuf = column(table, "v(vrefbuf)")
+    regulating(vref, "the load sweep")
+
+    unloaded = np.flatnonzero(np.abs(load) < ZERO_LOAD_A)
+    if unloaded.size != 1:
+        raise MeasureError(f"the load sweep holds {unloaded.size} points at 0 A, not one")
+    if load.max() < LOAD_SWEEP_A * (1 - 1e-6):
+        raise MeasureError(f"the load sweep stops at {load.max() * 1e6:.4g} uA, short of 100 uA")
+    zero = unloaded[0]
+    return {"offset_mv": (vrefbuf[zero] - vref[zero]) * 1e3,
+            "load_mv": float(np.max(np.abs(vrefbuf - vrefbuf[zero]))) * 1e3}
+
+
+SAMPLING_CLOSINGS = 20
+UNLOADED_WINDOW = (4e-6, 5e-6)
+SAMPLE_BAND_V = 0.3e-3
+
+
+def buffer_sampling(folder):
+    table = read_wrdata(folder / "buffer_sampling.txt")
+    time = column(table, "time")
+    vrefbuf = column(table, "v(vrefbuf)")
+    switch = column(table, "v(sw)")
+    regulating(column(table, "v(vref)"), "the sampling run")
+
+    if switch.max() <= 0:
+        raise MeasureError("the switch control never goes high")
+    closings, openings = edges(time, switch, switch.max() / 2)
+    if closings.size < SAMPLING_CLOSINGS:
+        raise MeasureError(f"the switch closed {closings.size} times, "
+                           f"fewer than {SAMPLING_CLOSINGS}")
+    # The first closing is due at the end of the unloaded window, so a crossing read up to
+    # 1 ns early (rounding of the interpolated edge) still counts as after it.
+    if closings[0] < UNLOADED_WINDOW[1] - 1e-9:
+        raise MeasureError(f"the switch first closes at {closings[0] * 1e6:.4g} us, "
+                           f"inside the unloaded window")
+    if openings.size != closings.size or np.any(openings < closings):
+        raise MeasureError("the switch does not open after each closing")
+
+    unloaded = sampled_mean(time, vrefbuf, *UNLOADED_WINDOW)
+    driving(unloaded, "the unloaded window")
+
+    # the last sample before each closing, so no part of the kick is read
+    before = np.searchsorted(time, closings[1:], side="left") - 1
+    recover = settle_within(time, vrefbuf, unloaded, SAMPLE_BAND_V, openings[-1])
+    return {"unloaded_v": unloaded,
+            "recover_ns": recover * 1e9,
+            "error_before_next_mv": float(np.max(np.abs(vrefbuf[before] - unloaded))) * 1e3,
+            "droop_mv": (unloaded - float(vrefbuf.min())) * 1e3}
+
+
+LOOP_CAPACITORS = ("5p", "20p")
+LOOP_LOADS = ("0u", "100u")
+
+
+def buffer_loop_margin(folder, capacitor, load):
+    stem = f"buffer_loop_{capacitor}_{load}"
+    voltage = read_wrdata(folder / f"{stem}_voltage.txt")
+    current = read_wrdata(folder / f"{stem}_current.txt")
+    frequency = column(voltage, "frequency").real
+    if not np.allclose(frequency, column(current, "frequency").real):
+        raise MeasureError(f"the two probe runs of {stem} have different frequency axes")
+    gain = tian_loop_gain(column(voltage, "v(vrefbuf)"), column(voltage, "i(vprobe)"),
+                          column(current, "v(vrefbuf)"), column(current, "i(vprobe)"))
+    margin, ugf, _ = phase_margin(frequency, gain)
+    return margin, ugf
+
+
+def buffer_loop(folder):
+    point = read_wrdata(folder / "buffer_loop_op.txt")
+    regulating(column(point, "v(vref)"), "the buffer loop's operating point")
+    driving(float(column(point, "v(vrefbuf)")[0]), "the buffer loop's operating point")
+    margins, ugfs = [], []
+    for capacitor in LOOP_CAPACITORS:
+        margin, ugf = min(buffer_loop_margin(folder, capacitor, load) for load in LOOP_LOADS)
+        margins.append((f"phase_margin_{capacitor}f_deg", margin))
+        ugfs.append((f"ugf_{capacitor}f_khz", ugf / 1e3))
+    return margins + ugfs
+
+
+OFF_WINDOW = (15e-6, 20e-6)
+ON_WINDOW = (48e-6, 50e-6)
+
+
+def buffer_enable(folder):
+    table = read_wrdata(folder / "buffer_enable.txt")
+    time = column(table, "time")
+    bufen = column(table, "v(bufen)")
+    vrefbuf = column(table, "v(vrefbuf)")
+    supply = column(table, "i(vddbuf)")
+    regulating(column(table, "v(vref)"), "the enable run")
+
+    if bufen.max() <= 0:
+        raise MeasureError("BUFEN never goes high")
+    rising, falling = edges(time, bufen, bufen.max() / 2)
+    if rising.size != 1 or falling.size != 0:
+        raise MeasureError(f"BUFEN rises {rising.size} times and falls {falling.size} times, "
+                           f"where it must rise once and stay high")
+    enable = rising[0]
+    if not OFF_WINDOW[1] <= enable <= ON_WINDOW[0]:
+        raise MeasureError(f"BUFEN rises at {enable * 1e6:.4g} us, not between the off "
+                           f"and on windows")
+
+    final = sampled_mean(time, vrefbuf, *ON_WINDOW)
+    driving(final, "the enabled window")
+    return {"enable_settle_us": settle_within(time, vrefbuf, final, SAMPLE_BAND_V, enable) * 1e6,
+            "off_current_na": -sampled_mean(time, supply, *OFF_WINDOW) * 1e9,
+            "on_current_ua": -sampled_mean(time, supply, *ON_WINDOW) * 1e6,
+            "off_vrefbuf_mv": float(window_samples(time, vrefbuf, *OFF_WINDOW).max()) * 1e3}
+
+
+def buffer_psrr(folder):
+    table = read_wrdata(folder / "buffer_psrr.txt")
+    frequency = column(table, "frequency").real
+    figures = []
+    for at, label in ((1e3, "1khz"), (100e3, "100khz")):
+        vref = -value_at_log_frequency(frequency, column(table, "vref_db"), at)
+        vrefbuf = -value_at_log_frequency(frequency, column(table, "vrefbuf_db"), at)
+        figures += [(f"psrr_vref_{label}_db", vref), (f"psrr_vrefbuf_{label}_db", vrefbuf),
+                    (f"psrr_delta_{label}_db", vrefbuf - vref)]
+    return figures
+
+
+NOISE_BAND = (10.0, 1e6)
+
+
+def buffer_noise(folder):
+    totals = {}
+    for node in ("vref", "vrefbuf"):
+        table = read_wrdata(folder / f"buffer_noise_{node}.txt")
+        axis, density = band_limited(column(table, "frequency").real,
+                                     column(table, "onoise_spectrum"), *NOISE_BAND)
+        totals[node] = integrated_rms(axis, density)
+    if totals["vref"] <= 0:
+        raise MeasureError("VREF shows no noise, so no ratio can be taken")
+    return {"vref_uv_rms": totals["vref"] * 1e6, "vrefbuf_uv_rms": totals["vrefbuf"] * 1e6,
+            "noise_ratio": totals["vrefbuf"] / totals["vref"]}
+
+
 BENCHES = {"steps": steps, "line": line, "loop": loop, "noise": noise,
-           "startup": startup, "held_bias": held_bias, "current": current, "testpin": testpin}
+           "startup": startup, "held_bias": held_bias, "current": current, "testpin": testpin,
+           "buffer_dc": buffer_dc, "buffer_sampling": buffer_sampling, "buffer_loop": buffer_loop,
+           "buffer_enable": buffer_enable, "buffer_psrr": buffer_psrr, "buffer_noise": buffer_noise}
 
 
 def main(argv=None):

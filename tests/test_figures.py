@@ -1,6 +1,7 @@
 """Tests of the bench figures taken from wrdata tables with known answers."""
 
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -27,31 +28,35 @@ def two_pole_loop(frequency):
     return 1000 / ((1 + s / POLE_LOW) * (1 + s / POLE_HIGH))
 
 
-def write_loop(folder, gain_of, current_axis_scale=1.0):
-    folder.mkdir(parents=True, exist_ok=True)
-    frequency = np.logspace(-1, 8, 181)
-    gain = gain_of(frequency)
-
-    # The amplifier pulls g v(pgate) out of amp_out, so the loop gain is g over both loads.
+def write_probe_runs(folder, stem, node, gain, frequency, current_axis_scale=1.0):
+    # The amplifier pulls g v(input) out of its output, so the loop gain is g over both loads.
     omega = 2 * np.pi * frequency
     y_out = 1 / 200e3 + 1j * omega * 2e-12
     y_gate = 1 / 50e3 + 1j * omega * 0.5e-12
     pull = gain * (y_out + y_gate)
     total = y_out + y_gate + pull
 
-    # 1 V in vprobe from amp_out to pgate
+    # 1 V in vprobe from the output to the input
     v_voltage = (pull + y_gate) / total
     i_voltage = y_gate * (v_voltage - 1)
 
-    # 1 A into amp_out
+    # 1 A into the output
     v_current = 1 / total
     i_current = y_gate * v_current
 
-    names = ["frequency", "v(amp_out)", "v(amp_out)", "i(vprobe)", "i(vprobe)"]
+    names = ["frequency", node, node, "i(vprobe)", "i(vprobe)"]
     current_axis = frequency * current_axis_scale
-    for name, axis, v, i in (("loop_voltage.txt", frequency, v_voltage, i_voltage),
-                             ("loop_current.txt", current_axis, v_current, i_current)):
-        write_table(folder / name, names, np.column_stack([axis, v.real, v.imag, i.real, i.imag]))
+    for run, axis, v, i in (("voltage", frequency, v_voltage, i_voltage),
+                            ("current", current_axis, v_current, i_current)):
+        write_table(folder / f"{stem}_{run}.txt", names,
+                    np.column_stack([axis, v.real, v.imag, i.real, i.imag]))
+
+
+def write_loop(folder, gain_of, current_axis_scale=1.0):
+    folder.mkdir(parents=True, exist_ok=True)
+    frequency = np.logspace(-1, 8, 181)
+    write_probe_runs(folder, "loop", "v(amp_out)", gain_of(frequency), frequency,
+                     current_axis_scale)
     write_table(folder / "loop_op.txt", ["vdd", "v(vref)"], [[1.8, 1.2]])
     return folder
 
@@ -60,6 +65,8 @@ def make_case(tmp_path, bench, case):
     folder = tmp_path / case
     if bench == "loop":
         return write_loop(folder, two_pole_loop)
+    if bench == "buffer_loop":
+        return write_buffer_loop(folder, BUFFER_POLES)
     shutil.copytree(CASES / bench / case, folder)
     return folder
 
@@ -71,9 +78,9 @@ def set_vector(path, name, values):
 
 
 def drop_vector(path, name):
-    table = read_wrdata(path)
-    del table[name]
-    write_table(path, list(table), np.column_stack(list(table.values())))
+    rows = [line.split() for line in path.read_text().splitlines()]
+    keep = [index for index, word in enumerate(rows[0]) if word != name]
+    path.write_text("".join(" ".join(row[index] for index in keep) + "\n" for row in rows))
 
 
 def drop_last_rows(path, count):
@@ -154,9 +161,10 @@ def test_startup_and_restart():
     # The bias branch is the smaller one before the power-down, the core branch after it.
     result = figures.startup(CASES / "startup" / "restart")
     assert [name for name, _ in result] == ["settle_us", "min_branch_ua", "pd_idd_ua",
-                                             "pd_vref_mv", "restart_settle_us", "min_branch_ua"]
-    assert [value for _, value in result] == pytest.approx([46.0, 4.0, 0.3, 5.0, 23.8, 3.0],
-                                                            rel=1e-6)
+                                             "pd_vref_mv", "restart_settle_us", "min_branch_ua",
+                                             "buffer_settle_us", "buffer_restart_us"]
+    assert [value for _, value in result] == pytest.approx(
+        [46.0, 4.0, 0.3, 5.0, 23.8, 3.0, 40.0, 24.4], rel=1e-6)
 
 
 def test_startup_without_a_vector_is_refused(tmp_path):
@@ -219,56 +227,6 @@ def test_testpin_run_cut_short_is_refused(tmp_path):
     drop_last_rows(folder / "testpin.txt", 2)
     with pytest.raises(MeasureError, match="outside the run"):
         figures.testpin(folder)
-
-
-# Refused inputs of every bench
-
-FILE_CASES = [
-    ("steps", "late_wide", "steps.txt"),
-    ("line", "three_codes", "line_code15.txt"),
-    ("loop", "two_poles", "loop_current.txt"),
-    ("startup", "restart", "startup.txt"),
-    ("current", "settled", "current.txt"),
-    ("testpin", "two_frames", "testpin.txt"),
-]
-
-DEAD_CORES = [
-    ("steps", "late_wide", "steps.txt", "vref"),
-    ("line", "three_codes", "line_code8.txt", "v(vref)"),
-    ("loop", "two_poles", "loop_op.txt", "v(vref)"),
-    ("startup", "restart", "startup.txt", "v(vref)"),
-    ("current", "settled", "current.txt", "v(vref)"),
-    ("testpin", "two_frames", "testpin.txt", "v(vref)"),
-]
-
-
-@pytest.mark.parametrize("bench, case, name", FILE_CASES)
-def test_missing_table_is_refused(tmp_path, bench, case, name):
-    folder = make_case(tmp_path, bench, case)
-    (folder / name).unlink()
-    with pytest.raises(MeasureError, match="is missing"):
-        figures.BENCHES[bench](folder)
-
-
-@pytest.mark.parametrize("bench, case, name", FILE_CASES)
-def test_garbled_table_is_refused(tmp_path, bench, case, name):
-    folder = make_case(tmp_path, bench, case)
-    garble(folder / name)
-    with pytest.raises(MeasureError, match="could not convert"):
-        figures.BENCHES[bench](folder)
-
-
-@pytest.mark.parametrize("volts", [0.0, 1.8], ids=["ground", "supply"])
-@pytest.mark.parametrize("bench, case, name, vector", DEAD_CORES)
-def test_dead_core_gives_no_figure(tmp_path, capsys, bench, case, name, vector, volts):
-    folder = make_case(tmp_path, bench, case)
-    set_vector(folder / name, vector, volts)
-    with pytest.raises(MeasureError, match="not regulating"):
-        figures.BENCHES[bench](folder)
-    assert figures.main([bench, str(folder)]) == 1
-    printed = capsys.readouterr().out
-    assert printed.startswith(f"{bench}: no figure:")
-    assert " = " not in printed
 
 
 # Command line
@@ -465,3 +423,370 @@ def test_held_bias_without_the_injector_is_refused(tmp_path):
     drop_vector(folder / "held_bias.txt", "v(xdut.xstartup.inject)")
     with pytest.raises(MeasureError, match="inject"):
         figures.held_bias(folder)
+
+
+# Buffer against DC load
+
+@pytest.mark.parametrize("case, offset, load", [
+    ("droop_at_full_load", 0.4, 0.7),
+    ("rise_at_half_load", -0.25, 0.7),
+])
+def test_buffer_dc_offset_and_load(case, offset, load):
+    result = figures.buffer_dc(CASES / "buffer_dc" / case)
+    assert result == {"offset_mv": pytest.approx(offset, abs=1e-6),
+                      "load_mv": pytest.approx(load, abs=1e-6)}
+
+
+def test_buffer_dc_sweep_run_backwards(tmp_path):
+    folder = make_case(tmp_path, "buffer_dc", "droop_at_full_load")
+    table = read_wrdata(folder / "buffer_dc.txt")
+    write_table(folder / "buffer_dc.txt", list(table), np.column_stack(list(table.values()))[::-1])
+    assert figures.buffer_dc(folder) == {"offset_mv": pytest.approx(0.4, abs=1e-6),
+                                         "load_mv": pytest.approx(0.7, abs=1e-6)}
+
+
+def test_buffer_dc_without_a_point_at_zero_load_is_refused(tmp_path):
+    folder = make_case(tmp_path, "buffer_dc", "droop_at_full_load")
+    load = read_wrdata(folder / "buffer_dc.txt")["i-sweep"]
+    set_vector(folder / "buffer_dc.txt", "i-sweep", load + 1e-6)
+    with pytest.raises(MeasureError, match="0 points at 0 A"):
+        figures.buffer_dc(folder)
+
+
+# Buffer under the sampling load. In both cases VREFBUF reads 1.2004 V unloaded, is
+# 0.25 mV off before one closing and 0.15 mV before another (in either order), droops
+# by 42 mV at one closing and 20 mV at the others, and recovers 600 ns after the last
+# opening (700 ns after the last closing).
+
+SAMPLING = "buffer_sampling.txt"
+
+
+@pytest.mark.parametrize("case", ["worst_early", "worst_late"])
+def test_buffer_sampling_figures(case):
+    result = figures.buffer_sampling(CASES / "buffer_sampling" / case)
+    assert result == {"unloaded_v": pytest.approx(1.2004, abs=1e-9),
+                      "recover_ns": pytest.approx(600.0, abs=0.01),
+                      "error_before_next_mv": pytest.approx(0.25, abs=1e-6),
+                      "droop_mv": pytest.approx(42.0, abs=1e-6)}
+
+
+def test_buffer_sampling_reads_edges_at_half_the_high_level(tmp_path):
+    folder = make_case(tmp_path, "buffer_sampling", "worst_early")
+    switch = read_wrdata(folder / SAMPLING)["v(sw)"]
+    set_vector(folder / SAMPLING, "v(sw)", 1.8 * switch)
+    assert figures.buffer_sampling(folder)["recover_ns"] == pytest.approx(600.0, abs=0.01)
+
+
+def test_buffer_sampling_counts_from_the_second_closing(tmp_path):
+    # 0.6 mV off for the last nanosecond before the first closing, which is too short
+    # to move the unloaded mean by more than 0.5 uV
+    folder = make_case(tmp_path, "buffer_sampling", "worst_early")
+    table = read_wrdata(folder / SAMPLING)
+    rows = np.column_stack(list(table.values()))
+    rows = np.vstack([rows, [4.999e-6, 1.2004, 1.2, 0.0]])
+    rows = rows[np.argsort(rows[:, 0])]
+    rows[np.isclose(rows[:, 0], 4.9995e-6, rtol=0, atol=1e-12), 1] = 1.2004 + 0.6e-3
+    write_table(folder / SAMPLING, list(table), rows)
+    result = figures.buffer_sampling(folder)
+    assert result["error_before_next_mv"] == pytest.approx(0.25, abs=1e-3)
+    assert result["unloaded_v"] == pytest.approx(1.2004, abs=0.5e-6)
+
+
+# Buffer loop gain. The 5 pF runs are worst at 100 uA and the 20 pF runs at 0 A,
+# so each capacitor takes its worst margin from a different load.
+
+BUFFER_POLES = {("5p", "0u"): (1000, 1e3, 5e6), ("5p", "100u"): (600, 1e3, 1e6),
+                ("20p", "0u"): (1000, 1e3, 0.5e6), ("20p", "100u"): (400, 1e3, 1e6)}
+
+
+def pole_pair(gain, first, second):
+    return lambda frequency: gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+def write_buffer_loop(folder, poles, current_axis_scale=1.0):
+    folder.mkdir(parents=True, exist_ok=True)
+    frequency = np.logspace(-1, 9, 401)
+    for (capacitor, load), pair in poles.items():
+        write_probe_runs(folder, f"buffer_loop_{capacitor}_{load}", "v(vrefbuf)",
+                         pole_pair(*pair)(frequency), frequency, current_axis_scale)
+    write_table(folder / "buffer_loop_op.txt", ["vdd", "v(vref)", "v(vrefbuf)"],
+                [[1.8, 1.2, 1.2004]])
+    return folder
+
+
+def exact_margin(gain, first, second):
+    loop = pole_pair(gain, first, second)
+    low, high = first, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(loop(middle)) > 1 else (low, middle)
+    margin = 180 - math.degrees(math.atan(low / first) + math.atan(low / second))
+    return margin, low
+
+
+def test_buffer_loop_takes_the_worse_load_of_each_capacitor(tmp_path):
+    result = dict(figures.buffer_loop(write_buffer_loop(tmp_path, BUFFER_POLES)))
+    assert list(result) == ["phase_margin_5pf_deg", "phase_margin_20pf_deg",
+                            "ugf_5pf_khz", "ugf_20pf_khz"]
+    for capacitor, worst in (("5p", "100u"), ("20p", "0u")):
+        margin, ugf = exact_margin(*BUFFER_POLES[capacitor, worst])
+        assert result[f"phase_margin_{capacitor}f_deg"] == pytest.approx(margin, abs=0.1)
+        assert result[f"ugf_{capacitor}f_khz"] == pytest.approx(ugf / 1e3, rel=2e-3)
+    assert result["phase_margin_5pf_deg"] > result["phase_margin_20pf_deg"] + 10
+
+
+def test_buffer_loop_with_the_loads_swapped(tmp_path):
+    swapped = {(capacitor, "100u" if load == "0u" else "0u"): pair
+               for (capacitor, load), pair in BUFFER_POLES.items()}
+    first = dict(figures.buffer_loop(write_buffer_loop(tmp_path / "first", BUFFER_POLES)))
+    second = dict(figures.buffer_loop(write_buffer_loop(tmp_path / "second", swapped)))
+    assert second == pytest.approx(first, rel=1e-9)
+
+
+def test_buffer_loop_runs_on_different_axes_are_refused(tmp_path):
+    folder = write_buffer_loop(tmp_path, BUFFER_POLES, current_axis_scale=1.01)
+    with pytest.raises(MeasureError, match="different frequency axes"):
+        figures.buffer_loop(folder)
+
+
+def test_buffer_loop_without_one_run_is_refused(tmp_path):
+    folder = write_buffer_loop(tmp_path, BUFFER_POLES)
+    (folder / "buffer_loop_20p_100u_current.txt").unlink()
+    with pytest.raises(MeasureError, match="buffer_loop_20p_100u_current.txt is missing"):
+        figures.buffer_loop(folder)
+
+
+# Buffer enable. BUFEN ramps over 20 to 22 us, so its edge is read at 21 us, and VREFBUF
+# enters 0.3 mV of its final value at 25 us.
+
+ENABLE = "buffer_enable.txt"
+
+
+def keep_rows(path, keep):
+    table = read_wrdata(path)
+    rows = np.column_stack(list(table.values()))
+    write_table(path, list(table), rows[keep(table["time"])])
+
+
+def test_buffer_enable_figures():
+    result = figures.buffer_enable(CASES / "buffer_enable" / "slow_edge")
+    assert result == {"enable_settle_us": pytest.approx(4.0, abs=1e-6),
+                      "off_current_na": pytest.approx(5.0, rel=1e-6),
+                      "on_current_ua": pytest.approx(20.0, rel=1e-6),
+                      "off_vrefbuf_mv": pytest.approx(0.35, rel=1e-6)}
+
+
+def test_buffer_enable_edge_follows_bufen(tmp_path):
+    # BUFEN 0.5 us later, so VREFBUF settles 0.5 us sooner after it
+    folder = make_case(tmp_path, "buffer_enable", "slow_edge")
+    time = read_wrdata(folder / ENABLE)["time"]
+    set_vector(folder / ENABLE, "v(bufen)", np.interp(time - 0.5e-6, [20e-6, 22e-6], [0, 1.8]))
+    assert figures.buffer_enable(folder)["enable_settle_us"] == pytest.approx(3.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("bufen, message", [
+    (lambda high: 1.8 - high, "rises 0 times and falls 1 times"),
+    (lambda high: 0 * high, "never goes high"),
+    (lambda high: np.where(high > 0, 1.8, 0.0), "not between the off and on windows"),
+], ids=["falling", "low", "high_from_the_start"])
+def test_buffer_enable_without_one_rising_edge_is_refused(tmp_path, bufen, message):
+    folder = make_case(tmp_path, "buffer_enable", "slow_edge")
+    time = read_wrdata(folder / ENABLE)["time"]
+    high = np.interp(time, [20e-6, 22e-6], [0, 1.8])
+    if message.startswith("not between"):
+        high = np.interp(time, [10e-6, 12e-6], [0, 1.8])
+    set_vector(folder / ENABLE, "v(bufen)", bufen(high))
+    with pytest.raises(MeasureError, match=message):
+        figures.buffer_enable(folder)
+
+
+def test_buffer_enable_window_of_one_sample_is_refused(tmp_path):
+    folder = make_case(tmp_path, "buffer_enable", "slow_edge")
+    keep_rows(folder / ENABLE, lambda time: (time < 47e-6) | (time > 49.5e-6))
+    with pytest.raises(MeasureError, match="fewer than two"):
+        figures.buffer_enable(folder)
+
+
+# Buffer supply rejection. Gains are straight lines in log frequency, so interpolation in
+# log frequency is exact while interpolation in frequency is not.
+
+PSRR = "buffer_psrr.txt"
+
+
+def test_buffer_psrr_figures():
+    result = figures.buffer_psrr(CASES / "buffer_psrr" / "sloped")
+    assert dict(result) == pytest.approx({
+        "psrr_vref_1khz_db": 50.0, "psrr_vrefbuf_1khz_db": 49.5, "psrr_delta_1khz_db": -0.5,
+        "psrr_vref_100khz_db": 30.0, "psrr_vrefbuf_100khz_db": 28.5,
+        "psrr_delta_100khz_db": -1.5}, abs=1e-6)
+
+
+def test_buffer_psrr_delta_follows_the_columns(tmp_path):
+    folder = make_case(tmp_path, "buffer_psrr", "sloped")
+    text = (folder / PSRR).read_text().splitlines()
+    text[0] = text[0].replace("vrefbuf_db", "VREFBUF").replace("vref_db", "vrefbuf_db")
+    text[0] = text[0].replace("VREFBUF", "vref_db")
+    (folder / PSRR).write_text("\n".join(text) + "\n")
+    result = dict(figures.buffer_psrr(folder))
+    assert result["psrr_delta_1khz_db"] == pytest.approx(0.5, abs=1e-6)
+    assert result["psrr_delta_100khz_db"] == pytest.approx(1.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("keep, missing", [
+    (lambda frequency: frequency < 9e4, "100000 Hz"),
+    (lambda frequency: frequency > 1.1e3, "1000 Hz"),
+], ids=["short_of_100khz", "above_1khz"])
+def test_buffer_psrr_axis_that_misses_a_point_is_refused(tmp_path, keep, missing):
+    folder = make_case(tmp_path, "buffer_psrr", "sloped")
+    table = read_wrdata(folder / PSRR)
+    rows = np.column_stack(list(table.values()))
+    write_table(folder / PSRR, list(table), rows[keep(table["frequency"])])
+    with pytest.raises(MeasureError, match=f"does not reach {missing}"):
+        figures.buffer_psrr(folder)
+
+
+# Buffer noise. Densities are flat at 100 and 105 nV per root Hz from 3 Hz to 3 MHz and
+# 100 times higher outside, so any noise counted outside 10 Hz to 1 MHz shows.
+
+def test_buffer_noise_figures():
+    result = figures.buffer_noise(CASES / "buffer_noise" / "flat_band")
+    expected = 0.1 * math.sqrt(1e6 - 10)
+    assert result == {"vref_uv_rms": pytest.approx(expected, rel=1e-6),
+                      "vrefbuf_uv_rms": pytest.approx(1.05 * expected, rel=1e-6),
+                      "noise_ratio": pytest.approx(1.05, rel=1e-6)}
+
+
+def test_buffer_noise_ratio_follows_the_tables(tmp_path):
+    folder = make_case(tmp_path, "buffer_noise", "flat_band")
+    vref, vrefbuf = folder / "buffer_noise_vref.txt", folder / "buffer_noise_vrefbuf.txt"
+    vref.rename(folder / "swap.txt")
+    vrefbuf.rename(vref)
+    (folder / "swap.txt").rename(vrefbuf)
+    assert figures.buffer_noise(folder)["noise_ratio"] == pytest.approx(1 / 1.05, rel=1e-6)
+
+
+@pytest.mark.parametrize("bench, case, name, rows, message", [
+    ("buffer_dc", "droop_at_full_load", "buffer_dc.txt", 2, "short of 100 uA"),
+    ("buffer_noise", "flat_band", "buffer_noise_vrefbuf.txt", 8, r"not 10 to 1e\+06 Hz"),
+], ids=["load_sweep", "noise_axis"])
+def test_buffer_run_cut_short_is_refused(tmp_path, bench, case, name, rows, message):
+    folder = make_case(tmp_path, bench, case)
+    drop_last_rows(folder / name, rows)
+    with pytest.raises(MeasureError, match=message):
+        figures.BENCHES[bench](folder)
+
+
+def test_command_line_prints_buffer_figures(capsys):
+    assert figures.main(["buffer_dc", str(CASES / "buffer_dc" / "droop_at_full_load")]) == 0
+    assert capsys.readouterr().out == "offset_mv = 0.4\nload_mv = 0.7\n"
+
+
+# Refused inputs of every bench
+
+MISSING_VECTORS = [
+    ("buffer_dc", "droop_at_full_load", "buffer_dc.txt", "v(vrefbuf)"),
+    ("buffer_sampling", "worst_early", SAMPLING, "v(sw)"),
+    ("buffer_loop", "four_runs", "buffer_loop_20p_100u_current.txt", "i(vprobe)"),
+    ("buffer_enable", "slow_edge", ENABLE, "v(bufen)"),
+    ("buffer_enable", "slow_edge", ENABLE, "i(vddbuf)"),
+    ("buffer_psrr", "sloped", PSRR, "vrefbuf_db"),
+    ("buffer_noise", "flat_band", "buffer_noise_vref.txt", "onoise_spectrum"),
+    ("startup", "restart", "startup.txt", "v(vrefbuf)"),
+]
+
+FILE_CASES = [
+    ("steps", "late_wide", "steps.txt"),
+    ("line", "three_codes", "line_code15.txt"),
+    ("loop", "two_poles", "loop_current.txt"),
+    ("startup", "restart", "startup.txt"),
+    ("current", "settled", "current.txt"),
+    ("testpin", "two_frames", "testpin.txt"),
+    ("buffer_dc", "droop_at_full_load", "buffer_dc.txt"),
+    ("buffer_sampling", "worst_early", SAMPLING),
+    ("buffer_loop", "four_runs", "buffer_loop_5p_0u_voltage.txt"),
+    ("buffer_enable", "slow_edge", ENABLE),
+    ("buffer_psrr", "sloped", PSRR),
+    ("buffer_noise", "flat_band", "buffer_noise_vrefbuf.txt"),
+]
+
+DEAD_CORES = [
+    ("steps", "late_wide", "steps.txt", "vref"),
+    ("line", "three_codes", "line_code8.txt", "v(vref)"),
+    ("loop", "two_poles", "loop_op.txt", "v(vref)"),
+    ("startup", "restart", "startup.txt", "v(vref)"),
+    ("current", "settled", "current.txt", "v(vref)"),
+    ("testpin", "two_frames", "testpin.txt", "v(vref)"),
+    ("buffer_dc", "droop_at_full_load", "buffer_dc.txt", "v(vref)"),
+    ("buffer_sampling", "worst_early", SAMPLING, "v(vref)"),
+    ("buffer_loop", "four_runs", "buffer_loop_op.txt", "v(vref)"),
+    ("buffer_enable", "slow_edge", ENABLE, "v(vref)"),
+]
+
+
+@pytest.mark.parametrize("bench, case, name", FILE_CASES)
+def test_missing_table_is_refused(tmp_path, bench, case, name):
+    folder = make_case(tmp_path, bench, case)
+    (folder / name).unlink()
+    with pytest.raises(MeasureError, match="is missing"):
+        figures.BENCHES[bench](folder)
+
+
+@pytest.mark.parametrize("bench, case, name", FILE_CASES)
+def test_garbled_table_is_refused(tmp_path, bench, case, name):
+    folder = make_case(tmp_path, bench, case)
+    garble(folder / name)
+    with pytest.raises(MeasureError, match="could not convert"):
+        figures.BENCHES[bench](folder)
+
+
+@pytest.mark.parametrize("volts", [0.0, 1.8], ids=["ground", "supply"])
+@pytest.mark.parametrize("bench, case, name, vector", DEAD_CORES)
+def test_dead_core_gives_no_figure(tmp_path, capsys, bench, case, name, vector, volts):
+    folder = make_case(tmp_path, bench, case)
+    set_vector(folder / name, vector, volts)
+    with pytest.raises(MeasureError, match="not regulating"):
+        figures.BENCHES[bench](folder)
+    assert figures.main([bench, str(folder)]) == 1
+    printed = capsys.readouterr().out
+    assert printed.startswith(f"{bench}: no figure:")
+    assert " = " not in printed
+
+
+# Waveforms that give no figure: a pulse missed, VREFBUF 0.5 mV low to the end of the run
+# (or 0.5 mV high in the final window), and the switch left closed.
+@pytest.mark.parametrize("bench, case, name, vector, window, volts, message", [
+    ("buffer_sampling", "worst_early", SAMPLING, "v(sw)", (10e-6, 10.2e-6), 0.0,
+     "closed 19 times, fewer than 20"),
+    ("buffer_sampling", "worst_early", SAMPLING, "v(vrefbuf)", (24.2e-6, 34e-6), 1.2004 - 0.5e-3,
+     "still outside the band"),
+    ("buffer_sampling", "worst_early", SAMPLING, "v(sw)", (24e-6, 34e-6), 1.0, "does not open"),
+    ("buffer_enable", "slow_edge", ENABLE, "v(vrefbuf)", (49.5e-6, 50e-6), 1.2005 + 0.5e-3,
+     "still outside the band"),
+], ids=["nineteen_closings", "sampling_unsettled", "switch_left_closed", "enable_unsettled"])
+def test_buffer_waveform_is_refused(tmp_path, bench, case, name, vector, window, volts, message):
+    folder = make_case(tmp_path, bench, case)
+    set_window(folder / name, vector, *window, volts)
+    with pytest.raises(MeasureError, match=message):
+        figures.BENCHES[bench](folder)
+
+
+# VREFBUF held at 0 V would otherwise settle at once and never droop
+@pytest.mark.parametrize("bench, case, name", [
+    ("startup", "restart", "startup.txt"),
+    ("buffer_sampling", "worst_early", SAMPLING),
+    ("buffer_enable", "slow_edge", ENABLE),
+    ("buffer_loop", "four_runs", "buffer_loop_op.txt"),
+])
+def test_buffer_off_gives_no_figure(tmp_path, bench, case, name):
+    folder = make_case(tmp_path, bench, case)
+    set_vector(folder / name, "v(vrefbuf)", 0.0)
+    with pytest.raises(MeasureError, match="buffer is not driving"):
+        figures.BENCHES[bench](folder)
+
+
+@pytest.mark.parametrize("bench, case, name, vector", MISSING_VECTORS)
+def test_missing_vector_is_refused(tmp_path, bench, case, name, vector):
+    folder = make_case(tmp_path, bench, case)
+    drop_vector(folder / name, vector)
+    with pytest.raises(MeasureError, match=f"{re.escape(vector)} was not written"):
+        figures.BENCHES[bench](folder)
