@@ -4,7 +4,7 @@ import re
 
 BENCH_FIGURES = ("frames", "checks", "failures")
 RESET_FIGURES = ("reset_checks", "reset_unknowns")
-OUTPUT_BITS = 6
+OUTPUT_BITS = 7
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 COUNT = re.compile(r"\d+")

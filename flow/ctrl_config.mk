@@ -30,3 +30,9 @@ export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(CORBIT_ROOT)/flow/ctrl_post_cts.tcl
 export CORBIT_CTRL_SDC = $(SDC_FILE)
+
+# Clock tree
+# CTS may add a dummy load cell to balance skew. Its output drives no net, so the SPEF has no
+# entry for it and the sign-off timing refuses the design as unannotated. The stock arguments
+# are kept, and dummy loads are turned off.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load

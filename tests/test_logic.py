@@ -49,7 +49,7 @@ def test_reset_figures():
 
 @pytest.mark.parametrize("name, message", [
     ("reset_no_checks.txt", "no checks"),
-    ("reset_too_many.txt", "13 unknown bits in 2 checks"),
+    ("reset_too_many.txt", "15 unknown bits in 2 checks"),
     ("bench_pass.txt", "not one of"),
     ("empty.txt", "not printed"),
 ])

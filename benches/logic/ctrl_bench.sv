@@ -12,7 +12,8 @@ module ctrl_model (
     input  logic       tdi,
     output logic [3:0] code,
     output logic       sel_vref,
-    output logic       sel_vbe
+    output logic       sel_vbe,
+    output logic       sel_buf
 );
 
     logic       arrived [0:6];
@@ -50,6 +51,7 @@ module ctrl_model (
     assign code     = override ? frame_code : trim;
     assign sel_vref = select == 2'b01;
     assign sel_vbe  = select == 2'b10;
+    assign sel_buf  = select == 2'b11;
 
 endmodule
 
@@ -64,16 +66,17 @@ module ctrl_bench;
     logic       pd, ten, tck, tdi;
     logic [3:0] trim;
     wire  [3:0] code, model_code;
-    wire        sel_vref, sel_vbe, model_sel_vref, model_sel_vbe;
+    wire        sel_vref, sel_vbe, sel_buf, model_sel_vref, model_sel_vbe, model_sel_buf;
 
     corbit_ctrl dut (
         .pd(pd), .trim(trim), .ten(ten), .tck(tck), .tdi(tdi),
-        .code(code), .sel_vref(sel_vref), .sel_vbe(sel_vbe)
+        .code(code), .sel_vref(sel_vref), .sel_vbe(sel_vbe), .sel_buf(sel_buf)
     );
 
     ctrl_model model (
         .pd(pd), .trim(trim), .ten(ten), .tck(tck), .tdi(tdi),
-        .code(model_code), .sel_vref(model_sel_vref), .sel_vbe(model_sel_vbe)
+        .code(model_code), .sel_vref(model_sel_vref), .sel_vbe(model_sel_vbe),
+        .sel_buf(model_sel_buf)
     );
 
     int seed = SEED;
@@ -90,33 +93,39 @@ module ctrl_bench;
     endtask
 
     // Icarus gives $isunknown of a concatenation as 1 whatever its bits, so an XOR reduction is used.
-    function automatic logic unknown(input logic [5:0] value);
+    function automatic logic unknown(input logic [6:0] value);
         return ^value === 1'bx;
     endfunction
 
     // DUT against model
     task automatic check(input string where);
         checks++;
-        if (unknown({model_code, model_sel_vref, model_sel_vbe}))
+        if (unknown({model_code, model_sel_vref, model_sel_vbe, model_sel_buf}))
             fail($sformatf("%s, the model is unknown", where));
-        else if ({code, sel_vref, sel_vbe} !== {model_code, model_sel_vref, model_sel_vbe})
-            fail($sformatf("%s, code %b sel_vref %b sel_vbe %b against the model's %b %b %b",
-                           where, code, sel_vref, sel_vbe, model_code, model_sel_vref, model_sel_vbe));
+        else if ({code, sel_vref, sel_vbe, sel_buf}
+                 !== {model_code, model_sel_vref, model_sel_vbe, model_sel_buf})
+            fail($sformatf("%s, code %b sel_vref %b sel_vbe %b sel_buf %b against the model's %b %b %b %b",
+                           where, code, sel_vref, sel_vbe, sel_buf,
+                           model_code, model_sel_vref, model_sel_vbe, model_sel_buf));
     endtask
 
     // Known answers, which also hold the model to the port's behaviour
-    task automatic expect_outputs(input logic vref, input logic vbe, input logic [3:0] expected_code);
+    task automatic expect_outputs(input logic vref, input logic vbe, input logic buffered,
+                                  input logic [3:0] expected_code);
         checks += 2;
-        if ({model_code, model_sel_vref, model_sel_vbe} !== {expected_code, vref, vbe})
-            fail($sformatf("model gives code %b sel_vref %b sel_vbe %b where %b %b %b is due",
-                           model_code, model_sel_vref, model_sel_vbe, expected_code, vref, vbe));
-        if ({code, sel_vref, sel_vbe} !== {expected_code, vref, vbe})
-            fail($sformatf("DUT gives code %b sel_vref %b sel_vbe %b where %b %b %b is due",
-                           code, sel_vref, sel_vbe, expected_code, vref, vbe));
+        if ({model_code, model_sel_vref, model_sel_vbe, model_sel_buf}
+            !== {expected_code, vref, vbe, buffered})
+            fail($sformatf("model gives code %b sel_vref %b sel_vbe %b sel_buf %b where %b %b %b %b is due",
+                           model_code, model_sel_vref, model_sel_vbe, model_sel_buf,
+                           expected_code, vref, vbe, buffered));
+        if ({code, sel_vref, sel_vbe, sel_buf} !== {expected_code, vref, vbe, buffered})
+            fail($sformatf("DUT gives code %b sel_vref %b sel_vbe %b sel_buf %b where %b %b %b %b is due",
+                           code, sel_vref, sel_vbe, sel_buf, expected_code, vref, vbe, buffered));
     endtask
 
     task automatic expect_frame(input logic [6:0] frame);
-        expect_outputs(frame[6:5] == 2'b01, frame[6:5] == 2'b10, frame[4] ? frame[3:0] : trim);
+        expect_outputs(frame[6:5] == 2'b01, frame[6:5] == 2'b10, frame[6:5] == 2'b11,
+                       frame[4] ? frame[3:0] : trim);
     endtask
 
     // Output events
@@ -126,11 +135,11 @@ module ctrl_bench;
     always @(model.loads, ten, pd, trim)
         cause = $realtime;
 
-    always @(code, sel_vref, sel_vbe)
+    always @(code, sel_vref, sel_vbe, sel_buf)
         if (watching && $realtime - cause > SETTLE) begin
             checks++;
-            fail($sformatf("outputs moved to code %b sel_vref %b sel_vbe %b with no cause",
-                           code, sel_vref, sel_vbe));
+            fail($sformatf("outputs moved to code %b sel_vref %b sel_vbe %b sel_buf %b with no cause",
+                           code, sel_vref, sel_vbe, sel_buf));
         end
 
     // One TCK period at 20 MHz
@@ -183,11 +192,11 @@ module ctrl_bench;
             tdi = $random(seed);
             period($random(seed));
         end
-        expect_outputs(1'b0, 1'b0, trim);
+        expect_outputs(1'b0, 1'b0, 1'b0, trim);
         if (kind == 2 && $random(seed) % 2) begin
             pd = 1'b0;
             period(1'b1);
-            expect_outputs(1'b0, 1'b0, trim);
+            expect_outputs(1'b0, 1'b0, 1'b0, trim);
         end
         ten = 1'b1;
         pd  = 1'b0;
@@ -212,31 +221,33 @@ module ctrl_bench;
         tdi  = 1'b0;
         trim = 4'b0110;
         #20 period(1'b0);
-        expect_outputs(1'b0, 1'b0, 4'b0110);
+        expect_outputs(1'b0, 1'b0, 1'b0, 4'b0110);
         watching = 1'b1;
         pd = 1'b0;
         period(1'b0);
         ten = 1'b1;
         period(1'b0);
-        expect_outputs(1'b0, 1'b0, 4'b0110);
+        expect_outputs(1'b0, 1'b0, 1'b0, 4'b0110);
 
-        // Both selects, both idle selects, override on and off
+        // Every select, override on and off
         send_frame(7'b01_1_1010);
-        expect_outputs(1'b1, 1'b0, 4'b1010);
+        expect_outputs(1'b1, 1'b0, 1'b0, 4'b1010);
         send_frame(7'b10_1_0011);
-        expect_outputs(1'b0, 1'b1, 4'b0011);
+        expect_outputs(1'b0, 1'b1, 1'b0, 4'b0011);
         send_frame(7'b00_1_1111);
-        expect_outputs(1'b0, 1'b0, 4'b1111);
+        expect_outputs(1'b0, 1'b0, 1'b0, 4'b1111);
         send_frame(7'b11_1_0000);
-        expect_outputs(1'b0, 1'b0, 4'b0000);
+        expect_outputs(1'b0, 1'b0, 1'b1, 4'b0000);
+        send_frame(7'b11_0_0100);
+        expect_outputs(1'b0, 1'b0, 1'b1, 4'b0110);
         send_frame(7'b01_0_1001);
-        expect_outputs(1'b1, 1'b0, 4'b0110);
+        expect_outputs(1'b1, 1'b0, 1'b0, 4'b0110);
         send_frame(7'b10_0_0001);
-        expect_outputs(1'b0, 1'b1, 4'b0110);
+        expect_outputs(1'b0, 1'b1, 1'b0, 4'b0110);
 
         // Outputs hold until the 7th edge
         send_bits(6);
-        expect_outputs(1'b0, 1'b1, 4'b0110);
+        expect_outputs(1'b0, 1'b1, 1'b0, 4'b0110);
         shift_bit(1'b1);
         frames++;
 
@@ -245,13 +256,13 @@ module ctrl_bench;
         for (int fuse = 0; fuse < 16; fuse++) begin
             trim = fuse;
             period(1'b0);
-            expect_outputs(1'b0, 1'b1, 4'b0101);
+            expect_outputs(1'b0, 1'b1, 1'b0, 4'b0101);
         end
         send_frame(7'b01_0_0000);
         for (int fuse = 15; fuse >= 0; fuse--) begin
             trim = fuse;
             period(1'b0);
-            expect_outputs(1'b1, 1'b0, fuse);
+            expect_outputs(1'b1, 1'b0, 1'b0, fuse);
         end
 
         // Fuse code moved while a frame shifts, without the override and then with it

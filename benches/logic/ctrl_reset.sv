@@ -11,13 +11,13 @@ module ctrl_reset;
     logic [CASES-1:0] pd, ten, tck, tdi;
     logic [3:0]       trim [CASES];
     wire  [3:0]       code [CASES];
-    wire  [CASES-1:0] sel_vref, sel_vbe;
+    wire  [CASES-1:0] sel_vref, sel_vbe, sel_buf;
 
     for (genvar index = 0; index < CASES; index++) begin : port
         corbit_ctrl dut (
             .pd(pd[index]), .trim(trim[index]), .ten(ten[index]), .tck(tck[index]),
             .tdi(tdi[index]), .code(code[index]), .sel_vref(sel_vref[index]),
-            .sel_vbe(sel_vbe[index])
+            .sel_vbe(sel_vbe[index]), .sel_buf(sel_buf[index])
         );
     end
 
@@ -25,9 +25,9 @@ module ctrl_reset;
     int checks = 0;
     int unknowns = 0;
 
-    function automatic int unknown_bits(input logic [5:0] value);
+    function automatic int unknown_bits(input logic [6:0] value);
         int count = 0;
-        for (int position = 0; position < 6; position++)
+        for (int position = 0; position < 7; position++)
             if (value[position] !== 1'b0 && value[position] !== 1'b1)
                 count++;
         return count;
@@ -36,12 +36,13 @@ module ctrl_reset;
     task automatic count_unknowns(input string where);
         for (int index = 0; index < CASES; index++) begin
             int found;
-            found = unknown_bits({code[index], sel_vref[index], sel_vbe[index]});
+            found = unknown_bits({code[index], sel_vref[index], sel_vbe[index], sel_buf[index]});
             checks++;
             unknowns += found;
             if (found > 0)
-                $display("unknown at %0t ps, case %0d, %s: code %b sel_vref %b sel_vbe %b",
-                         $time, index, where, code[index], sel_vref[index], sel_vbe[index]);
+                $display("unknown at %0t ps, case %0d, %s: code %b sel_vref %b sel_vbe %b sel_buf %b",
+                         $time, index, where, code[index], sel_vref[index], sel_vbe[index],
+                         sel_buf[index]);
         end
     endtask
 
@@ -77,8 +78,9 @@ module ctrl_reset;
         // Everything unknown at the start, registers included
         #10;
         for (int index = 0; index < CASES; index++)
-            start_unknowns += unknown_bits({code[index], sel_vref[index], sel_vbe[index]});
-        $display("unknown output bits before clearing: %0d of %0d", start_unknowns, 6 * CASES);
+            start_unknowns += unknown_bits({code[index], sel_vref[index], sel_vbe[index],
+                                            sel_buf[index]});
+        $display("unknown output bits before clearing: %0d of %0d", start_unknowns, 7 * CASES);
 
         trim[0] = 4'b0101;
         trim[1] = 4'b1010;
@@ -98,7 +100,7 @@ module ctrl_reset;
         release_all();
         period(1'b0);
         shift_frame(7'b01_1_1001);
-        shift_frame(7'b10_1_0110);
+        shift_frame(7'b11_1_0110);
         repeat (3) begin
             tdi = $random(seed);
             period(1'b1);
@@ -109,7 +111,7 @@ module ctrl_reset;
         period(1'b1);
         release_all();
         period(1'b0);
-        shift_frame(7'b11_0_0011);
+        shift_frame(7'b10_0_0011);
 
         $display("reset_checks = %0d", checks);
         $display("reset_unknowns = %0d", unknowns);
