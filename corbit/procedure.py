@@ -1,4 +1,5 @@
-"""Production trim procedure: pick the code whose test-pin voltage lies nearest 1.200 V."""
+"""Production trim procedure: pick the code whose test-pin voltage lies nearest 1.200 V, and
+read the buffer's offset at that code."""
 
 import argparse
 import csv
@@ -9,7 +10,7 @@ COMMAND = "python3 -m corbit.procedure"
 
 # Run as a file, Python puts corbit/ itself on the path, and the package cannot be imported.
 if not __package__:
-    sys.exit(f"run the procedure from the project's root as: {COMMAND} TABLE")
+    sys.exit(f"run the procedure from the project's root as: {COMMAND} TABLE [--vrefbuf VOLTS]")
 
 from corbit.regulation import REGULATING_V  # noqa: E402
 
@@ -25,7 +26,7 @@ STEP_MIN_V = 0.5 * NOMINAL_STEP_V - 2 * TEST_PIN_ERROR_V
 STEP_MAX_V = 1.5 * NOMINAL_STEP_V + 2 * TEST_PIN_ERROR_V
 
 
-SELECTS = {"open": (0, 0), "vref": (0, 1), "vbe": (1, 0)}
+SELECTS = {"open": (0, 0), "vref": (0, 1), "vbe": (1, 0), "vrefbuf": (1, 1)}
 
 
 def frame_bits(code, select="vref", override=True):
@@ -85,6 +86,23 @@ def pick_code(table, target=TARGET_V):
     return min(CODES, key=lambda code: (abs(readings[code] - target), code))
 
 
+def vrefbuf_offset(table, reading, target=TARGET_V):
+    """Return the picked code and VREFBUF less VREF there, both read on the test pin.
+
+    The reading is taken with sel 11 and BUFEN high after the trim. Its mux leg is the same
+    size as the one for VREF, so most of the test pin's error cancels against the table's
+    reading at the same code.
+    """
+    code = pick_code(table, target)
+    low, high = REGULATING_V
+    if isinstance(reading, bool) or not isinstance(reading, (int, float)):
+        raise TrimError(f"VREFBUF reading {reading!r} is not a number")
+    if not math.isfinite(reading) or not low <= reading <= high:
+        raise TrimError(f"VREFBUF reading {reading} V is outside {low} to {high} V, so the "
+                        f"buffer is not following VREF (BUFEN low or the buffer dead)")
+    return code, float(reading) - check_table(table)[code]
+
+
 def read_table(path):
     """Read a tester log of 'code,volts' lines (a header line is allowed)."""
     table = []
@@ -112,13 +130,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
     parser.add_argument("table", help="CSV of code,volts from the tester")
     parser.add_argument("--target", type=float, default=TARGET_V)
+    parser.add_argument("--vrefbuf", metavar="VOLTS",
+                        help="TEST read with sel 11 after the trim, to print the buffer's offset")
     args = parser.parse_args(argv)
     try:
-        code = pick_code(read_table(args.table), args.target)
+        table = read_table(args.table)
+        if args.vrefbuf is None:
+            print(pick_code(table, args.target))
+            return 0
+        try:
+            reading = float(args.vrefbuf)
+        except ValueError:
+            raise TrimError(f"VREFBUF reading {args.vrefbuf!r} is not a number") from None
+        code, offset = vrefbuf_offset(table, reading, args.target)
     except (TrimError, OSError) as error:
         print(f"trim refused: {error}", file=sys.stderr)
         return 1
     print(code)
+    print(f"{offset * 1e3:.3f}")
     return 0
 
 

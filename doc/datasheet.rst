@@ -28,11 +28,18 @@ from readings of that pin.
             |   +-- bsense ----+                           |
             +------ isense --------------------------------+
             +-------------- pulls pgate low ---------------+
-                                                           | VREF ----------+-----> VREF (2 pF)
-                                                           | ladtop         |
-                                                      [trim ladder] <- code[3:0]   [test mux] -> TEST (1 kohm, 10 pF)
-                                                           | vbe -----------+------^   ^ sel_vref, sel_vbe
-   TRIM[3:0], TEN, TCK, TDI -------------------------> [ctrl, logic] -- code, sel ----+
+                                                           | VREF ---+-------------+------------> VREF (2 pF)
+                                                           |         |             v
+                                                           |         |         [buffer] <-- BUFEN, PD, vbn
+                                                           |         |             |
+                                                           |         |             +------------> VREFBUF (10 pF)
+                                                           |         v vref        v vrefbuf
+                                                           |      [test mux: vref, vbe, vrefbuf] --> TEST (1 kohm, 10 pF)
+                                                           |         ^ vbe         ^ sel_vref, sel_vbe, sel_buf
+                                                           | ladtop  |             |
+                                                      [trim ladder] -+             |
+                                                           ^ code[3:0]             |
+   TRIM[3:0], TEN, TCK, TDI -------------------------> [ctrl, logic] --------------+
 
 The core loop is closed by a folded-cascode amplifier with an
 nfet_01v8_lvt input pair, which holds D0's emitter (va) and the top of R1 (vb)
@@ -56,7 +63,10 @@ Pins
      - 1.62 to 1.98 V
    * - PD
      - in
-     - high powers every block down, with the mirror gates at VDD and VREF at VSS
+     - high powers every block down, with the mirror gates at VDD and VREF and VREFBUF at VSS
+   * - BUFEN
+     - in
+     - high enables the buffer, low turns it off and pulls VREFBUF to VSS
    * - TRIM[3:0]
      - in
      - fuse code, straight binary; VREF rises with the code
@@ -69,6 +79,9 @@ Pins
    * - VREF
      - out
      - 1.200 V after trim, unbuffered, for a 2 pF load
+   * - VREFBUF
+     - out
+     - VREF through the buffer, for an ADC's 10 pF pin and 2 pF sampling capacitor
    * - TEST
      - out
      - analog test pin, for a tester load of 10 pF behind 1 kΩ
@@ -90,7 +103,7 @@ bits are shifting.
      - Meaning
    * - 1 and 2
      - sel[1:0]
-     - 01 routes VREF to TEST, 10 routes the diode voltage vbe, 00 and 11 leave TEST open
+     - 01 routes VREF to TEST, 10 routes the diode voltage vbe, 11 routes VREFBUF, 00 leaves TEST open
    * - 3
      - override
      - 1 lets the frame's code drive the ladder, 0 leaves the fuse code on it
@@ -116,6 +129,19 @@ outside 0.9 to 1.5 V, readings that do not rise with the code, or a step
 outside 3 to 13 mV, so that a dead part or a garbled frame never gets a code.
 A refused table exits with status 1 and the reason on standard error. The
 picked code is then blown into the fuses.
+
+With the fuses blown, the tester holds BUFEN high, shifts one frame with sel
+11 and override clear, and reads TEST again. The procedure takes that reading
+with the same table::
+
+   python3 -m corbit.procedure TABLE --vrefbuf VOLTS
+
+It prints the code on the first line and, on the second, the buffer's offset
+in mV as the VREFBUF reading less the table's reading at that code. The two
+readings go through mux legs of the same size, so most of the test pin's own
+error cancels. For example, a table that reads 1.2031 V at code 9 with a
+VREFBUF reading of 1.2024 V gives code 9 and -0.700 mV. A VREFBUF reading
+outside 0.9 to 1.5 V is refused, because the buffer is then off or dead.
 
 Results
 -------

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from corbit.procedure import (COMMAND, TrimError, check_table, frame_bits, main, pick_code,
-                              read_table)
+                              read_table, vrefbuf_offset)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "procedure"
@@ -117,10 +117,47 @@ def test_frame_bits():
     assert frame_bits(8) == [0, 1, 1, 1, 0, 0, 0]
     assert frame_bits(1, select="vbe", override=False) == [1, 0, 0, 0, 0, 0, 1]
     assert frame_bits(6, select="open") == [0, 0, 1, 0, 1, 1, 0]
+    assert frame_bits(9, select="vrefbuf") == [1, 1, 1, 1, 0, 0, 1]
     with pytest.raises(ValueError):
         frame_bits(16)
     with pytest.raises(ValueError):
         frame_bits(3, select="test")
+
+
+# Buffer offset at the picked code
+# nominal.csv reads 1.2031 V at code 9 and 1.1962 V at code 8, so an offset taken at the
+# wrong code is off by about 7 mV.
+
+@pytest.mark.parametrize("reading, offset_mv", [(1.2035, 0.4), (1.2024, -0.7)])
+def test_vrefbuf_offset_known_answer(reading, offset_mv):
+    code, offset = vrefbuf_offset(table("nominal.csv"), reading)
+    assert code == 9
+    assert offset * 1e3 == pytest.approx(offset_mv, abs=1e-9)
+
+
+def test_vrefbuf_offset_in_both_orders():
+    rows = table("uneven.csv")
+    forward = vrefbuf_offset(rows, 1.2)
+    assert vrefbuf_offset(list(reversed(rows)), 1.2) == forward
+    assert forward[0] == 8
+
+
+@pytest.mark.parametrize("reading, words", [
+    (0.0, "0.0 V is outside 0.9 to 1.5 V"),
+    (1.8, "1.8 V is outside"),
+    (float("nan"), "outside"),
+    ("1.2", "not a number"),
+    (None, "not a number"),
+    (True, "not a number"),
+])
+def test_bad_vrefbuf_reading_is_refused(reading, words):
+    with pytest.raises(TrimError, match=words):
+        vrefbuf_offset(table("nominal.csv"), reading)
+
+
+def test_vrefbuf_offset_needs_a_good_table():
+    with pytest.raises(TrimError, match="measured twice"):
+        vrefbuf_offset(table("repeated.csv"), 1.2)
 
 
 # The documented command, run as a tester would from the project's root
@@ -133,12 +170,27 @@ def run_as_tester(command):
 
 @pytest.mark.parametrize("document", ["README.md", "doc/datasheet.rst"])
 def test_documents_give_the_command(document):
-    assert f"{COMMAND} TABLE" in (ROOT / document).read_text()
+    text = (ROOT / document).read_text()
+    assert f"{COMMAND} TABLE\n" in text
+    assert f"{COMMAND} TABLE --vrefbuf VOLTS\n" in text
 
 
 def test_command_prints_the_code():
     result = run_as_tester(f"{COMMAND} tests/cases/procedure/nominal.csv")
     assert (result.returncode, result.stdout, result.stderr) == (0, "9\n", "")
+
+
+def test_command_prints_the_code_and_offset():
+    result = run_as_tester(f"{COMMAND} tests/cases/procedure/nominal.csv --vrefbuf 1.2024")
+    assert (result.returncode, result.stdout, result.stderr) == (0, "9\n-0.700\n", "")
+
+
+@pytest.mark.parametrize("reading", ["0.0", "abc", ""])
+def test_command_refuses_a_bad_vrefbuf_reading(reading):
+    result = run_as_tester(f"{COMMAND} tests/cases/procedure/nominal.csv --vrefbuf '{reading}'")
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("trim refused: VREFBUF reading")
 
 
 @pytest.mark.parametrize("name", ["dead.csv", "swapped.csv", "garbled.csv", "absent.csv"])
@@ -153,4 +205,4 @@ def test_procedure_run_as_a_file_names_the_command():
     result = run_as_tester("python3 corbit/procedure.py tests/cases/procedure/nominal.csv")
     assert result.returncode == 1
     assert result.stdout == ""
-    assert f"{COMMAND} TABLE" in result.stderr
+    assert f"{COMMAND} TABLE [--vrefbuf VOLTS]" in result.stderr

@@ -19,11 +19,18 @@ fuse code and routes VREF or the diode voltage to an analog test pin.
           |   +-- bsense ----+                           |
           +------ isense --------------------------------+
           +-------------- pulls pgate low ---------------+
-                                                         | VREF ----------+-----> VREF (2 pF)
-                                                         | ladtop         |
-                                                    [trim ladder] <- code[3:0]   [test mux] -> TEST (1 kohm, 10 pF)
-                                                         | vbe -----------+------^   ^ sel_vref, sel_vbe
- TRIM[3:0], TEN, TCK, TDI -------------------------> [ctrl, logic] -- code, sel ----+
+                                                         | VREF ---+-------------+------------> VREF (2 pF)
+                                                         |         |             v
+                                                         |         |         [buffer] <-- BUFEN, PD, vbn
+                                                         |         |             |
+                                                         |         |             +------------> VREFBUF (10 pF)
+                                                         |         v vref        v vrefbuf
+                                                         |      [test mux: vref, vbe, vrefbuf] --> TEST (1 kohm, 10 pF)
+                                                         |         ^ vbe         ^ sel_vref, sel_vbe, sel_buf
+                                                         | ladtop  |             |
+                                                    [trim ladder] -+             |
+                                                         ^ code[3:0]             |
+ TRIM[3:0], TEN, TCK, TDI -------------------------> [ctrl, logic] --------------+
 ```
 
 Every block is a hand-written SPICE subcircuit on the SKY130 kit in `spice/`,
@@ -206,17 +213,20 @@ and to Magic's own capacitance.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| PD | in | high powers every block down, pgate to VDD and VREF to VSS |
+| PD | in | high powers every block down, pgate to VDD, VREF and VREFBUF to VSS |
+| BUFEN | in | high enables the buffer, low turns it off and pulls VREFBUF to VSS |
 | TRIM[3:0] | in | fuse code, straight binary, VREF rises with the code |
 | TEN | in | test mode; low holds the tester port cleared |
 | TCK, TDI | in | tester clock and data, up to 20 MHz |
 | VREF | out | 1.200 V after trim, unbuffered, for a 2 pF load |
+| VREFBUF | out | VREF through the buffer, for an ADC's 10 pF pin and 2 pF sampling capacitor |
 | TEST | out | analog test pin, 10 pF behind 1 kΩ |
 
 With TEN high, TDI is shifted in on each rising TCK edge, first bit first. A
 frame is 7 bits: sel[1:0], override, code[3:0]. The outputs change on the 7th
 edge only. The ladder sees the frame's code when override is set, else the fuse
-code. sel 01 routes VREF to TEST, 10 routes vbe, and 00 or 11 leave TEST open.
+code. sel 01 routes VREF to TEST, 10 routes vbe, 11 routes VREFBUF, and 00 leaves
+TEST open.
 
 In production the tester shifts one frame a code, reads TEST, and writes the
 16 readings to a table of `code,volts` lines (a header line is allowed). The
@@ -235,6 +245,19 @@ the code, and a step outside 3 to 13 mV. That band is the specification's 0.5
 to 1.5 times the nominal 8 mV, widened by the test pin's 0.5 mV on each of the
 two readings of a step. A dead part, a swapped pair or a slipped frame is
 refused with a message that names the code.
+
+After the fuses are blown, the tester holds BUFEN high, shifts one frame with
+sel 11 and override clear, and reads TEST again. That reading goes to the
+procedure with the same table:
+
+    python3 -m corbit.procedure TABLE --vrefbuf VOLTS
+
+It prints the code on the first line and the buffer's offset on the second, in
+mV, as the VREFBUF reading less the table's reading at that code. Both readings
+go through mux legs of the same size, so most of the test pin's own error
+cancels. For example, a table that reads 1.2031 V at code 9 and a VREFBUF
+reading of 1.2024 V give code 9 and -0.700 mV. A VREFBUF reading outside 0.9
+to 1.5 V is refused, because it means that the buffer is off or dead.
 
 ## Running and checking
 
