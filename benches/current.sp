@@ -4,6 +4,7 @@
 vdd vdd 0 pwl(0 0 10u {vdd})
 vpd pd_src 0 0
 rpd pd_src pd 1k
+rbufen vdd bufen 1k
 r3 vdd t3 1k
 r2 t2 0 1k
 r1 t1 0 1k
@@ -12,9 +13,10 @@ rten ten 0 1k
 rtck tck 0 1k
 rtdi tdi 0 1k
 
-xdut vdd 0 pd t3 t2 t1 t0 ten tck tdi vref test corbit
+xdut vdd 0 pd bufen t3 t2 t1 t0 ten tck tdi vref vrefbuf test corbit
 
 cvref vref 0 2p
+cvrefbuf vrefbuf 0 10p
 rtester test tester 1k
 ctester tester 0 10p
 .save v(vref) i(vdd)

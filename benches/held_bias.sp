@@ -1,7 +1,7 @@
 * Corbit start-up with the bias held off while the core conducts, on the ramp and at PD release
 .include ../spice/corbit_analog.spice
 
-* supply ramp; code pins follow VDD through 1 kohm, selects low
+* supply ramp; code pins and BUFEN follow VDD through 1 kohm, selects low
 vdd vdd 0 pwl(0 0 10u {vdd})
 r3 vdd c3 1k
 r2 vdd c2 1k
@@ -9,14 +9,17 @@ r1 vdd c1 1k
 r0 vdd c0 1k
 rsv sv 0 1k
 rsb sb 0 1k
+rsbuf sbuf 0 1k
 
 * PD high from 150 to 200 us, 10 ns edges
 vpd pd_src 0 pwl(0 0 150u 0 150.01u {vdd} 200u {vdd} 200.01u 0)
 rpd pd_src pd 1k
+rbufen vdd bufen 1k
 
-xdut vdd 0 pd c3 c2 c1 c0 sv sb vref test corbit_analog
+xdut vdd 0 pd bufen c3 c2 c1 c0 sv sb sbuf vref vrefbuf test corbit_analog
 
 cvref vref 0 2p
+cvrefbuf vrefbuf 0 10p
 rtester test tester 1k
 ctester tester 0 10p
 

@@ -5,6 +5,7 @@
 vdd vdd 0 {vdd}
 vpd pd_src 0 0
 rpd pd_src pd 1k
+rbufen vdd bufen 1k
 e3 c3_src 0 vdd 0 0
 e2 c2_src 0 vdd 0 0
 e1 c1_src 0 vdd 0 0
@@ -15,10 +16,12 @@ r1 c1_src c1 1k
 r0 c0_src c0 1k
 rsv sv 0 1k
 rsb sb 0 1k
+rsbuf sbuf 0 1k
 
-xdut vdd 0 pd c3 c2 c1 c0 sv sb vref test corbit_analog
+xdut vdd 0 pd bufen c3 c2 c1 c0 sv sb sbuf vref vrefbuf test corbit_analog
 
 cvref vref 0 2p
+cvrefbuf vrefbuf 0 10p
 rtester test tester 1k
 ctester tester 0 10p
 

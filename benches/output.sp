@@ -5,16 +5,19 @@
 vdd vdd 0 {vdd}
 vpd pd_src 0 0
 rpd pd_src pd 1k
+rbufen vdd bufen 1k
 r3 vdd c3 1k
 r2 c2 0 1k
 r1 c1 0 1k
 r0 c0 0 1k
 rsv sv 0 1k
 rsb sb 0 1k
+rsbuf sbuf 0 1k
 
-xdut vdd 0 pd c3 c2 c1 c0 sv sb vref test corbit_analog
+xdut vdd 0 pd bufen c3 c2 c1 c0 sv sb sbuf vref vrefbuf test corbit_analog
 
 cvref vref 0 2p
+cvrefbuf vrefbuf 0 10p
 rtester test tester 1k
 ctester tester 0 10p
 

@@ -5,6 +5,7 @@
 vdd vdd 0 pwl(0 0 10u {vdd})
 vpd pd_src 0 0
 rpd pd_src pd 1k
+rbufen vdd bufen 1k
 r3 vdd t3 1k
 r2 t2 0 1k
 r1 t1 0 1k
@@ -23,12 +24,13 @@ rten ten_src ten 1k
 rtck tck_src tck 1k
 rtdi tdi_src tdi 1k
 
-xdut vdd 0 pd t3 t2 t1 t0 ten tck tdi vref test corbit
+xdut vdd 0 pd bufen t3 t2 t1 t0 ten tck tdi vref vrefbuf test corbit
 
-* loads: VREF's own, and the tester on TEST
+* loads: VREF's own, the ADC pin on VREFBUF, and the tester on TEST
 * The tester's capacitor starts empty, so TEST sits near 0 V while the mux is open, and the
 * open switch then leaks from VREF. VREF is read in that state, as a tester would find it.
 cvref vref 0 2p
+cvrefbuf vrefbuf 0 10p
 rtester test tester 1k
 ctester tester 0 10p
 .save v(vref) v(test)

@@ -26,7 +26,7 @@ vtdi tdi_source 0 PWL(0 0
 + 27.75u {vdd} 27.752u 0 29.75u 0 29.752u {vdd} 32.25u {vdd} 32.252u 0)
 rtdi tdi_source tdi 1k
 
-xdut vdd_ctrl 0 pd trim3 trim2 trim1 trim0 ten tck tdi code3 code2 code1 code0 sel_vref sel_vbe corbit_ctrl
+xdut vdd_ctrl 0 pd trim3 trim2 trim1 trim0 ten tck tdi code3 code2 code1 code0 sel_vref sel_vbe sel_buf corbit_ctrl
 
 * Next stage
 * Each output drives an inverter like the ladder and mux gate drivers, and 20 fF of route.
@@ -42,12 +42,15 @@ xnr sel_vref_b sel_vref 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xpr sel_vref_b sel_vref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnb sel_vbe_b sel_vbe 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpb sel_vbe_b sel_vbe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnf sel_buf_b sel_buf 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpf sel_buf_b sel_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 croute3 code3 0 20f
 croute2 code2 0 20f
 croute1 code1 0 20f
 croute0 code0 0 20f
 crouter sel_vref 0 20f
 crouteb sel_vbe 0 20f
+croutef sel_buf 0 20f
 
 * Gear integration with tight relative and truncation-error tolerances: with the
 * defaults the flip-flops of the logic took wrong values at clock edges (see the design notes).
@@ -55,7 +58,7 @@ crouteb sel_vbe 0 20f
 
 .control
 set num_threads=1
-save v(vdd) v(code3) v(code2) v(code1) v(code0) v(sel_vref) v(sel_vbe) i(vidd)
+save v(vdd) v(code3) v(code2) v(code1) v(code0) v(sel_vref) v(sel_vbe) v(sel_buf) i(vidd)
 tran 20n 35u
 
 meas tran supply avg v(vdd) from=8u to=10u
@@ -70,31 +73,31 @@ while window < 5
     set from = 8u
     set to = 16.998u
     set high = ( code2 code0 )
-    set low = ( code3 code1 sel_vref sel_vbe )
+    set low = ( code3 code1 sel_vref sel_vbe sel_buf )
   end
   if window = 1
     set from = 17.05u
     set to = 23.998u
     set high = ( code2 code0 sel_vref )
-    set low = ( code3 code1 sel_vbe )
+    set low = ( code3 code1 sel_vbe sel_buf )
   end
   if window = 2
     set from = 24.05u
     set to = 30.998u
     set high = ( code3 code1 sel_vbe )
-    set low = ( code2 code0 sel_vref )
+    set low = ( code2 code0 sel_vref sel_buf )
   end
   if window = 3
     set from = 31.05u
     set to = 32.998u
-    set high = ( code1 code0 )
+    set high = ( code1 code0 sel_buf )
     set low = ( code3 code2 sel_vref sel_vbe )
   end
   if window = 4
     set from = 33.05u
     set to = 35u
     set high = ( code2 code0 )
-    set low = ( code3 code1 sel_vref sel_vbe )
+    set low = ( code3 code1 sel_vref sel_vbe sel_buf )
   end
 
   foreach node $high
