@@ -270,16 +270,18 @@ module ctrl_bench;
         send_frame_moving_fuse(7'b00_1_1110, 7'b01_0_0000);
         send_frame_moving_fuse(7'b10_0_1011, 7'b00_1_1110);
 
-        // Each clearing state after each number of bits into a frame
+        // Each clearing state after each number of bits into a frame, from VREF and from
+        // VREFBUF on the test pin
         for (int kind = 0; kind < 3; kind++)
-            for (int bits = 0; bits < 7; bits++) begin
-                send_frame(7'b01_1_0111);
-                send_bits(bits);
-                hold_clear(kind, 1 + $unsigned($random(seed)) % 3);
-                frame = random_frame();
-                send_frame(frame);
-                expect_frame(frame);
-            end
+            for (int bits = 0; bits < 7; bits++)
+                for (int buffered = 0; buffered < 2; buffered++) begin
+                    send_frame(buffered ? 7'b11_1_0111 : 7'b01_1_0111);
+                    send_bits(bits);
+                    hold_clear(kind, 1 + $unsigned($random(seed)) % 3);
+                    frame = random_frame();
+                    send_frame(frame);
+                    expect_frame(frame);
+                end
 
         // Random frames, gaps, fuse codes and clearing
         repeat (RANDOM_FRAMES) begin
