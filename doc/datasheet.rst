@@ -63,7 +63,7 @@ Pins
      - 1.62 to 1.98 V
    * - PD
      - in
-     - high powers every block down, with the mirror gates at VDD and VREF and VREFBUF at VSS
+     - high powers every block down, with the mirror gates at VDD, and VREF and VREFBUF at VSS
    * - BUFEN
      - in
      - high enables the buffer, low turns it off and pulls VREFBUF to VSS
