@@ -15,9 +15,10 @@ and take out most of its curvature. Rp drains a VBE-proportional current
 from D0, and a third diode D3, fed by PM4 (half a branch) with Rs3 across it,
 runs on a current that is affine in T. D3's voltage then bends against D0's
 by a T ln T term, which Rc feeds into vb as the curvature current Ic. A
-three-wire tester port overrides the fuse code and routes VREF or the diode
-voltage to an analog test pin, and the production procedure picks the code
-from readings of that pin.
+unity-gain buffer drives VREF onto a second pin, VREFBUF, for the MCU's ADC,
+and is enabled by BUFEN. A three-wire tester port overrides the fuse code and
+routes VREF, the diode voltage or VREFBUF to an analog test pin, and the
+production procedure picks the code from readings of that pin.
 
 ::
 

@@ -76,6 +76,15 @@ OpenROAD flow of the tester port
    check_setup listed four unconstrained ports. TRIM now has an input delay
    as well, and the flow script refuses a report with such a warning.
 
+Clock-tree dummy load without a parasitic
+   With sel_buf added, the flow's sign-off timing refused the routed port with
+   "1 drivers unannotated". Clock-tree synthesis had placed a dummy load cell
+   (clkload0) whose output drives no net, so the SPEF holds nothing for it.
+   The flow now passes ``-dont_use_dummy_load`` to clock-tree synthesis beside
+   its stock arguments (``CTS_ARGS`` in flow/ctrl_config.mk), and the five flow
+   rows are met (setup slack 13.863 ns, hold slack 0.2098 ns, in
+   ``signoff sim signoff/corbit.toml flow --corner tt``).
+
 Simulation
 ----------
 

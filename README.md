@@ -8,8 +8,9 @@ scales the PTAT term, so the production tester can trim VREF once, at 27 C and
 1.80 V, without adding slope. Two small branches in the core put the trimmed
 output's zero slope at 1.200 V and take out most of its curvature: Rp drains a
 VBE-proportional current from D0, and a third diode D3, on an affine current,
-feeds a T ln T term into vb through Rc. A three-wire tester port overrides the
-fuse code and routes VREF or the diode voltage to an analog test pin.
+feeds a T ln T term into vb through Rc. A unity-gain buffer drives VREF onto a
+second pin, VREFBUF, for the MCU's ADC. A three-wire tester port overrides the
+fuse code and routes VREF, the diode voltage or VREFBUF to an analog test pin.
 
 ```
  PD ------+--------------------+--------------------------------+
