@@ -138,12 +138,13 @@ def main():
     print(f"vrefbuf_v = {vrefbuf:.6f}")
     print(f"vrefbuf_error_mv = {(vrefbuf - vref) * 1e3:.4f}")
 
-    # A refused buffer reading leaves the trim and the VREF figures above standing.
+    # a refused buffer reading fails the run, because the part's second output is dead
     try:
         _, offset = vrefbuf_offset(table, buffer_reading)
-        print(f"vrefbuf_offset_mv = {offset * 1e3:.4f}")
     except TrimError as error:
-        print(f"system: no vrefbuf_offset_mv: {error}")
+        print(f"system: VREFBUF through TEST: {error}", file=sys.stderr)
+        return 1
+    print(f"vrefbuf_offset_mv = {offset * 1e3:.4f}")
     return 0
 
 

@@ -10,7 +10,9 @@ CIRCUIT = """
 vdd vdd 0 {vdd}
 vpd pd_src 0 0
 rpd pd_src pd 1k
-rbufen vdd bufen 1k
+* BUFEN low, because the buffer's load on VREF is a gate and these DC temperature sweeps
+* converge from scratch at every point, which the enabled buffer made half again as slow.
+rbufen bufen 0 1k
 e3 c3_src 0 vdd 0 {b3}
 e2 c2_src 0 vdd 0 {b2}
 e1 c1_src 0 vdd 0 {b1}
