@@ -1,0 +1,38 @@
+* Corbit output noise of VREF and VREFBUF, 10 Hz to 1 MHz (.noise estimate)
+.include ../spice/corbit_analog.spice
+
+* ngspice's noise analysis needs an AC value on its input source
+vdd vdd 0 dc {vdd} ac 1
+vpd pd_src 0 0
+rpd pd_src pd 1k
+rbufen vdd bufen 1k
+r3 vdd c3 1k
+r2 c2 0 1k
+r1 c1 0 1k
+r0 c0 0 1k
+rsv sv 0 1k
+rsb sb 0 1k
+rsf sf 0 1k
+
+xdut vdd 0 pd bufen c3 c2 c1 c0 sv sb sf vref vrefbuf test corbit_analog
+
+cvref vref 0 2p
+cvrefbuf vrefbuf 0 10p
+rtester test tester 1k
+ctester tester 0 10p
+
+* KLU breaks .noise, so the sparse solver is chosen here.
+.options sparse
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(vref) vdd dec 20 10 1meg
+setplot noise1
+wrdata buffer_noise_vref.txt onoise_spectrum
+noise v(vrefbuf) vdd dec 20 10 1meg
+setplot noise3
+wrdata buffer_noise_vrefbuf.txt onoise_spectrum
+.endc
+.end
