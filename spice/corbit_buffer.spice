@@ -2,12 +2,12 @@
 
 * Folded cascode with an nfet_01v8_lvt pair, then an lvt pfet common-source output
 * with a sink bias. The compensation capacitor runs from vout into the fold node
-* foldb, so the output gate stays referred to VDD. At tt, 27 C and 1.80 V, from the
+* foldb, so the output gate stays referred to VDD. At tt, 27 C and 1.80 V on the
 * nominal schematic die:
-*   pair gm 34 uS a side, output gm 89 uS at 12 uA, sink gm 225 uS
-*   GBW 1.6 to 2.5 MHz over the corners, 2.45 pF of compensation
-*   slew 5 V/us down (12 uA into 2.45 pF), far faster up, where the pfet sources
-*   26 uA from VDD enabled, 0.3 nA with BUFEN low
+*   pair gm 67 uS a side at 3 uA, output gm 79 uS at 10 uA, sink 10 uA
+*   unity-gain frequency 1.0 to 1.6 MHz over the corners, 6 pF of compensation
+*   slew about 1 V/us down on 10 pF (the sink), far faster up, where the pfet sources
+*   29 uA from VDD enabled, 0.3 nA with BUFEN low
 
 .subckt corbit_buffer VDD VSS PD BUFEN vbn vin fb vout
 
@@ -22,55 +22,65 @@ xenp enb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.24
 xenn enb en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * own bias lines
-* One unit nfet copies vbn into a local pfet diode, and every other line is
-* mirrored from there. The kick then lands on these lines and never on the core
-* amplifier's vbn.
-xref pref vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1 uA, the bias unit
-xrefs pbias en pref VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpd pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt so the fold sources keep 0.25 V of VSD at ss, -40 C, 1.62 V
-xpn nbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnd nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Four bias units copy vbn into a local pfet diode, and every other line is
+* mirrored from there, so the kick lands on these lines and never on the core
+* amplifier's vbn. pbias carries about 60 pF of gates, and four units (rather
+* than one) bring it up within the enable time.
+xref pref vbn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 4 uA
+xrefs pbias en pref VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=16 nf=8 ad=18.56 as=18.56 pd=130.32 ps=130.32 $ the fold sources' current density, 1 uA in 32 um
+xpn nbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=16 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 uA
+xnd nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit nfet
 
 * cascode lines
 xnpc pcas nbias VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpcd pcas pcas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.25 V across the fold sources at slow, 0.40 V at fast
-xpnc ncas pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xncd ncas ncas VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ puts na and nb near 0.14 V at slow
+xpcd pcas pcas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ leaves 0.29 V across the fold sources at tt, 0.23 V at slow
+xpnc ncas pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=16 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncd ncas ncas VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ na and nb near 0.19 V at tt
 
 * tail
-xtail tail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 4 uA
+xtail tail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=4 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ 6 uA, six units
+* The capacitor holds the tail still when the sampling kick hits fb. Without it
+* the tail follows fb and the pair's gate capacitance throws VREF about 50 mV,
+* which the core takes over 800 ns to recover at slow.
+xct tail VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
 
 * input pair
 * vin drains into foldb, the output side of the fold, so vout rises with vin.
-* The pair is kept at 200 um^2 a side. At 800 um^2 its gate capacitance tied
-* VREF's 100 kohm node into the loop and the loop gain peaked above 0 dB near
-* 18 MHz at slow.
-xinp foldb vin tail tail sky130_fd_pr__nfet_01v8_lvt w=20 l=10 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA, gm/ID 17
-xinn folda fb tail tail sky130_fd_pr__nfet_01v8_lvt w=20 l=10 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 1200 um^2 a side for a pair offset sigma of 0.25 mV. The bulk goes to VSS, because
+* a bulk tied to the tail couples the kick into VREF through the gate-bulk
+* capacitance as well.
+xinp foldb vin tail VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=10 nf=12 ad=17.4 as=17.4 pd=123.48 ps=123.48 $ 3 uA, weak inversion
+xinn folda fb tail VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=10 nf=12 ad=17.4 as=17.4 pd=123.48 ps=123.48
 
 * fold sources
-xfa folda pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ 5 uA: 2 uA for the pair and 3 uA for the cascode
-xfb foldb pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
+* Long and wide, so they match to about 0.1 % and still saturate at 0.23 V.
+xfa folda pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=16 nf=24 ad=27.84 as=27.84 pd=198.96 ps=198.96 $ 6 uA: 3 uA for the pair and 3 uA for the cascode
+xfb foldb pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=16 nf=24 ad=27.84 as=27.84 pd=198.96 ps=198.96
 
 * pfet cascodes
-* 3 uA and a wide, short device give foldb a low impedance (about 20 kohm), which
-* the compensation needs. With 1 uA the inner loop through the capacitor rang
-* near 10 MHz.
-xca diode pcas folda VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* The cascode's gm must stay near or above the pair's. foldb is where the
+* compensation current lands, and with a weaker cascode the loop gain flattens
+* above 1 MHz and rings near 10 MHz.
+xca diode pcas folda VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 3 uA, gm 49 uS
 xcb out pcas foldb VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * nfet cascode mirror
-xna diode ncas na VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnb out ncas nb VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xma na diode VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small, because its gate capacitance sets a pole in the fb path
-xmb nb diode VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna diode ncas na VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnb out ncas nb VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* xma is 0.2 % wider than xmb. That cancels part of the offset left by the first
+* stage's finite gain, which grows as out rises above the diode node (0.24 mV at
+* tt without the skew, 0.40 mV at fast), and splits what is left between the slow
+* and fast corners.
+xma na diode VSS VSS sky130_fd_pr__nfet_01v8 w=24.05 l=16 nf=2 ad=3.4872 as=3.4872 pd=24.63 ps=24.63 $ 385 um^2, moderate inversion so it saturates at 0.15 V
+xmb nb diode VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=16 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * output stage
-xout vout out VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.75 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ out at 0.77 V at slow and 1.39 V at fast, and 0.27 V with 100 uA at slow
-xsink vout nbias VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=4 nf=12 ad=8.7 as=8.7 pd=63.48 ps=63.48 $ 12 uA, pulls vout down after an overshoot
+xout vout out VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.75 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ out sits at 0.79 V at slow and 1.43 V at fast, and at 0.28 V with 100 uA at slow
+xsink vout nbias VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=4 nf=10 ad=7.25 as=7.25 pd=52.9 ps=52.9 $ 10 uA
 
 * compensation
-xcc vout foldb sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.45 pF
+xcc vout foldb sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF
 
 * disable clamps
 xcpb pbias en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
