@@ -47,14 +47,14 @@ xct tail VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
 
 * input pair
 * vin drains into foldb, the output side of the fold, so vout rises with vin.
-* 1200 um^2 a side for a pair offset sigma of 0.25 mV. The bulk goes to VSS, because
-* a bulk tied to the tail couples the kick into VREF through the gate-bulk
+* 1200 um^2 a side for a pair offset sigma of about 0.24 mV. The bulk goes to VSS,
+* because a bulk tied to the tail couples the kick into VREF through the gate-bulk
 * capacitance as well.
 xinp foldb vin tail VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=10 nf=12 ad=17.4 as=17.4 pd=123.48 ps=123.48 $ 3 uA, weak inversion
 xinn folda fb tail VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=10 nf=12 ad=17.4 as=17.4 pd=123.48 ps=123.48
 
 * fold sources
-* Long and wide, so they match to about 0.1 % and still saturate at 0.23 V.
+* Long and wide, so they match to about 0.25 % and still saturate at 0.23 V.
 xfa folda pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=16 nf=24 ad=27.84 as=27.84 pd=198.96 ps=198.96 $ 6 uA: 3 uA for the pair and 3 uA for the cascode
 xfb foldb pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=16 nf=24 ad=27.84 as=27.84 pd=198.96 ps=198.96
 
