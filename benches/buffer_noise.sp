@@ -28,6 +28,8 @@ ctester tester 0 10p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+wrdata buffer_noise_op.txt v(vref) v(vrefbuf)
 noise v(vref) vdd dec 20 10 1meg
 setplot noise1
 wrdata buffer_noise_vref.txt onoise_spectrum

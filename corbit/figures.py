@@ -425,6 +425,10 @@ NOISE_BAND = (10.0, 1e6)
 
 
 def buffer_noise(folder):
+    # a buffer that is off has little noise of its own, so the operating point is checked first
+    point = read_wrdata(folder / "buffer_noise_op.txt")
+    regulating(column(point, "v(vref)"), "the noise run's operating point")
+    driving(float(column(point, "v(vrefbuf)")[0]), "the noise run's operating point")
     totals = {}
     for node in ("vref", "vrefbuf"):
         table = read_wrdata(folder / f"buffer_noise_{node}.txt")

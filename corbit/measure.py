@@ -157,7 +157,9 @@ def tian_loop_gain(v_voltage, i_voltage, v_current, i_current):
 def phase_margin(frequency, loop):
     """Phase margin in degrees, unity-gain frequency in Hz and low-frequency gain in dB.
 
-    The loop gain is positive real at low frequency for negative feedback.
+    The loop gain is positive real at low frequency for negative feedback. The margin is
+    the worst over every crossing of unity gain, so a loop gain that rises back above one
+    at high frequency is judged there too; the unity-gain frequency is the first crossing.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop = np.asarray(loop, dtype=complex)
@@ -166,19 +168,25 @@ def phase_margin(frequency, loop):
     magnitude = np.abs(loop)
     if magnitude[0] <= 1:
         raise MeasureError("the loop gain is below one at the lowest frequency")
-    below = np.flatnonzero(magnitude < 1)
-    if below.size == 0:
+    if not np.any(magnitude < 1):
         raise MeasureError("the loop gain never falls below one")
-    index = below[0]
     phase = np.unwrap(np.angle(loop))
     if abs(phase[0]) > math.pi / 2:
         raise MeasureError("the loop gain is not positive at low frequency (positive feedback)")
-    x0, x1 = math.log10(frequency[index - 1]), math.log10(frequency[index])
-    y0, y1 = math.log10(magnitude[index - 1]), math.log10(magnitude[index])
-    fraction = y0 / (y0 - y1)
-    ugf = 10 ** (x0 + fraction * (x1 - x0))
-    crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
-    margin = 180.0 + math.degrees(crossing_phase)
+    above = magnitude >= 1
+    crossings = np.flatnonzero(above[1:] != above[:-1]) + 1
+    margins = []
+    for index in crossings:
+        x0, x1 = math.log10(frequency[index - 1]), math.log10(frequency[index])
+        y0, y1 = math.log10(magnitude[index - 1]), math.log10(magnitude[index])
+        fraction = y0 / (y0 - y1)
+        at = 10 ** (x0 + fraction * (x1 - x0))
+        crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+        # distance from -180 degrees, folded into -180 to 180
+        margin = (180.0 + math.degrees(crossing_phase) + 180.0) % 360.0 - 180.0
+        margins.append((margin, at))
+    ugf = margins[0][1]
+    margin = min(value for value, _ in margins)
     return float(margin), float(ugf), float(20 * math.log10(magnitude[0]))
 
 

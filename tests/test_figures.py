@@ -720,6 +720,7 @@ DEAD_CORES = [
     ("buffer_sampling", "worst_early", SAMPLING, "v(vref)"),
     ("buffer_loop", "four_runs", "buffer_loop_op.txt", "v(vref)"),
     ("buffer_enable", "slow_edge", ENABLE, "v(vref)"),
+    ("buffer_noise", "flat_band", "buffer_noise_op.txt", "v(vref)"),
 ]
 
 
@@ -776,6 +777,7 @@ def test_buffer_waveform_is_refused(tmp_path, bench, case, name, vector, window,
     ("buffer_sampling", "worst_early", SAMPLING),
     ("buffer_enable", "slow_edge", ENABLE),
     ("buffer_loop", "four_runs", "buffer_loop_op.txt"),
+    ("buffer_noise", "flat_band", "buffer_noise_op.txt"),
 ])
 def test_buffer_off_gives_no_figure(tmp_path, bench, case, name):
     folder = make_case(tmp_path, bench, case)

@@ -137,6 +137,20 @@ def test_phase_margin_of_two_poles():
     assert gain_db == pytest.approx(80, abs=0.01)
 
 
+def test_phase_margin_takes_the_worst_crossing():
+    # A resonance of Q 200 at 3 MHz lifts the loop gain back above one after the first
+    # crossing, where its phase is far past -180 degrees; the first crossing alone reads 84.
+    frequency = np.logspace(0, 8, 8000)
+    s = 1j * frequency
+    resonance = 1 / (1 + s / (3e6 * 200) + (s / 3e6) ** 2)
+    smooth = two_pole_loop(frequency, 1e4, 10.0, 1e6)
+    margin_smooth, ugf_smooth, _ = phase_margin(frequency, smooth)
+    margin, ugf, _ = phase_margin(frequency, smooth * resonance)
+    assert 80 < margin_smooth < 90
+    assert ugf == pytest.approx(ugf_smooth, rel=0.02)
+    assert margin < 0
+
+
 def test_positive_feedback_and_missing_crossing_are_refused():
     frequency = np.logspace(0, 6, 100)
     with pytest.raises(MeasureError, match="positive feedback"):

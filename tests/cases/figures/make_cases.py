@@ -123,6 +123,8 @@ def buffer_noise():
         spectrum = np.where(outside, 100 * density, density)
         write("buffer_noise", "flat_band", f"buffer_noise_{node}.txt",
               ["frequency", "onoise_spectrum"], np.column_stack([frequency, spectrum]))
+    write("buffer_noise", "flat_band", "buffer_noise_op.txt", ["v(vref)", "v(vrefbuf)"],
+          [(1.2, 1.2004)])
 
 
 if __name__ == "__main__":
