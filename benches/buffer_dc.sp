@@ -26,7 +26,9 @@ ctester tester 0 10p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc iload 0 100u 5u
+* Five points, because every point of a DC sweep starts from scratch here (gmin stepping,
+* about 1.3 s a point) and the load regulation is smooth, so the ends hold the worst.
+dc iload 0 100u 25u
 wrdata buffer_dc.txt v(vref) v(vrefbuf)
 .endc
 .end

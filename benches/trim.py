@@ -13,7 +13,7 @@ from corbit import ngspice  # noqa: E402
 from corbit.figures import regulating  # noqa: E402
 from corbit.measure import MeasureError, box_tc_ppm, column, read_wrdata  # noqa: E402
 from corbit.procedure import TARGET_V, TrimError, pick_code  # noqa: E402
-from corbit.trimdeck import circuit, header, search  # noqa: E402
+from corbit.trimdeck import circuit, header, nodesets, search  # noqa: E402
 
 SUPPLIES = (1.62, 1.80, 1.98)
 
@@ -48,6 +48,7 @@ def main():
         f"alter vdd dc={supply}\ndc temp -40 85 5\nwrdata tc_{index}.txt v(vref)"
         for index, supply in enumerate(SUPPLIES))
     deck = ("* Corbit trimmed die\n" + header() + circuit(code, 1)
+            + nodesets(folder, "trimmed_nodesets", code, 1)
             + CHECK.format(operating_points=operating_points, sweeps=sweeps))
     outputs = (["check_reading.txt"] + [f"trimmed_{i}.txt" for i in range(3)]
                + [f"tc_{i}.txt" for i in range(3)])

@@ -1,9 +1,10 @@
 """corbit_analog with its pins and tester load, and the tester's search over the 16 codes."""
 
 import os
+import re
 
 from corbit import ngspice
-from corbit.measure import column, read_wrdata
+from corbit.measure import MeasureError, column, read_wrdata
 
 CIRCUIT = """
 * supply and pins, each pin through 1 kohm
@@ -73,9 +74,50 @@ def circuit(code, select):
     return CIRCUIT.format(vdd=os.environ["SIGNOFF_VDD"], select=select, **bits)
 
 
+OPERATING_POINT = """
+.control
+set num_threads=1
+op
+print all > {table}
+.endc
+.end
+"""
+
+
+def nodesets(folder, name, code, select):
+    """.nodeset lines at one operating point of the circuit, to start the decks that follow.
+
+    Every op and every point of a DC sweep starts from scratch in the sign-off's ngspice
+    mode (ngbehavior=hsa) and needs gmin stepping there. From these voltages Newton
+    converges directly, four times as fast, to the same solution (VREF within 2 nV over a
+    temperature sweep at slow).
+    """
+    table = f"{name}.txt"
+    deck = f"* Corbit operating point for the nodesets\n" + header() + circuit(code, select)
+    ngspice.run(deck + OPERATING_POINT.format(table=table), folder, name, [table])
+    lines = []
+    for line in (folder / table).read_text().splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\S+) = (\S+)\s*", line)
+        if not match:
+            raise MeasureError(f"{folder / table}: unreadable line '{line.strip()}'")
+        node, value = match.groups()
+        try:
+            volts = float(value)
+        except ValueError:
+            raise MeasureError(f"{folder / table}: '{value}' is not a number")
+        if "#" not in node:
+            lines.append(f".nodeset v({node})={volts:.9g}")
+    if not any(line.startswith(".nodeset v(vref)=") for line in lines):
+        raise MeasureError(f"{folder / table}: no vref among the node voltages")
+    return "\n".join(lines) + "\n"
+
+
 def search(folder, title):
     """Read the test pin at every code, as the tester does; returns [(code, volts)]."""
-    deck = f"* {title}\n" + header() + circuit(0, 1) + SEARCH
+    deck = (f"* {title}\n" + header() + circuit(0, 1) + nodesets(folder, "search_nodesets", 0, 1)
+            + SEARCH)
     ngspice.run(deck, folder, "search", ["search.txt"])
     table = read_wrdata(folder / "search.txt")
     return [(int(code), float(volts))

@@ -129,6 +129,22 @@ Trapezoidal ringing in the analog transients
    0.00053 µA, and the powerdown_current row said "not measured" until
    ``pd_idd_ua`` joined ``pd_vref_mv`` in the bench's ``as_printed``.
 
+Trim and model runs slowed by the buffer
+   With the buffer in the analog part, the trim bench's nominal run at slow
+   took 91 s against 37 s before, because every op and every temperature
+   point of its DC sweeps starts from scratch in the sign-off's ngspice mode
+   and then needs gmin stepping (82 points, 78 of them falling back from
+   dynamic to true gmin stepping). The trim deck now keeps BUFEN low, since the
+   buffer's only DC load on VREF is its input gate (53 s, tc_ppm 10.145 to
+   11.832 against 10.145 to 11.831 with BUFEN high). Each trim deck also
+   starts from ``.nodeset`` lines taken from one operating point of the same
+   circuit, from which Newton converges directly at most points (30 s, the
+   same figures, VREF within 2 nV over the sweep). ``.option noopiter`` saved
+   nothing, and ``.option gminsteps=20`` found a wrong solution at code 1, so
+   neither is used. All runs are ``signoff sim signoff/corbit.toml trim
+   --corner slow --samples 0``, extracted core, with the first cut of the
+   buffer.
+
 Production procedure
 --------------------
 

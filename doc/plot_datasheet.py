@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the run folders of a whole sign-off run: plot_datasheet.py RUN OUT"""
+"""Datasheet plots from the run folders of a sign-off run: plot_datasheet.py RUN OUT [PLOT ...]"""
 
 import json
 import re
@@ -40,10 +40,17 @@ def picked_code(folder):
 
 # Run and view for the titles
 def run_name(run):
-    try:
-        name = json.loads((run / "report.json").read_text())["name"]
-    except (OSError, ValueError, KeyError) as error:
-        raise MeasureError(f"{run}: no configuration name in report.json ({error})")
+    # a whole run leaves report.json; a single bench's run (signoff sim) leaves none
+    if (run / "report.json").is_file():
+        try:
+            name = "signoff run " + json.loads((run / "report.json").read_text())["name"]
+        except (ValueError, KeyError) as error:
+            raise MeasureError(f"{run}: no configuration name in report.json ({error})")
+    else:
+        benches = sorted(folder.name for folder in (run / "spec").glob("*") if folder.is_dir())
+        if not benches:
+            raise MeasureError(f"{run}: neither report.json nor a bench folder, so not a run")
+        name = "signoff sim corbit " + " ".join(benches)
     commit = subprocess.run(["git", "-C", str(run), "rev-parse", "--short", "HEAD"],
                             capture_output=True, text=True)
     if commit.returncode != 0 or not commit.stdout.strip():
@@ -55,7 +62,7 @@ def run_name(run):
         view = "schematic"
     else:
         raise MeasureError(f"{netlists}: no netlist of corbit_core, so the view is unknown")
-    return f"signoff run {name} at {commit.stdout.strip()}, {view}"
+    return f"{name} at {commit.stdout.strip()}, {view}"
 
 
 def figure(width=5.0, height=3.2):
@@ -142,6 +149,31 @@ def noise(run, out, name):
     save(plot, out / "noise_density.png")
 
 
+# VREFBUF under the ADC's sampling load, the last two samples and the recovery after them
+def sampling(run, out, name):
+    plot, axes = figure(6.0, 3.4)
+    for corner in CORNERS:
+        table = read_wrdata(run / "spec" / "buffer_sampling" / corner / "buffer_sampling.txt")
+        time = column(table, "time")
+        vrefbuf = column(table, "v(vrefbuf)")
+        unloaded = vrefbuf[(time >= 4e-6) & (time <= 5e-6)].mean()
+        shown = time >= 22.5e-6
+        axes.plot(time[shown] * 1e6, (vrefbuf[shown] - unloaded) * 1e3, lw=0.9, label=corner)
+    axes.axhspan(-0.3, 0.3, color="0.85", label="0.3 mV")
+    axes.set_ylim(-2, 1)
+    axes.set_xlabel("Time (us)")
+    axes.set_ylabel("VREFBUF - unloaded (mV)")
+    axes.set_title("VREFBUF under the sampling load (2 pF through 1 kohm, 100 ns every 1 us, "
+                   f"10 pF on the pin)\n{name}", fontsize=8)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8, loc="lower right")
+    save(plot, out / "buffer_sampling.png")
+
+
+PLOTS = {"trimmed_vref": trimmed_vref, "untrimmed": untrimmed, "startup": startup,
+         "noise": noise, "sampling": sampling}
+
+
 # Figures for the datasheet's tables, by row and corner
 def summary(run):
     values = {}
@@ -163,15 +195,16 @@ def summary(run):
 
 
 def main(argv):
-    if len(argv) != 3:
-        sys.exit("usage: plot_datasheet.py RUN OUT")
+    if len(argv) < 3 or any(plot not in PLOTS for plot in argv[3:]):
+        sys.exit("usage: plot_datasheet.py RUN OUT [" + " | ".join(PLOTS) + " ...]")
     run, out = Path(argv[1]), Path(argv[2])
     out.mkdir(parents=True, exist_ok=True)
     try:
         name = run_name(run)
-        for plot in (trimmed_vref, untrimmed, startup, noise):
-            plot(run, out, name)
-        summary(run)
+        for plot in argv[3:] or PLOTS:
+            PLOTS[plot](run, out, name)
+        if not argv[3:]:
+            summary(run)
     except MeasureError as error:
         sys.exit(f"plot_datasheet: {error}")
 
