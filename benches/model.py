@@ -15,7 +15,7 @@ from corbit import ngspice  # noqa: E402
 from corbit.figures import regulating  # noqa: E402
 from corbit.measure import MeasureError, column, read_wrdata  # noqa: E402
 from corbit.procedure import TARGET_V, TrimError, pick_code  # noqa: E402
-from corbit.trimdeck import circuit, header, search  # noqa: E402
+from corbit.trimdeck import circuit, header, nodesets, search  # noqa: E402
 from model.blocks import (BlockPlan, amplifier_offset, diode_currents, diode_ratio,  # noqa: E402
                           diode_tables, ladder_resistances, ladder_units, mirror_ratios, noise_record,
                           operating_gate, resistance, shunt_resistances, temperature_fit)
@@ -120,9 +120,9 @@ def force(name, volts=None, gain=FORCE_GAIN):
     return "\n".join(lines + [f"alter @gforce_{name}[gain] = {gain}"])
 
 
-def deck(title, code, control, vectors=""):
+def deck(title, code, control, start, vectors=""):
     vdd = os.environ["SIGNOFF_VDD"]
-    return (f"* {title}\n" + header() + circuit(code, 1) + forcers(vdd)
+    return (f"* {title}\n" + header() + circuit(code, 1) + forcers(vdd) + start
             + START.format(vectors=vectors) + control + END)
 
 
@@ -291,7 +291,9 @@ def main():
 
     # every block of the same die
     vectors, control = block_control(vdd, code)
-    ngspice.run(deck("Corbit model: blocks", code, control, vectors), folder, "blocks", block_outputs())
+    start = nodesets(folder, "blocks_nodesets", code, 1)
+    ngspice.run(deck("Corbit model: blocks", code, control, start, vectors), folder, "blocks",
+                block_outputs())
     vref_transistors = check_same_die(folder, readings, code)
     regulating(vref_transistors, "the trimmed die")
     record = fit_blocks(folder, vdd, code)
@@ -299,7 +301,7 @@ def main():
     # The noise estimate is made once, on the nominal die at tt, where the noise row stands.
     nominal = os.environ.get("SIGNOFF_CORNER") == "tt" and not os.environ.get("SIGNOFF_SEED")
     if nominal:
-        ngspice.run(deck("Corbit model: block noise", code, noise_control(record)), folder, "noise",
+        ngspice.run(deck("Corbit model: block noise", code, noise_control(record), start), folder, "noise",
                     ["check_reading.txt", "noise_amplifier.txt"] + [f"noise_{n}.txt" for n, _ in NOISE_NODES])
         check_same_die(folder, readings, code)
         record["noise"] = noise_record(folder, [name for name, _ in NOISE_NODES])
