@@ -311,6 +311,15 @@ def buffer_dc(folder):
             "load_mv": float(np.max(np.abs(vrefbuf - vrefbuf[zero]))) * 1e3}
 
 
+def buffer_offset(folder):
+    point = read_wrdata(folder / "buffer_offset.txt")
+    vref = float(column(point, "v(vref)")[0])
+    vrefbuf = float(column(point, "v(vrefbuf)")[0])
+    regulating(vref, "the offset run's operating point")
+    driving(vrefbuf, "the offset run's operating point")
+    return {"offset_mv": (vrefbuf - vref) * 1e3}
+
+
 SAMPLING_CLOSINGS = 20
 UNLOADED_WINDOW = (4e-6, 5e-6)
 SAMPLE_BAND_V = 0.3e-3
@@ -443,7 +452,7 @@ def buffer_noise(folder):
 
 BENCHES = {"steps": steps, "line": line, "loop": loop, "noise": noise,
            "startup": startup, "held_bias": held_bias, "current": current, "testpin": testpin,
-           "buffer_dc": buffer_dc, "buffer_sampling": buffer_sampling, "buffer_loop": buffer_loop,
+           "buffer_dc": buffer_dc, "buffer_offset": buffer_offset, "buffer_sampling": buffer_sampling, "buffer_loop": buffer_loop,
            "buffer_enable": buffer_enable, "buffer_psrr": buffer_psrr, "buffer_noise": buffer_noise}
 
 

@@ -89,9 +89,10 @@ def drop_last_rows(path, count):
 
 def garble(path):
     lines = path.read_text().splitlines()
-    words = lines[2].split()
+    row = min(2, len(lines) - 1)
+    words = lines[row].split()
     words[1] = words[1].replace("0", "O", 1)
-    lines[2] = " ".join(words)
+    lines[row] = " ".join(words)
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -645,6 +646,14 @@ def test_buffer_psrr_axis_that_misses_a_point_is_refused(tmp_path, keep, missing
         figures.buffer_psrr(folder)
 
 
+# Buffer offset, signed
+
+@pytest.mark.parametrize("case, expected", [("above", 0.4), ("below", -0.25)])
+def test_buffer_offset_keeps_its_sign(case, expected):
+    result = figures.buffer_offset(CASES / "buffer_offset" / case)
+    assert result == {"offset_mv": pytest.approx(expected, abs=1e-6)}
+
+
 # Buffer noise. Densities are flat at 100 and 105 nV per root Hz from 3 Hz to 3 MHz and
 # 100 times higher outside, so any noise counted outside 10 Hz to 1 MHz shows.
 
@@ -692,6 +701,7 @@ MISSING_VECTORS = [
     ("buffer_psrr", "sloped", PSRR, "vrefbuf_db"),
     ("buffer_noise", "flat_band", "buffer_noise_vref.txt", "onoise_spectrum"),
     ("startup", "restart", "startup.txt", "v(vrefbuf)"),
+    ("buffer_offset", "below", "buffer_offset.txt", "v(vrefbuf)"),
 ]
 
 FILE_CASES = [
@@ -707,6 +717,7 @@ FILE_CASES = [
     ("buffer_enable", "slow_edge", ENABLE),
     ("buffer_psrr", "sloped", PSRR),
     ("buffer_noise", "flat_band", "buffer_noise_vrefbuf.txt"),
+    ("buffer_offset", "above", "buffer_offset.txt"),
 ]
 
 DEAD_CORES = [
@@ -721,6 +732,7 @@ DEAD_CORES = [
     ("buffer_loop", "four_runs", "buffer_loop_op.txt", "v(vref)"),
     ("buffer_enable", "slow_edge", ENABLE, "v(vref)"),
     ("buffer_noise", "flat_band", "buffer_noise_op.txt", "v(vref)"),
+    ("buffer_offset", "above", "buffer_offset.txt", "v(vref)"),
 ]
 
 
@@ -778,6 +790,7 @@ def test_buffer_waveform_is_refused(tmp_path, bench, case, name, vector, window,
     ("buffer_enable", "slow_edge", ENABLE),
     ("buffer_loop", "four_runs", "buffer_loop_op.txt"),
     ("buffer_noise", "flat_band", "buffer_noise_op.txt"),
+    ("buffer_offset", "above", "buffer_offset.txt"),
 ])
 def test_buffer_off_gives_no_figure(tmp_path, bench, case, name):
     folder = make_case(tmp_path, bench, case)

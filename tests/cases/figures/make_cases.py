@@ -107,6 +107,13 @@ def buffer_enable():
 
 # PSRR: gains straight in log frequency and off the grid's points at 1 and 100 kHz
 
+# Offset: VREFBUF 0.4 mV above VREF, and 0.25 mV below it
+
+def buffer_offset(case, vrefbuf):
+    write("buffer_offset", case, "buffer_offset.txt", ["vdd", "v(vref)", "v(vrefbuf)"],
+          [(1.8, 1.2, vrefbuf)])
+
+
 def buffer_psrr():
     decades = math.log10(2) + np.arange(50) / 7
     frequency = 10 ** decades
@@ -134,5 +141,7 @@ if __name__ == "__main__":
     buffer_sampling("worst_early", {7: -0.25, 13: 0.15}, {3: 42.0})
     buffer_sampling("worst_late", {7: 0.15, 13: -0.25}, {16: 42.0})
     buffer_enable()
+    buffer_offset("above", 1.2004)
+    buffer_offset("below", 1.19975)
     buffer_psrr()
     buffer_noise()
