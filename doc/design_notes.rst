@@ -143,7 +143,9 @@ Trim and model runs slowed by the buffer
    nothing, and ``.option gminsteps=20`` found a wrong solution at code 1, so
    neither is used. All runs are ``signoff sim signoff/corbit.toml trim
    --corner slow --samples 0``, extracted core, with the first cut of the
-   buffer.
+   buffer. The steps bench, the same 16 operating points as the tester's
+   search, now runs from the trim decks' circuit with its own nodesets (7.4 s
+   against 16 s, the same 5.9278 and 6.3664 mV at slow).
 
 Production procedure
 --------------------

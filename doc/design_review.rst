@@ -368,6 +368,32 @@ Review of the plan beyond the specification
        die at 3.5 to 11.8 ppm/C over the three corners (3.5 to 4.6 at tt,
        ``signoff sim signoff/corbit.toml trim --corner C --samples 0``,
        extracted)
+   * - 30
+     - An RC filter between VREF and the buffer. VREF's noise is mostly
+       flicker, so a useful filter needs a corner below 250 Hz, which takes
+       milliseconds to settle after a power-down, and a capacitor charged
+       from VREF's 100 kΩ fails the start-up row unless the filter resistor
+       is above about 11 MΩ.
+     - high
+     - No filter. VREFBUF's noise is held to at most 1.1 times VREF's from
+       10 Hz to 1 MHz, and a filtered mode is left for later.
+     - buffer_noise at tt, buffer_startup_settle and buffer_restart_settle
+       over 30 samples a corner
+   * - 31
+     - A Miller-compensated buffer within 20 µA. Its supply rejection follows
+       GBW/f and is under 20 dB at 100 kHz, 45° at 100 pF caps GBW near
+       0.95 MHz, and recovery from the 200 mV kick of a 2 pF sample takes
+       about 1.1 µs, longer than the 1 µs period. pfet_01v8 needs about
+       1.25 V of VSG at ss and −40 C.
+     - high
+     - A folded-cascode first stage with an nfet_01v8_lvt pair drives an
+       lvt pfet output, compensated from VREFBUF into the low-impedance fold
+       node, so the output gate stays referred to VDD. Phase margin is judged
+       at 5 and 20 pF, recovery before the next sample, and PSRR against
+       VREF's in the same run.
+     - buffer_margin_5pf, buffer_margin_20pf, buffer_sampling,
+       buffer_psrr_1khz and buffer_psrr_100khz at tt, slow and fast; the
+       planted fault_buffer
    * - 33
      - At sf, 85 C, 1.62 V with resistors low, the largest trim step reached
        11.97 mV against 12, because the bypass pfets' Ron was 0.18 to 0.21 of
