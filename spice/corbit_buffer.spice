@@ -34,9 +34,9 @@ xnd nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=
 
 * cascode lines
 xnpc pcas nbias VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpcd pcas pcas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ leaves 0.29 V across the fold sources at tt, 0.23 V at slow
+xpcd pcas pcas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.27 V across the fold sources at tt, 0.19 V at slow, 0.22 V across xcb at fast
 xpnc ncas pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=16 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xncd ncas ncas VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ na and nb near 0.19 V at tt
+xncd ncas ncas VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ na and nb near 0.25 V at tt, 0.21 V at slow
 
 * tail
 xtail tail nbias VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=4 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74 $ 6 uA, six units
@@ -61,18 +61,16 @@ xfb foldb pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=16 nf=24 ad=27.84 as
 * pfet cascodes
 * The cascode's gm must stay near or above the pair's. foldb is where the
 * compensation current lands, and with a weaker cascode the loop gain flattens
-* above 1 MHz and rings near 10 MHz.
-xca diode pcas folda VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 3 uA, gm 49 uS
-xcb out pcas foldb VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* above 1 MHz and rings near 10 MHz. L = 2 because at L = 0.5 their gm/gds of 16
+* (10 at fast) set the first stage's gain, and with it an offset that moved
+* 1.4 mV per volt of VDD.
+xca diode pcas folda VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=4 ad=9.28 as=9.28 pd=65.16 ps=65.16 $ 2.8 uA, gm 47 uS, gm/gds 100
+xcb out pcas foldb VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=4 ad=9.28 as=9.28 pd=65.16 ps=65.16
 
 * nfet cascode mirror
-xna diode ncas na VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnb out ncas nb VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* xma is 0.2 % wider than xmb. That cancels part of the offset left by the first
-* stage's finite gain, which grows as out rises above the diode node (0.24 mV at
-* tt without the skew, 0.40 mV at fast), and splits what is left between the slow
-* and fast corners.
-xma na diode VSS VSS sky130_fd_pr__nfet_01v8 w=24.05 l=16 nf=2 ad=3.4872 as=3.4872 pd=24.63 ps=24.63 $ 385 um^2, moderate inversion so it saturates at 0.15 V
+xna diode ncas na VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xnb out ncas nb VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xma na diode VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=16 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 385 um^2, moderate inversion so it saturates at 0.15 V
 xmb nb diode VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=16 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * output stage
@@ -81,6 +79,14 @@ xsink vout nbias VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=4 nf=10 ad=7.25 as=7.25 
 
 * compensation
 xcc vout foldb sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF
+
+* supply feedforward
+* foldb follows VDD through pcas, so xcc draws Cc s vdd out of the pfet side while
+* vout stays quiet. The matched capacitor from VDD into nb takes the same current
+* off the nfet side, and the two cancel by the capacitor ratio at every corner.
+* It puts a pole at nb (gm of xnb over 6 pF, near 1.7 MHz), which is why xna and
+* xnb are wide and short.
+xcff nb VDD sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 * disable clamps
 xcpb pbias en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
