@@ -89,6 +89,10 @@ xcc vout foldb sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF
 xcff nb VDD sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 * disable clamps
+* enb falls as the buffer turns on and pulls pbias about a third of the way down
+* through xkick, which saves some 1.4 us of the enable time at slow. It can only
+* overshoot towards more current, and the pbias diode takes that back quickly.
+xkick pbias enb sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF
 xcpb pbias en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcpc pcas en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcout out en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
