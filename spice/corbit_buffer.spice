@@ -5,7 +5,9 @@
 * foldb, so the output gate stays referred to VDD. At tt, 27 C and 1.80 V on the
 * nominal schematic die:
 *   pair gm 67 uS a side at 3 uA, output gm 79 uS at 10 uA, sink 10 uA
-*   unity-gain frequency 1.0 to 1.6 MHz over the corners, 6 pF of compensation
+*   first-stage gain near 80 dB, so the offset moves 0.1 mV per volt of VDD
+*   unity-gain frequency 0.9 to 1.5 MHz over the corners and loads, 6 pF of
+*   compensation (gm over 2 pi Cc is 1.8 MHz)
 *   slew about 1 V/us down on 10 pF (the sink), far faster up, where the pfet sources
 *   29 uA from VDD enabled, 0.3 nA with BUFEN low
 
@@ -47,14 +49,18 @@ xct tail VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
 
 * input pair
 * vin drains into foldb, the output side of the fold, so vout rises with vin.
-* 1200 um^2 a side for a pair offset sigma of about 0.24 mV. The bulk goes to VSS,
+* 1200 um^2 a side for a pair offset sigma of about 0.22 mV. The bulk goes to VSS,
 * because a bulk tied to the tail couples the kick into VREF through the gate-bulk
 * capacitance as well.
 xinp foldb vin tail VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=10 nf=12 ad=17.4 as=17.4 pd=123.48 ps=123.48 $ 3 uA, weak inversion
 xinn folda fb tail VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=10 nf=12 ad=17.4 as=17.4 pd=123.48 ps=123.48
 
 * fold sources
-* Long and wide, so they match to about 0.25 % and still saturate at 0.23 V.
+* Long and wide, so they match to about 0.3 % and still saturate at 0.19 V.
+* They are the largest term of the offset spread, about 0.23 mV of the 0.35 mV
+* sigma at tt, with 0.22 mV from the pair and 0.18 mV from xma and xmb. A pfet_01v8
+* of the same area matches better, but its larger VSG makes pbias slew 1.2 V at
+* slow and the enable time grows past 14 us.
 xfa folda pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=16 nf=24 ad=27.84 as=27.84 pd=198.96 ps=198.96 $ 6 uA: 3 uA for the pair and 3 uA for the cascode
 xfb foldb pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=16 nf=24 ad=27.84 as=27.84 pd=198.96 ps=198.96
 
@@ -70,6 +76,8 @@ xcb out pcas foldb VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=4 ad=9.28 as=9.28
 * nfet cascode mirror
 xna diode ncas na VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xnb out ncas nb VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* Twice the area puts the mirror pole inside the loop's band, and the recovery
+* from the sampling kick passes 1 us at slow and fast.
 xma na diode VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=16 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 385 um^2, moderate inversion so it saturates at 0.15 V
 xmb nb diode VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=16 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
@@ -89,9 +97,9 @@ xcc vout foldb sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF
 xcff nb VDD sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 * disable clamps
-* enb falls as the buffer turns on and pulls pbias about a third of the way down
-* through xkick, which saves some 1.4 us of the enable time at slow. It can only
-* overshoot towards more current, and the pbias diode takes that back quickly.
+* enb falls as the buffer turns on, and xkick couples that edge into pbias, which
+* saves about 1.4 us of the enable time at slow. The kick can only overshoot
+* towards more current, and the pbias diode takes that back quickly.
 xkick pbias enb sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF
 xcpb pbias en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcpc pcas en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
