@@ -158,8 +158,10 @@ def phase_margin(frequency, loop):
     """Phase margin in degrees, unity-gain frequency in Hz and low-frequency gain in dB.
 
     The loop gain is positive real at low frequency for negative feedback. The margin is
-    the worst over every crossing of unity gain, so a loop gain that rises back above one
-    at high frequency is judged there too; the unity-gain frequency is the first crossing.
+    the worst over every crossing of unity gain: 180 degrees plus the phase at the first,
+    and the distance of the phase from -180 degrees, modulo 360, at any later one, where
+    the loop gain rises back above one at high frequency. The unity-gain frequency is the
+    first crossing.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop = np.asarray(loop, dtype=complex)
@@ -181,9 +183,11 @@ def phase_margin(frequency, loop):
         y0, y1 = math.log10(magnitude[index - 1]), math.log10(magnitude[index])
         fraction = y0 / (y0 - y1)
         at = 10 ** (x0 + fraction * (x1 - x0))
-        crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
-        # distance from -180 degrees, folded into -180 to 180
-        margin = (180.0 + math.degrees(crossing_phase) + 180.0) % 360.0 - 180.0
+        degrees = math.degrees(phase[index - 1] + fraction * (phase[index] - phase[index - 1]))
+        if not margins:
+            margin = 180.0 + degrees
+        else:
+            margin = 180.0 - abs((degrees + 180.0) % 360.0 - 180.0)
         margins.append((margin, at))
     ugf = margins[0][1]
     margin = min(value for value, _ in margins)

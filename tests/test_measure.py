@@ -139,8 +139,10 @@ def test_phase_margin_of_two_poles():
 
 def test_phase_margin_takes_the_worst_crossing():
     # A resonance of Q 200 at 3 MHz lifts the loop gain back above one after the first
-    # crossing, where its phase is far past -180 degrees; the first crossing alone reads 84.
-    frequency = np.logspace(0, 8, 8000)
+    # crossing, between about 2.9 and 3.1 MHz. Its phase there runs from about -180 - 4
+    # through -270 to -360 + 4 degrees, so the worst later crossing sits near 4 degrees
+    # from -180, and the first crossing alone reads 84.
+    frequency = np.logspace(0, 8, 20000)
     s = 1j * frequency
     resonance = 1 / (1 + s / (3e6 * 200) + (s / 3e6) ** 2)
     smooth = two_pole_loop(frequency, 1e4, 10.0, 1e6)
@@ -148,7 +150,19 @@ def test_phase_margin_takes_the_worst_crossing():
     margin, ugf, _ = phase_margin(frequency, smooth * resonance)
     assert 80 < margin_smooth < 90
     assert ugf == pytest.approx(ugf_smooth, rel=0.02)
-    assert margin < 0
+    assert 0 <= margin < 10
+
+
+def test_phase_margin_later_crossing_far_from_minus_180_is_no_worse():
+    # Later crossings at -292 degrees lie 112 degrees from -180, so the first crossing's
+    # margin (phase -106.1 degrees) stands; a fold of -292 the wrong way would read -112.
+    frequency = np.array([1e3, 1e5, 5e5, 1e6, 2e6, 3e6, 4e6, 5e6])
+    magnitude = np.array([100.0, 10.0, 0.5, 0.5, 2.0, 2.0, 0.5, 0.5])
+    phase = np.radians([0.0, -60.0, -120.0, -292.0, -292.0, -292.0, -292.0, -300.0])
+    margin, ugf, _ = phase_margin(frequency, magnitude * np.exp(1j * phase))
+    fraction = 1 / (1 - math.log10(0.5))
+    assert margin == pytest.approx(180 - 60 - 60 * fraction, abs=0.01)
+    assert ugf == pytest.approx(10 ** (5 + fraction * math.log10(5)), rel=1e-6)
 
 
 def test_positive_feedback_and_missing_crossing_are_refused():
