@@ -497,6 +497,89 @@ Loop and current
    rose from 21.1 to 26.4 µA: 2.5 µA in PM4, 1 µA more in the amplifier and
    2 µA more in the vbp line (``current --corner tt --schematic``).
 
+Buffered output
+---------------
+
+corbit_buffer is a folded cascode with an nfet_01v8_lvt pair, whose output
+gate drives an lvt pfet common-source stage with a 10 µA sink. The
+compensation capacitor runs from VREFBUF into the fold node foldb, so the
+output gate stays referred to VDD. A 1.2 V common mode leaves no headroom for
+a pfet pair or for an nfet pair on a plain pfet mirror at ss, −40 C and
+1.62 V, which is why the fold is used. The block takes its bias from one copy
+of vbn into its own pfet diode, so the sampling kick never reaches the core
+amplifier's bias line. Figures in this section are from ``signoff sim
+signoff/corbit.toml BENCH --corner C --schematic --samples 0`` unless they
+say otherwise, and the offset spreads are from 30 mismatch samples of an
+operating point with fixed seeds.
+
+Cascode in triode
+   The first output pfet (lvt, W = 40, L = 0.5) needed only 0.43 V of VSG,
+   so the output gate sat above the fold node and the output-side cascode
+   left saturation (2.4 mV of offset). The output device is now W = 5,
+   L = 0.75 and the cascode-gate diode was resized.
+
+Ringing near 10 MHz
+   With its cascodes at 1 µA, the fold node was too weak for the current that
+   the compensation capacitor feeds into it, and the loop gain rose back
+   above 0 dB near 10 MHz. The cascodes' gm must stay near the pair's, and
+   they now carry 3 µA.
+
+Loop gain peaking near 18 MHz at slow
+   The pair's gate capacitance tied VREF's 100 kΩ node into the loop, and a
+   bulk tied to the tail made it worse. The bulks went to VSS, and a 2 pF
+   capacitor on the tail holds it still under the kick. That also cut the
+   kick on VREF during a sample from 52 to 33 mV and the slow recovery from
+   860 to 280 ns.
+
+Offset of 2.1 mV σ
+   The fold sources and the nfet mirror each gave about 1.6 mV σ, because
+   their currents are large next to the pair's. They were made much larger
+   (fold sources 3,072 µm², mirror 384 µm², pair 1,200 µm² a side), which
+   brought σ to 0.33 to 0.38 mV. The offset is split by a fit of each
+   device pair's threshold difference to it: the pair 0.22 mV, the fold
+   sources 0.235 mV and the mirror 0.18 mV at tt. The lvt pfet's threshold
+   spread (16 mV·µm, against about 8 for the pair) makes the fold sources
+   the largest term. Three ways to shrink them failed. pfet_01v8 fold
+   sources (150/20) gave 0.25 to 0.27 mV but slewed their bias 1.2 V at
+   slow, so the enable took 16 µs and recovery from a sample 944 and
+   1,090 ns at tt and slow. Series-stacked lvt sources left saturation and
+   raised the systematic offset at fast to 0.3 mV. A mirror or a pair of
+   twice the area put recovery above 1 µs.
+
+Supply rejection at 100 kHz 6 dB worse than VREF's
+   foldb follows VDD through the cascode gate line, so the compensation
+   capacitor drew Cc·s·vdd out of the pfet side while VREFBUF stayed quiet.
+   Referred to the input this is about vdd·f/GBW, as large as VREF's own
+   ripple at 100 kHz. A matched 6 pF capacitor from VDD into nb, the source
+   of the output-side nfet cascode, takes the same current off the nfet
+   side, so the two cancel by a capacitor ratio at every corner (buffer_psrr,
+   −6.1 dB before and −0.02 to +0.18 dB after at 100 kHz). Compensating into
+   the nfet cascode node instead rang under the sampling kick, because that
+   node sat at 0.16 V. Its pole at nb (gm of xnb over 6 pF) first slowed the
+   recovery to 1,099 ns at tt, and xna and xnb are now W = 32, L = 1 (696 ns).
+
+Systematic offset and supply rejection at 1 kHz
+   The first cut's L = 0.5 cascodes had a gm/gds of 16, and of 10 at fast,
+   where they sat near triode. The first stage's gain then let the offset
+   move with out, which follows VDD (1.35 mV/V at tt, 1.7 at fast), and the
+   1 kHz rejection was 3 dB worse than VREF's. L = 2 cascodes give a
+   first-stage gain near 80 dB and 0.1 mV/V, after the cascode gate diode
+   was narrowed to keep the fold sources saturated at slow. A 0.2 % skew of
+   the mirror that had hidden part of this systematic offset was removed.
+
+Enable time at slow
+   The fold sources' bias line carries about 60 pF of gates. With one bias
+   unit it came up in 18.6 µs. Four units and a 4 pF capacitor from the
+   enable's complement into that line bring it up within the enable time.
+
+Margin read at the first unity crossing only
+   With 5 pF and 100 µA of load, the buffer's loop gain rises back to about
+   +2 dB between 20 and 35 MHz. The phase-margin figure took the first unity
+   crossing alone and read 55°. It now takes every crossing, judging later
+   ones by their distance from −180° modulo 360, and reads 50.8° at tt on the
+   extracted core (``signoff sim signoff/corbit.toml buffer_loop --corner
+   tt --samples 0``).
+
 Trim ladder
 -----------
 
