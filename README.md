@@ -110,6 +110,7 @@ of the project:
 | fault_circuit_model | D1 drawn as seven diodes, in the schematic and the layout together | model_diode_ratio (7.17 to 7.25) |
 | fault_layout | vias left out of R2's row turns | LVS of the core |
 | fault_logic | the update register loads on the 6th edge of a frame | logic_bench |
+| fault_buffer | the buffer's compensation capacitor tied to folda, the diode side of the fold, where the mirror turns its current round | buffer_margin_5pf |
 
 Rows of the project's own, for power-down, restart and start-up with the bias
 held off:
