@@ -108,6 +108,18 @@ xcnb nbias enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.12
 xcnc ncas enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpull vout enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds VREFBUF at VSS while off
 
+* output hold on enable
+* ncas comes up from pbias before nbias and pcas, so without a hold xnb pulls
+* out to VSS while xcb is still off and VREFBUF overshoots towards VDD. xhold
+* keeps out at VDD until pcas carries about 40 % of its current, so the loop
+* slews from a biased first stage. xrdyc clears ready while off.
+* xrdyp is kept small because pcas is sensitive to load. A 0.6 by 8 gate cost
+* 1.4 degrees of phase margin at 5 pF and tt, and a 1.5 by 8 gate 3.4 degrees.
+xrdyp ready pcas VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.1 uA once pcas is up
+xrdyn ready nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=2 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 0.44 uA
+xrdyc ready enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold out ready VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * wire loads
 cw_vout vout VSS 5f
 cw_foldb foldb VSS 2f
