@@ -572,6 +572,41 @@ Enable time at slow
    unit it came up in 18.6 µs. Four units and a 4 pF capacitor from the
    enable's complement into that line bring it up within the enable time.
 
+Overshoot on enable
+   With BUFEN rising at slow, VREFBUF overshot its final value by 419 mV
+   (600 and 768 mV at tt and fast), because ncas, mirrored from pbias, came
+   up before nbias and pcas, and xnb pulled out to VSS while xcb was still
+   off. The enable took 11.15 µs at slow on the extracted core. A hold now
+   keeps out at VDD until pcas carries about 40 % of its current (xhold,
+   driven by the ready node, which compares a small pfet on pcas against an
+   nfet on nbias and is cleared while off). The overshoot is 27 to 45 mV and
+   the enable 8.9 µs at slow. Copying ncas from pcas instead fixed the order
+   but put the pcas signal on ncas, and the margin at fast and 20 pF fell to
+   39°. A first hold without its clear floated and never asserted, a wider
+   hold leaked into out at fast (load regulation 0.66 mV), and a wider sense
+   pfet on pcas cost up to 3.4° of margin.
+
+VREF thrown on enable
+   The enable still moves VREF by 20 to 125 mV for a few µs. The pair's gate
+   holds a different charge off and on (about 0.87 pC at slow), and that
+   charge passes through VREF's 100 kΩ. None of the attempts held VREF to a
+   few mV within the 10 µs enable. A 100 or 200 kΩ resistor in series with
+   the gate, with 4 pF on the gate, gave +14 to +55 mV but an enable of 11.5
+   to 13 µs. Tying the tail to vbn while off left the wrong level at tt and
+   fast and loaded the core's bias line. Clamping the fold nodes to VDD
+   while off gave −108 mV at slow. A 12 pF tail capacitor cut the margin at
+   20 pF to 13°. The datasheet states the disturbance, and BUFEN should be
+   set before VREF is used, or left high.
+
+Off-state nodes left floating
+   With BUFEN low, the mirror's nodes (diode, na and nb) floated between
+   devices that were off. The trim decks keep the buffer off, and most of
+   their DC points then fell back to gmin stepping (31 s for the nominal
+   trim run at slow, against 13.8 s with the buffer left out). Three small
+   nfets now tie those nodes to VSS while off (17.7 s). Tying the fold nodes
+   to VDD as well made it 13.3 s, but moved the enable at slow to 9.3 µs and
+   is not used.
+
 Margin read at the first unity crossing only
    With 5 pF and 100 µA of load, the buffer's loop gain rises back to about
    +2 dB between 20 and 35 MHz. The phase-margin figure took the first unity
