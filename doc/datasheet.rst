@@ -178,6 +178,13 @@ in every run, and the logic is simulated as kit-cell transistors.
    * - Supply runs
      - ``signoff sim signoff/corbit.toml psrr --corner C -j 2`` and the same
        for fuse_change, C = tt, slow and fast, extracted.
+   * - Buffer runs
+     - ``signoff sim signoff/corbit.toml BENCH --corner tt,slow,fast
+       --samples 0`` for each buffer bench, ``buffer_offset --corner
+       tt,slow,fast`` and ``startup --corner slow`` over 30 samples, and
+       ``current trim --corner tt --samples 0``, on commit 5566f0f,
+       extracted, with the buffer as a schematic. The section "Buffered
+       output" is made from them.
    * - Yield run
      - ``make yield YIELD_RUNS="--model RUN_FOLDER --trim RUN_FOLDER"``, with
        RUN_FOLDER the CI run's folder of signoff/corbit.toml. It takes the
@@ -547,6 +554,156 @@ copy of each run's deck with a minimum and a maximum measurement added.
      - 0.77 µs
      - supply runs, extracted, fuse_change
 
+Buffered output
+~~~~~~~~~~~~~~~
+
+VREFBUF is VREF through a unity-gain buffer, for the MCU's ADC. VREF itself
+is a node of about 100 kΩ, and a switched-capacitor ADC's sample would pull
+it down by more than 100 mV. The buffer is a folded cascode with an
+nfet_01v8_lvt pair driving an lvt pfet common-source output with a 10 µA
+sink. Its compensation capacitor (6 pF) runs from VREFBUF into the fold node,
+so the output gate stays referred to VDD, and a matched capacitor from VDD
+into the nfet cascode's source cancels the supply current that the first one
+injects. It draws about 29 µA from VDD at tt, and the whole IP 55.4 µA with
+it enabled. BUFEN low, or PD high, turns it off and pulls VREFBUF to VSS.
+The buffer is simulated as a schematic, and the core extracted.
+
+The figures below are from the buffer runs (``signoff sim
+signoff/corbit.toml BENCH --corner tt,slow,fast --samples 0`` for each
+bench, and with its 30 samples for buffer_offset and startup, on commit
+5566f0f, extracted core). The sampling load is 10 pF on the pin and a 2 pF
+capacitor, cleared to 0 V and connected for 100 ns every 1 µs through 1 kΩ,
+with ideal switches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Bench
+   * - VREFBUF − VREF, 30 samples
+     - ±1 mV
+     - −0.90 to +0.71 mV
+     - **−1.04** to +0.71 mV
+     - −0.81 to +0.71 mV
+     - buffer_offset
+   * - VREFBUF − VREF, nominal die
+     -
+     - +0.06 mV
+     - +0.02 mV
+     - +0.09 mV
+     - buffer_dc
+   * - Change with 0 to 100 µA sourced
+     - ≤ 1 mV
+     - 0.07 mV
+     - 0.09 mV
+     - 0.07 mV
+     - buffer_dc
+   * - Back within 0.3 mV after the switch opens
+     - ≤ 900 ns
+     - 706 ns
+     - 803 ns
+     - 841 ns
+     - buffer_sampling
+   * - Droop during a sample
+     -
+     - 148 mV
+     - 147 mV
+     - 148 mV
+     - buffer_sampling
+   * - Phase margin at 5 pF, 0 and 100 µA
+     - ≥ 45°
+     - 50.6°
+     - 56.8°
+     - 51.8°
+     - buffer_loop
+   * - Phase margin at 20 pF, 0 and 100 µA
+     - ≥ 45°
+     - 52.3°
+     - 54.5°
+     - 45.9°
+     - buffer_loop
+   * - Unity-gain frequency at 5 pF
+     -
+     - 1.20 MHz
+     - 0.93 MHz
+     - 1.51 MHz
+     - buffer_loop
+   * - Start-up from the 10 µs ramp to 1.62 V, within 1 %, 30 samples
+     - ≤ 100 µs
+     -
+     - 22.8 µs
+     -
+     - startup
+   * - Restart from PD, within 1 %, 30 samples
+     - ≤ 100 µs
+     -
+     - 11.1 µs
+     -
+     - startup
+   * - BUFEN rising, within 0.3 mV
+     - ≤ 10 µs
+     - 5.8 µs
+     - 9.0 µs
+     - 6.3 µs
+     - buffer_enable
+   * - Buffer current, enabled
+     - ≤ 30 µA at tt
+     - 29.0 µA
+     - 21.0 µA
+     - 39.1 µA
+     - buffer_enable
+   * - Buffer current, BUFEN low
+     - ≤ 10 nA at tt, ≤ 1 µA at fast
+     - 0.28 nA
+     - 0.02 nA
+     - 63 nA
+     - buffer_enable
+   * - PSRR of VREFBUF at 1 kHz, against VREF's
+     - within 3 dB
+     - 54.6 dB (−0.34 dB)
+     - 51.7 dB (−0.45 dB)
+     - 56.4 dB (−0.33 dB)
+     - buffer_psrr
+   * - PSRR of VREFBUF at 100 kHz, against VREF's
+     - within 3 dB
+     - 20.8 dB (−0.02 dB)
+     - 20.3 dB (−0.05 dB)
+     - 21.6 dB (0.00 dB)
+     - buffer_psrr
+   * - Noise of VREFBUF, 10 Hz to 1 MHz, against VREF's
+     - ≤ 1.1 times
+     - 335 µV, 1.055
+     - 289 µV, 1.078
+     - 371 µV, 1.040
+     - buffer_noise
+
+The start-up rows run at 1.62 V at every corner, and the table gives the
+slow corner's run, the only one made in the buffer runs. The current rows
+are limited at tt and fast only, and the other corners are shown for
+information. One die of 30 at slow reads −1.04 mV against VREF, so the
+offset row stands on the pending list. The largest share of the spread is
+the lvt fold sources' threshold mismatch (design notes, "Buffered output").
+The tester reads the offset of each part through TEST with sel 11 after the
+trim, as the tester protocol describes.
+
+.. image:: plots/buffer_sampling.png
+
+Each sample droops VREFBUF by about 148 mV, and the buffer brings it back
+within 0.3 mV in 0.71 to 0.84 µs, before the next sample. The kick also
+reaches VREF through the pair's gate capacitance, by −32 to −35 mV and +16
+to +28 mV (read from the same tables), and VREF's recovery through its
+100 kΩ sets the tail of the curve.
+
+Enabling the buffer disturbs VREF. When BUFEN rises, the input pair's gate
+charge changes, and that charge passes through VREF's 100 kΩ. VREF moves by
+20 to 125 mV for a few µs (buffer_enable, read from its tables). A system
+that uses VREF directly should set BUFEN before it reads VREF, or leave it
+high.
+
 Model
 ~~~~~
 
@@ -772,17 +929,19 @@ from wafer to wafer is not covered by any row. The trim range leaves at
 least 46 mV of room on each side of the samples to absorb it (CI run, code 0
 at most 1.144 V and code 15 at least 1.247 V).
 
-VREF is unbuffered. Its source resistance is that of the output branch,
-R2, the ladder and its switches (96.9 kΩ at code 8 on the nominal die at tt,
-from the model bench's fit in the yield run) in series with D2 (about 5 kΩ
-at 4.9 µA), so about 100 kΩ. This is an estimate from the fitted resistors,
-since no output-resistance run was made on this core. A load draws its
-current through that resistance. 1 GΩ of tester input costs about 0.1 mV,
-but a 10 MΩ meter on VREF would read about 12 mV low. The test pin has the
-same source, so the production tester must read TEST with an input
-resistance of 1 GΩ or more. Any resistive load on VREF in the application
-needs a buffer, which is later work.
+VREF itself is unbuffered. Its source resistance is that of the output
+branch, R2, the ladder and its switches (96.9 kΩ at code 8 on the nominal die
+at tt, from the model bench's fit in the yield run) in series with D2 (about
+5 kΩ at 4.9 µA), so about 100 kΩ. A load on VREF draws its current through
+that resistance. 1 GΩ of tester input costs about 0.1 mV, but a 10 MΩ meter
+on VREF would read about 12 mV low. The test pin has the same source, so the
+production tester must read TEST with an input resistance of 1 GΩ or more.
+A load in the application belongs on VREFBUF.
 
-Only corbit_core is drawn. The bias, start-up, trim ladder, test mux and
-the logic are simulated as schematics (the logic as kit-cell transistors),
+The buffer's offset row is missed at slow by one die of 30 (−1.04 mV
+against ±1 mV), and enabling the buffer moves VREF by up to 125 mV for a few
+µs, as given under "Buffered output".
+
+Only corbit_core is drawn. The bias, start-up, trim ladder, test mux, buffer
+and the logic are simulated as schematics (the logic as kit-cell transistors),
 and the core is extracted with capacitance only.

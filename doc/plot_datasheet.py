@@ -157,7 +157,7 @@ def sampling(run, out, name):
         time = column(table, "time")
         vrefbuf = column(table, "v(vrefbuf)")
         unloaded = vrefbuf[(time >= 4e-6) & (time <= 5e-6)].mean()
-        shown = time >= 22.5e-6
+        shown = (time >= 22.8e-6) & (time <= 26e-6)
         axes.plot(time[shown] * 1e6, (vrefbuf[shown] - unloaded) * 1e3, lw=0.9, label=corner)
     axes.axhspan(-0.3, 0.3, color="0.85", label="0.3 mV")
     axes.set_ylim(-2, 1)
