@@ -148,7 +148,11 @@ Results
 -------
 
 The figures come from the runs below, all made on 2026-12-25 on the design
-of commit ce1912d, which holds the curvature-corrected core. Each row names
+of commit ce1912d, which holds the curvature-corrected core, except those of
+the section "Buffered output", which come from the buffer runs. The buffer
+was added after commit ce1912d. It leaves VREF's own figures as they were,
+but the supply current of the whole IP with the buffer enabled is 55.4 µA at
+tt (buffer runs), where the sections below give 26.4 µA without it. Each row names
 its run and says whether the core was simulated from its schematic or as
 Magic extracted it from the drawn layout. The other analog blocks are schematics
 in every run, and the logic is simulated as kit-cell transistors.
