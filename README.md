@@ -88,6 +88,28 @@ mirrors' threshold mismatch, and the trim residue of up to half a step adds
 to it. The row stands on signoff/pending with these figures. The
 specification's 150 ppm/C holds with a wide margin.
 
+The buffered output, from the buffer runs (`signoff sim signoff/corbit.toml
+BENCH --corner tt,slow,fast`, nominal die unless the row says samples, on
+commit 5566f0f, extracted core, buffer as a schematic; the datasheet's
+section "Buffered output" has the whole table):
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| buffer_offset, VREFBUF − VREF, 30 samples | ±1 mV | −0.90 to +0.71 mV | **−1.04 mV, missed** | −0.81 to +0.71 mV | buffer_offset |
+| buffer_dc_load, 0 to 100 µA sourced | ≤ 1 mV | 0.07 mV | 0.09 mV | 0.07 mV | buffer_dc |
+| buffer_sampling, back within 0.3 mV after the switch opens | ≤ 900 ns | 706 ns | 803 ns | 841 ns | buffer_sampling |
+| buffer_margin_5pf, buffer_margin_20pf | ≥ 45° | 50.6°, 52.3° | 56.8°, 54.5° | 51.8°, 45.9° | buffer_loop |
+| buffer_startup_settle, buffer_restart_settle, 30 samples, 1.62 V | ≤ 100 µs | | 22.8 µs, 11.1 µs | | startup |
+| buffer_enable_settle | ≤ 10 µs | 5.8 µs | 9.0 µs | 6.3 µs | buffer_enable |
+| buffer_current | ≤ 30 µA at tt | 29.0 µA | | | buffer_enable |
+| buffer_off_current_typical, buffer_off_current_fast | ≤ 10 nA at tt, ≤ 1 µA at fast | 0.28 nA | | 63 nA | buffer_enable |
+| buffer_psrr_1khz, buffer_psrr_100khz, VREFBUF's PSRR less VREF's | ±3 dB | −0.34, −0.02 dB | −0.45, −0.05 dB | −0.33, 0.00 dB | buffer_psrr |
+| buffer_noise, VREFBUF's noise over VREF's, 10 Hz to 1 MHz | ≤ 1.1 | 1.055 | 1.078 | 1.040 | buffer_noise |
+
+The offset row is missed by one die of 30 at slow and stands on the pending
+list (design notes, "Buffered output"). Enabling the buffer moves VREF by up
+to 125 mV for a few µs, which the datasheet states.
+
 The model and the logic, from the same CI run:
 
 | Row | Limit | Result | Bench |
