@@ -507,7 +507,13 @@ output gate stays referred to VDD. A 1.2 V common mode leaves no headroom for
 a pfet pair or for an nfet pair on a plain pfet mirror at ss, −40 C and
 1.62 V, which is why the fold is used. The block takes its bias from one copy
 of vbn into its own pfet diode, so the sampling kick never reaches the core
-amplifier's bias line. Figures in this section are from ``signoff sim
+amplifier's bias line. At tt on the nominal die the pair runs at 3 µA a side
+with a gm of 67 µS, the output pfet's gm is 79 µS at the 10 µA of the sink,
+and the 6 pF of compensation puts gm/(2π·Cc) at 1.8 MHz, which the loop
+bench reads as a unity-gain frequency of 0.9 to 1.5 MHz over the corners
+and loads. VREFBUF slews down at about 1 V/µs on 10 pF, set by the sink, and
+far faster up, where the pfet sources. The buffer draws 29 µA. Figures in
+this section are from ``signoff sim
 signoff/corbit.toml BENCH --corner C --schematic --samples 0`` unless they
 say otherwise, and the offset spreads are from 30 mismatch samples of an
 operating point with fixed seeds.
@@ -1606,6 +1612,17 @@ by side where it mattered.
    * - startup_block, trim_switches, testmux_switches
      - no row holds them
      - 5.1, 2.1 and 2.2 s
+
+CI with the buffer
+   The first whole CI run with the buffer (``bash .ci/run`` in a fresh clone
+   of commit 2924511) was green but took 1,798 s on 8 cores, 1,051 s of it
+   in the rows and 714 s in the planted faults. The planted D1 fault reran the
+   model bench's 30-sample row at every corner, 90 runs of about 16 s that
+   the fault phase ran two at a time, for 12 minutes. The fault is now judged
+   on model_diode_ratio_nominal, the same ratio on the nominal die, which it
+   fails at every corner (7.20 to 7.21 against 7.7, ``signoff sim
+   signoff/corbit.toml model --corner tt,slow,fast --samples 0`` on a patched
+   copy). The 30-sample row stays as it was.
 
 System bench
    Most of a system run is its port run, 16 frames of 20 µs. We measured how

@@ -129,7 +129,7 @@ of the project:
 | Fault | Slip | Caught by |
 |---|---|---|
 | fault_circuit | the start-up release wired to the core sense alone, so injection stops while the bias is dead | held_bias_inject |
-| fault_circuit_model | D1 drawn as seven diodes, in the schematic and the layout together | model_diode_ratio (7.17 to 7.25) |
+| fault_circuit_model | D1 drawn as seven diodes, in the schematic and the layout together | model_diode_ratio_nominal (7.20 to 7.21) |
 | fault_layout | vias left out of R2's row turns | LVS of the core |
 | fault_logic | the update register loads on the 6th edge of a frame | logic_bench |
 | fault_buffer | the buffer's compensation capacitor tied to folda, the diode side of the fold, where the mirror turns its current round | buffer_margin_5pf |
