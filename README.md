@@ -45,15 +45,16 @@ simulates its extracted netlist.
 
 Each figure below says whether it comes from the schematic or from the drawn
 core, extracted. Extracted figures are from the whole `signoff run` of `bash
-.ci/run` in a fresh clone of commit ce1912d, in which every row simulated the
-extracted corbit_core with the other blocks as schematics (signoff labels
-those rows "met on the schematic" for that reason). That run took 24 minutes
-(1,452 s on 8 cores, 7,991 s of CPU). It ended SIGNOFF OPEN on
-signoff/corbit.toml, with one row open and on the pending list (tc_corrected,
-below), and SIGNOFF PASS on signoff/corbit_core.toml. Schematic figures are
-from `signoff sim signoff/corbit.toml BENCH --corner tt,slow,fast --schematic`
-on the same commit, a run outside CI that left out the system, logic and
-flow benches. Both were made on 2026-12-25.
+.ci/run` in a fresh clone of commit 2924511, which holds the buffer, in
+which every row simulated the extracted corbit_core with the other blocks as
+schematics (signoff labels those rows "met on the schematic" for that
+reason). That run took 1,798 s on 8 cores (9,195 s of CPU). It ended SIGNOFF
+OPEN on signoff/corbit.toml, with two rows open and on the pending list
+(tc_corrected and buffer_offset, below), and SIGNOFF PASS on
+signoff/corbit_core.toml. Schematic figures are from `signoff sim
+signoff/corbit.toml BENCH --corner tt,slow,fast --schematic` on commit
+ce1912d, before the buffer was added, a run outside CI that left out the
+system, logic and flow benches. Both were made on 2026-12-25 and 26.
 
 Corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, −40 C, resistors and
 capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low).
@@ -65,18 +66,18 @@ temperature or supply as the row says.
 | trimmed_vref, 30 samples, 1.62 to 1.98 V | ±10 mV | −4.42 to +4.00 mV | −3.38 to +3.39 mV | −4.03 to +4.03 mV | −4.25 to +3.50 mV | −4.23 to +4.27 mV | −4.52 to +3.97 mV | trim, 27 C |
 | tc_trimmed, worst of 30 samples | ≤ 150 ppm/C | 26.4 | 33.7 | 32.9 | 35.0 | 41.9 | 36.4 | trim, 27 C |
 | tc_corrected (own), worst of 30 samples | ≤ 40 ppm/C | 26.4 | 33.7 | 32.9 | 35.0 | **41.9, missed** | 36.4 | trim, 27 C |
-| Trimmed TC, median of 30 samples | | 9.5 | 14.5 | 12.7 | 10.9 | 11.6 | 13.7 | trim, 27 C |
+| Trimmed TC, median of 30 samples | | 9.5 | 14.5 | 12.7 | 11.0 | 11.6 | 13.7 | trim, 27 C |
 | Trimmed TC, nominal die (`--samples 0`) | | 3.5 to 4.6 | 10.1 to 11.8 | 7.1 to 8.3 | 3.5 to 4.6 | 10.1 to 11.8 | 7.1 to 8.3 | trim, 27 C |
 | function_typical, function_corners | ±10 mV | | | | −0.32 mV (code 8) | +0.70 mV (code 8) | −0.91 mV (code 8) | system, 27 C |
-| startup_settle, worst of 30 | ≤ 100 µs | 20.0 µs | 22.4 µs | 24.4 µs | 19.4 µs | 22.6 µs | 22.4 µs | startup, 1.62 V |
+| startup_settle, worst of 30 | ≤ 100 µs | 20.0 µs | 22.4 µs | 24.4 µs | 19.3 µs | 22.7 µs | 24.7 µs | startup, 1.62 V |
 | startup_alive, smallest of 30 | ≥ 0.5 µA | 0.91 µA | 0.66 µA | 1.21 µA | 0.91 µA | 0.66 µA | 1.21 µA | startup, 1.62 V |
 | line_regulation, worst of codes 0, 8, 15 | ≤ 5 mV/V | 2.18 | 1.59 | 2.98 | 2.18 | 1.59 | 2.98 | line |
 | trim_step_min, 30 samples, −40 and 85 C | ≥ 4 mV | 5.88 mV | 5.84 mV | 5.89 mV | 5.87 mV | 5.82 mV | 5.88 mV | steps |
 | trim_step_max, 30 samples, −40 and 85 C | ≤ 12 mV | 10.55 mV | 10.62 mV | 10.53 mV | 10.46 mV | 10.54 mV | 10.45 mV | steps |
-| test_pin, against VREF with the mux open | ≤ 0.5 mV | | | 0.0081 mV | | | 0.0077 mV | testpin |
-| supply_current | ≤ 60 µA | 26.4 µA | | | 26.4 µA | | | current |
+| test_pin, against VREF with the mux open | ≤ 0.5 mV | | | 0.0081 mV | | | 0.0071 mV | testpin |
+| supply_current, buffer enabled in the extracted run | ≤ 60 µA | 26.4 µA (no buffer) | | | 55.4 µA | | | current |
 | noise, 0.1 to 10 Hz (stretch) | ≤ 20 µV rms | 65.0 µV, missed | | | 65.0 µV, missed | | | noise (.noise estimate) |
-| loop_phase_margin | ≥ 45° | 64.3° at 109 kHz | 63.7° at 93 kHz | 63.3° at 131 kHz | 64.8° | 64.1° | 63.7° | loop |
+| loop_phase_margin | ≥ 45° | 64.3° at 109 kHz | 63.7° at 93 kHz | 63.3° at 131 kHz | 64.9° | 64.2° | 63.8° | loop |
 
 The trimmed TC of the nominal die is 3.5 to 4.6 ppm/C at tt over 1.62 to
 1.98 V. The project's own limit of 40 ppm/C on the worst of 30 dice holds on
@@ -88,10 +89,10 @@ mirrors' threshold mismatch, and the trim residue of up to half a step adds
 to it. The row stands on signoff/pending with these figures. The
 specification's 150 ppm/C holds with a wide margin.
 
-The buffered output, from the buffer runs (`signoff sim signoff/corbit.toml
-BENCH --corner tt,slow,fast`, nominal die unless the row says samples, on
-commit 5566f0f, extracted core, buffer as a schematic; the datasheet's
-section "Buffered output" has the whole table):
+The buffered output, from the same CI run, with the buffer as a schematic
+and the core extracted (the buffer runs of commit 5566f0f, outside CI, gave
+the same figures; the datasheet's section "Buffered output" has the whole
+table):
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -99,7 +100,7 @@ section "Buffered output" has the whole table):
 | buffer_dc_load, 0 to 100 µA sourced | ≤ 1 mV | 0.07 mV | 0.09 mV | 0.07 mV | buffer_dc |
 | buffer_sampling, back within 0.3 mV after the switch opens | ≤ 900 ns | 706 ns | 803 ns | 841 ns | buffer_sampling |
 | buffer_margin_5pf, buffer_margin_20pf | ≥ 45° | 50.6°, 52.3° | 56.8°, 54.5° | 51.8°, 45.9° | buffer_loop |
-| buffer_startup_settle, buffer_restart_settle, 30 samples, 1.62 V | ≤ 100 µs | | 22.8 µs, 11.1 µs | | startup |
+| buffer_startup_settle, buffer_restart_settle, 30 samples, 1.62 V | ≤ 100 µs | 19.3 µs, 10.0 µs | 22.8 µs, 11.1 µs | 24.8 µs, 9.4 µs | startup |
 | buffer_enable_settle | ≤ 10 µs | 5.8 µs | 9.0 µs | 6.3 µs | buffer_enable |
 | buffer_current | ≤ 30 µA at tt | 29.0 µA | | | buffer_enable |
 | buffer_off_current_typical, buffer_off_current_fast | ≤ 10 nA at tt, ≤ 1 µA at fast | 0.28 nA | | 63 nA | buffer_enable |
@@ -115,10 +116,10 @@ The model and the logic, from the same CI run:
 | Row | Limit | Result | Bench |
 |---|---|---|---|
 | model_agreement, model against the extracted core at the transistors' code, 30 samples a corner | ≤ 3 mV | 0.11, 0.19 and 0.08 mV at most at tt, slow and fast | model |
-| model_diode_ratio (own), 30 samples a corner | 7.7 to 8.8 | 8.21 to 8.31 at every corner | model |
+| model_diode_ratio (own), 30 samples a corner, and model_diode_ratio_nominal | 7.7 to 8.8 | 8.21 to 8.31 at every corner | model |
 | logic_bench, RTL and synthesised gates in Icarus | 0 | 0 failures | logic |
 | logic_reset | 0 | 0 unknown output bits | logic |
-| flow_setup_slack, worst of the ss and ff Liberty, 5 % derate, TCK 50 ns | ≥ 0 ns | +13.89 ns (at ss) | flow |
+| flow_setup_slack, worst of the ss and ff Liberty, 5 % derate, TCK 50 ns | ≥ 0 ns | +13.86 ns (at ss) | flow |
 | flow_hold_slack, worst of the ss and ff Liberty, 5 % derate | ≥ 0 ns | +0.21 ns (at ff) | flow |
 | flow_route | 0 | 0 violations | flow |
 | flow_routed_logic, flow_routed_reset (own), routed netlist in the logic bench | 0 | 0 and 0 | flow |
@@ -139,11 +140,11 @@ held off:
 
 | Row | Limit | Schematic tt | slow | fast | Extracted tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|---|---|
-| powerdown_current, worst of 30 | ≤ 1 µA | 0.0028 µA | 0.0015 µA | 0.26 µA | 0.0025 µA | 0.0013 µA | 0.25 µA | startup, 1.62 V |
-| powerdown_vref, worst of 30 | ≤ 10 mV | 0.0002 mV | 0.0001 mV | 0.014 mV | 0.0003 mV | 0.0001 mV | 0.014 mV | startup, 1.62 V |
-| restart_settle, worst of 30 | ≤ 100 µs | 9.8 µs | 10.6 µs | 10.1 µs | 9.9 µs | 10.9 µs | 9.5 µs | startup, 1.62 V |
+| powerdown_current, worst of 30 | ≤ 1 µA | 0.0028 µA | 0.0015 µA | 0.26 µA | 0.0036 µA | 0.0013 µA | 0.40 µA | startup, 1.62 V |
+| powerdown_vref, worst of 30 | ≤ 10 mV | 0.0002 mV | 0.0001 mV | 0.014 mV | 0.0011 mV | 0.0001 mV | 0.018 mV | startup, 1.62 V |
+| restart_settle, worst of 30 | ≤ 100 µs | 9.8 µs | 10.6 µs | 10.1 µs | 9.9 µs | 11.0 µs | 9.3 µs | startup, 1.62 V |
 | held_bias_inject | ≥ 0.9 of VDD | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | held_bias, 1.62 V |
-| held_bias_release | ≤ 100 µs | 51.7 µs | 65.8 µs | 42.6 µs | 52.6 µs | 67.0 µs | 42.8 µs | held_bias, 1.62 V |
+| held_bias_release | ≤ 100 µs | 51.7 µs | 65.8 µs | 42.6 µs | 53.7 µs | 68.7 µs | 43.6 µs | held_bias, 1.62 V |
 | ctrl_frames | 0 | | | | 0 | 0 | 0 | ctrl_frame |
 
 The drawn core on its own, from the same CI run (signoff/corbit_core.toml),
