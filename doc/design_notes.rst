@@ -1622,7 +1622,9 @@ CI with the buffer
    on model_diode_ratio_nominal, the same ratio on the nominal die, which it
    fails at every corner (7.20 to 7.21 against 7.7, ``signoff sim
    signoff/corbit.toml model --corner tt,slow,fast --samples 0`` on a patched
-   copy). The 30-sample row stays as it was.
+   copy). The 30-sample row stays as it was. The CI run of commit 2db6e8c,
+   in a fresh clone, then took 1,097 s (1,025 s in the rows and 38 s in the
+   faults), with the same open rows and every fault caught.
 
 System bench
    Most of a system run is its port run, 16 frames of 20 µs. We measured how
