@@ -1,4 +1,4 @@
-* Corbit buffered output against VREF, with 0 to 100 uA drawn from VREFBUF
+* Corbit buffered output with 0 to 100 uA drawn from VREFBUF
 .include ../spice/corbit_analog.spice
 
 * code 8, BUFEN high, selects low

@@ -307,8 +307,7 @@ def buffer_dc(folder):
     if load.max() < LOAD_SWEEP_A * (1 - 1e-6):
         raise MeasureError(f"the load sweep stops at {load.max() * 1e6:.4g} uA, short of 100 uA")
     zero = unloaded[0]
-    return {"offset_mv": (vrefbuf[zero] - vref[zero]) * 1e3,
-            "load_mv": float(np.max(np.abs(vrefbuf - vrefbuf[zero]))) * 1e3}
+    return {"load_mv": float(np.max(np.abs(vrefbuf - vrefbuf[zero]))) * 1e3}
 
 
 def buffer_offset(folder):

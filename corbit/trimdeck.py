@@ -36,13 +36,13 @@ rtester test tester 1k
 ctester tester 0 10p
 """
 
-SEARCH = """
+CODE_SWEEP = """
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let code = vector(16)
-let reading = vector(16)
+let {name} = vector(16)
 let k = 0
 while k < 16
   alter @e3[gain] = floor(k/8)
@@ -50,12 +50,12 @@ while k < 16
   alter @e1[gain] = floor(k/2) - 2*floor(k/4)
   alter @e0[gain] = k - 2*floor(k/2)
   op
-  let const.reading[k] = v(tester)
+  let const.{name}[k] = {probe}
   let k = k + 1
 end
 setplot const
-setscale reading code
-wrdata search.txt reading
+setscale {name} code
+wrdata {table} {name}
 .endc
 .end
 """
@@ -114,11 +114,17 @@ def nodesets(folder, name, code, select):
     return "\n".join(lines) + "\n"
 
 
+def code_sweep(folder, title, name, select, vector, probe):
+    """Run one operating point at each of the 16 codes and write vector against code to NAME.txt."""
+    deck = (f"* {title}\n" + header() + circuit(0, select)
+            + nodesets(folder, f"{name}_nodesets", 0, select)
+            + CODE_SWEEP.format(name=vector, probe=probe, table=f"{name}.txt"))
+    ngspice.run(deck, folder, name, [f"{name}.txt"])
+
+
 def search(folder, title):
     """Read the test pin at every code, as the tester does; returns [(code, volts)]."""
-    deck = (f"* {title}\n" + header() + circuit(0, 1) + nodesets(folder, "search_nodesets", 0, 1)
-            + SEARCH)
-    ngspice.run(deck, folder, "search", ["search.txt"])
+    code_sweep(folder, title, "search", 1, "reading", "v(tester)")
     table = read_wrdata(folder / "search.txt")
     return [(int(code), float(volts))
             for code, volts in zip(column(table, "code"), column(table, "reading"))]

@@ -594,12 +594,6 @@ with ideal switches.
      - **−1.04** to +0.71 mV
      - −0.81 to +0.71 mV
      - buffer_offset
-   * - VREFBUF − VREF, nominal die
-     -
-     - +0.06 mV
-     - +0.02 mV
-     - +0.09 mV
-     - buffer_dc
    * - Change with 0 to 100 µA sourced
      - ≤ 1 mV
      - 0.07 mV
@@ -704,7 +698,9 @@ to +28 mV (read from the same tables), and VREF's recovery through its
 
 Enabling the buffer disturbs VREF. When BUFEN rises, the input pair's gate
 charge changes, and that charge passes through VREF's 100 kΩ. VREF moves by
-20 to 125 mV for a few µs (buffer_enable, read from its tables). A system
+up to −121 mV at tt, +82 mV at slow and −129 mV at fast, for a few µs, read
+from the buffer_enable tables of the CI run of commit 2db6e8c (extracted
+core). A system
 that uses VREF directly should set BUFEN before it reads VREF, or leave it
 high.
 
@@ -943,8 +939,8 @@ production tester must read TEST with an input resistance of 1 GΩ or more.
 A load in the application belongs on VREFBUF.
 
 The buffer's offset row is missed at slow by one die of 30 (−1.04 mV
-against ±1 mV), and enabling the buffer moves VREF by up to 125 mV for a few
-µs, as given under "Buffered output".
+against ±1 mV), and enabling the buffer moves VREF by up to 129 mV for a few
+µs (CI run of commit 2db6e8c, extracted), as given under "Buffered output".
 
 Only corbit_core is drawn. The bias, start-up, trim ladder, test mux, buffer
 and the logic are simulated as schematics (the logic as kit-cell transistors),

@@ -558,8 +558,9 @@ Supply rejection at 100 kHz 6 dB worse than VREF's
    Referred to the input this is about vdd·f/GBW, as large as VREF's own
    ripple at 100 kHz. A matched 6 pF capacitor from VDD into nb, the source
    of the output-side nfet cascode, takes the same current off the nfet
-   side, so the two cancel by a capacitor ratio at every corner (buffer_psrr,
-   −6.1 dB before and −0.02 to +0.18 dB after at 100 kHz). Compensating into
+   side, so the two cancel by a capacitor ratio at every corner (buffer_psrr
+   at 100 kHz, schematic, −6.1 dB at tt before and +0.16 to +0.18 dB at the
+   three corners after). Compensating into
    the nfet cascode node instead rang under the sampling kick, because that
    node sat at 0.16 V. Its pole at nb (gm of xnb over 6 pF) first slowed the
    recovery to 1,099 ns at tt, and xna and xnb are now W = 32, L = 1 (696 ns).
@@ -580,7 +581,9 @@ Enable time at slow
 
 Overshoot on enable
    With BUFEN rising at slow, VREFBUF overshot its final value by 419 mV
-   (600 and 768 mV at tt and fast), because ncas, mirrored from pbias, came
+   (600 and 768 mV at tt and fast), in ``signoff sim signoff/corbit.toml
+   buffer_enable --corner tt,slow,fast --samples 0`` on the extracted core,
+   read from its tables as are the figures of this note and the next, because ncas, mirrored from pbias, came
    up before nbias and pcas, and xnb pulled out to VSS while xcb was still
    off. The enable took 11.15 µs at slow on the extracted core. A hold now
    keeps out at VDD until pcas carries about 40 % of its current (xhold,
@@ -593,7 +596,8 @@ Overshoot on enable
    pfet on pcas cost up to 3.4° of margin.
 
 VREF thrown on enable
-   The enable still moves VREF by 20 to 125 mV for a few µs. The pair's gate
+   The enable still moves VREF by 20 to 129 mV for a few µs (the CI run of
+   commit 2db6e8c). The pair's gate
    holds a different charge off and on (about 0.87 pC at slow), and that
    charge passes through VREF's 100 kΩ. None of the attempts held VREF to a
    few mV within the 10 µs enable. A 100 or 200 kΩ resistor in series with
@@ -608,7 +612,8 @@ Off-state nodes left floating
    With BUFEN low, the mirror's nodes (diode, na and nb) floated between
    devices that were off. The trim decks keep the buffer off, and most of
    their DC points then fell back to gmin stepping (31 s for the nominal
-   trim run at slow, against 13.8 s with the buffer left out). Three small
+   trim run at slow on the extracted core, against 13.8 s with the buffer
+   left out). Three small
    nfets now tie those nodes to VSS while off (17.7 s). Tying the fold nodes
    to VDD as well made it 13.3 s, but moved the enable at slow to 9.3 µs and
    is not used.
@@ -619,7 +624,39 @@ Margin read at the first unity crossing only
    crossing alone and read 55°. It now takes every crossing, judging later
    ones by their distance from −180° modulo 360, and reads 50.8° at tt on the
    extracted core (``signoff sim signoff/corbit.toml buffer_loop --corner
-   tt --samples 0``).
+   tt --samples 0``). Our first version of that change folded a later
+   crossing's phase into −180 to 180° the wrong way round, and read −112°
+   for a crossing at −292°, which lies 112° from −180. A test with such a
+   crossing now holds the fold.
+
+Planted fault on a margin that moved
+   The buffer's planted fault (the compensation capacitor on folda) first
+   read −57 to −101° at 5 pF at the three corners with the second cut. With the
+   third cut and the corrected margin, the CI run of commit 2db6e8c reads
+   22.9° at slow, 52.6° at tt and 46.9° at fast at 5 pF, and 13.6° at tt and
+   20 pF, so the fault is still caught, at slow. The patch's own text had
+   said that no margin was left, and now says that the margin falls below
+   45° at some corners and loads.
+
+Offset and load in one sweep
+   The buffer_dc bench first took both the offset and the load regulation
+   from a 21-point sweep of the load, and every point started from scratch
+   with gmin stepping, about 29 s a run. Over the offset row's 30 samples a
+   corner that came to 2,600 s of CPU. The offset now comes from one
+   operating point a sample (buffer_offset, about 3.5 s), and the load sweep
+   runs on the nominal die with five points, from which the end points give
+   the same 0.0925 mV at slow.
+
+Dead buffer hidden in the noise ratio
+   The noise bench's tables held only spectra, so a buffer that was off would
+   have little noise of its own and pass the ratio. The bench now writes its
+   operating point first, and the figure is refused unless VREF regulates and
+   VREFBUF is driven.
+
+Refused VREFBUF reading in the system bench
+   The system bench first printed a refused reading of VREFBUF through TEST
+   and went on, so a dead buffer left the function rows standing. It now
+   fails the run.
 
 Trim ladder
 -----------

@@ -426,24 +426,20 @@ def test_held_bias_without_the_injector_is_refused(tmp_path):
         figures.held_bias(folder)
 
 
-# Buffer against DC load
+# Buffer against DC load. VREFBUF sits 0.4 or -0.25 mV off VREF at 0 A, so a load
+# figure taken against VREF in place of VREFBUF(0) reads wrong.
 
-@pytest.mark.parametrize("case, offset, load", [
-    ("droop_at_full_load", 0.4, 0.7),
-    ("rise_at_half_load", -0.25, 0.7),
-])
-def test_buffer_dc_offset_and_load(case, offset, load):
+@pytest.mark.parametrize("case", ["droop_at_full_load", "rise_at_half_load"])
+def test_buffer_dc_load(case):
     result = figures.buffer_dc(CASES / "buffer_dc" / case)
-    assert result == {"offset_mv": pytest.approx(offset, abs=1e-6),
-                      "load_mv": pytest.approx(load, abs=1e-6)}
+    assert result == {"load_mv": pytest.approx(0.7, abs=1e-6)}
 
 
 def test_buffer_dc_sweep_run_backwards(tmp_path):
     folder = make_case(tmp_path, "buffer_dc", "droop_at_full_load")
     table = read_wrdata(folder / "buffer_dc.txt")
     write_table(folder / "buffer_dc.txt", list(table), np.column_stack(list(table.values()))[::-1])
-    assert figures.buffer_dc(folder) == {"offset_mv": pytest.approx(0.4, abs=1e-6),
-                                         "load_mv": pytest.approx(0.7, abs=1e-6)}
+    assert figures.buffer_dc(folder) == {"load_mv": pytest.approx(0.7, abs=1e-6)}
 
 
 def test_buffer_dc_without_a_point_at_zero_load_is_refused(tmp_path):
@@ -687,7 +683,7 @@ def test_buffer_run_cut_short_is_refused(tmp_path, bench, case, name, rows, mess
 
 def test_command_line_prints_buffer_figures(capsys):
     assert figures.main(["buffer_dc", str(CASES / "buffer_dc" / "droop_at_full_load")]) == 0
-    assert capsys.readouterr().out == "offset_mv = 0.4\nload_mv = 0.7\n"
+    assert capsys.readouterr().out == "load_mv = 0.7\n"
 
 
 # Refused inputs of every bench

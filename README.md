@@ -109,14 +109,16 @@ table):
 
 The offset row is missed by one die of 30 at slow and stands on the pending
 list (design notes, "Buffered output"). Enabling the buffer moves VREF by up
-to 125 mV for a few µs, which the datasheet states.
+to 129 mV for a few µs (buffer_enable tables of the CI run of 2db6e8c,
+extracted core), which the datasheet states.
 
 The model and the logic, from the same CI run:
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
 | model_agreement, model against the extracted core at the transistors' code, 30 samples a corner | ≤ 3 mV | 0.11, 0.19 and 0.08 mV at most at tt, slow and fast | model |
-| model_diode_ratio (own), 30 samples a corner, and model_diode_ratio_nominal | 7.7 to 8.8 | 8.21 to 8.31 at every corner | model |
+| model_diode_ratio (own), 30 samples a corner | 7.7 to 8.8 | 8.21 to 8.31 at every corner | model |
+| model_diode_ratio_nominal (own), nominal die, from the CI run of 2db6e8c | 7.7 to 8.8 | 8.25 to 8.26 at every corner | model |
 | logic_bench, RTL and synthesised gates in Icarus | 0 | 0 failures | logic |
 | logic_reset | 0 | 0 unknown output bits | logic |
 | flow_setup_slack, worst of the ss and ff Liberty, 5 % derate, TCK 50 ns | ≥ 0 ns | +13.86 ns (at ss) | flow |
@@ -125,15 +127,16 @@ The model and the logic, from the same CI run:
 | flow_routed_logic, flow_routed_reset (own), routed netlist in the logic bench | 0 | 0 and 0 | flow |
 
 Planted faults, each a patch in tests/faults/ that signoff applies to a copy
-of the project:
+of the project (the figures are from the CI runs named in each row, extracted
+core):
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | fault_circuit | the start-up release wired to the core sense alone, so injection stops while the bias is dead | held_bias_inject |
-| fault_circuit_model | D1 drawn as seven diodes, in the schematic and the layout together | model_diode_ratio_nominal (7.20 to 7.21) |
+| fault_circuit_model | D1 drawn as seven diodes, in the schematic and the layout together | model_diode_ratio_nominal (7.20 at slow in the CI run of 2db6e8c) |
 | fault_layout | vias left out of R2's row turns | LVS of the core |
 | fault_logic | the update register loads on the 6th edge of a frame | logic_bench |
-| fault_buffer | the buffer's compensation capacitor tied to folda, the diode side of the fold, where the mirror turns its current round | buffer_margin_5pf |
+| fault_buffer | the buffer's compensation capacitor tied to folda, the diode side of the fold, where the mirror turns its current round | buffer_margin_5pf (22.9° at slow in the CI run of 2db6e8c) |
 
 Rows of the project's own, for power-down, restart and start-up with the bias
 held off:
