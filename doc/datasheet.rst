@@ -117,8 +117,14 @@ off by either is lost, and the next frame starts from its first bit. The
 tester should change TDI, TEN and PD on the falling edge of TCK, which is
 what the flow's timing constraints assume.
 
+The tester reads TEST no sooner than 16.7 µs after a frame's 7th edge, as
+the system bench does. A frame that changes the code throws VREF, most at
+the step from code 7 to 8, and the first frame charges the tester's 10 pF
+from VREF's 100 kΩ. At slow TEST settles within 10 µV in up to 16.3 µs
+after that edge (design notes, "System bench").
+
 To trim a part, the tester shifts one frame for each code with sel 01 and
-override set, reads TEST after it settles, and writes the 16 readings to a
+override set, reads TEST after that wait, and writes the 16 readings to a
 table of ``code,volts`` lines. The production procedure is then run from the
 project's root, with the table's path in place of TABLE::
 
@@ -132,8 +138,8 @@ A refused table exits with status 1 and the reason on standard error. The
 picked code is then blown into the fuses.
 
 With the fuses blown, the tester holds BUFEN high, shifts one frame with sel
-11 and override clear, and reads TEST again. The procedure takes that reading
-with the same table::
+11 and override clear, and reads TEST again after the same wait. The
+procedure takes that reading with the same table::
 
    python3 -m corbit.procedure TABLE --vrefbuf VOLTS
 
@@ -642,7 +648,7 @@ with ideal switches.
      - 11.1 µs
      -
      - startup
-   * - BUFEN rising, within 0.3 mV
+   * - BUFEN rising from the buffer's DC state, within 0.3 mV
      - ≤ 10 µs
      - 5.8 µs
      - 9.0 µs
@@ -700,9 +706,14 @@ Enabling the buffer disturbs VREF. When BUFEN rises, the input pair's gate
 charge changes, and that charge passes through VREF's 100 kΩ. VREF moves by
 up to −121 mV at tt, +82 mV at slow and −129 mV at fast, for a few µs, read
 from the buffer_enable tables of the CI run of commit 2db6e8c (extracted
-core). A system
-that uses VREF directly should set BUFEN before it reads VREF, or leave it
-high.
+core). These figures and the enable row above start from the off buffer's
+DC state, the operating point of the buffer_enable bench. With BUFEN raised
+soon after power-up (for example 90 µs after a 10 µs ramp), the off
+buffer's nodes have not reached that state, VREF moves upward rather than
+downward, and VREFBUF misses the 10 µs at slow (the buffer_enable deck run
+outside CI with the supply ramped from 0 V in 10 µs and BUFEN raised at
+100 µs, nominal die, extracted core). A system that uses VREF directly
+should set BUFEN before it reads VREF, or leave it high.
 
 Model
 ~~~~~
@@ -939,8 +950,10 @@ production tester must read TEST with an input resistance of 1 GΩ or more.
 A load in the application belongs on VREFBUF.
 
 The buffer's offset row is missed at slow by one die of 30 (−1.04 mV
-against ±1 mV), and enabling the buffer moves VREF by up to 129 mV for a few
-µs (CI run of commit 2db6e8c, extracted), as given under "Buffered output".
+against ±1 mV). Enabling the buffer from its DC state moves VREF by up to
+129 mV for a few µs (CI run of commit 2db6e8c, extracted). With BUFEN raised
+soon after power-up, VREF moves upward instead, and VREFBUF misses the
+10 µs at slow, as given under "Buffered output".
 
 Only corbit_core is drawn. The bias, start-up, trim ladder, test mux, buffer
 and the logic are simulated as schematics (the logic as kit-cell transistors),

@@ -403,3 +403,9 @@ Review of the plan beyond the specification
        crossings gain sf and fs at −40 and 85 C with both resistor extremes.
      - ``make crossings`` (largest step 10.99 mV at sf, schematic), the
        trim_switches block bench
+   * - 34
+     - The enable figures held only from the buffer's DC state, and the
+       protocol gave no wait before reading TEST.
+     - medium
+     - The datasheet and README state that condition and a 16.7 µs wait.
+     - datasheet, "Buffered output" and "Tester protocol"

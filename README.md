@@ -101,16 +101,18 @@ table):
 | buffer_sampling, back within 0.3 mV after the switch opens | ≤ 900 ns | 706 ns | 803 ns | 841 ns | buffer_sampling |
 | buffer_margin_5pf, buffer_margin_20pf | ≥ 45° | 50.6°, 52.3° | 56.8°, 54.5° | 51.8°, 45.9° | buffer_loop |
 | buffer_startup_settle, buffer_restart_settle, 30 samples, 1.62 V | ≤ 100 µs | 19.3 µs, 10.0 µs | 22.8 µs, 11.1 µs | 24.8 µs, 9.4 µs | startup |
-| buffer_enable_settle | ≤ 10 µs | 5.8 µs | 9.0 µs | 6.3 µs | buffer_enable |
+| buffer_enable_settle, from the buffer's DC state | ≤ 10 µs | 5.8 µs | 9.0 µs | 6.3 µs | buffer_enable |
 | buffer_current | ≤ 30 µA at tt | 29.0 µA | | | buffer_enable |
 | buffer_off_current_typical, buffer_off_current_fast | ≤ 10 nA at tt, ≤ 1 µA at fast | 0.28 nA | | 63 nA | buffer_enable |
 | buffer_psrr_1khz, buffer_psrr_100khz, VREFBUF's PSRR less VREF's | ±3 dB | −0.34, −0.02 dB | −0.45, −0.05 dB | −0.33, 0.00 dB | buffer_psrr |
 | buffer_noise, VREFBUF's noise over VREF's, 10 Hz to 1 MHz | ≤ 1.1 | 1.055 | 1.078 | 1.040 | buffer_noise |
 
 The offset row is missed by one die of 30 at slow and stands on the pending
-list (design notes, "Buffered output"). Enabling the buffer moves VREF by up
-to 129 mV for a few µs (buffer_enable tables of the CI run of 2db6e8c,
-extracted core), which the datasheet states.
+list (design notes, "Buffered output"). Enabling the buffer from its DC
+state moves VREF by up to 129 mV for a few µs (buffer_enable tables of the
+CI run of 2db6e8c, extracted core). With BUFEN raised soon after power-up,
+VREF moves upward instead, and VREFBUF misses the 10 µs at slow, as the
+datasheet states.
 
 The model and the logic, from the same CI run:
 
@@ -256,10 +258,13 @@ edge only. The ladder sees the frame's code when override is set, else the fuse
 code. sel 01 routes VREF to TEST, 10 routes vbe, 11 routes VREFBUF, and 00 leaves
 TEST open.
 
-In production the tester shifts one frame a code, reads TEST, and writes the
-16 readings to a table of `code,volts` lines (a header line is allowed). The
-production procedure then picks the code nearest 1.200 V. It is run from the
-project's root with the table's path in place of TABLE:
+In production the tester shifts one frame a code, reads TEST no sooner than
+16.7 µs after the frame's 7th edge, as the system bench does, and writes the
+16 readings to a table of `code,volts` lines (a header line is allowed). At
+slow the test pin settles within 10 µV in up to 16.3 µs after that edge
+(design notes, "System bench"). The production procedure then picks the code
+nearest 1.200 V. It is run from the project's root with the table's path in
+place of TABLE:
 
     python3 -m corbit.procedure TABLE
 
@@ -275,8 +280,8 @@ two readings of a step. A dead part, a swapped pair or a slipped frame is
 refused with a message that names the code.
 
 After the fuses are blown, the tester holds BUFEN high, shifts one frame with
-sel 11 and override clear, and reads TEST again. That reading goes to the
-procedure with the same table:
+sel 11 and override clear, and reads TEST again after the same wait. That
+reading goes to the procedure with the same table:
 
     python3 -m corbit.procedure TABLE --vrefbuf VOLTS
 
