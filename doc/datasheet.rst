@@ -120,8 +120,9 @@ what the flow's timing constraints assume.
 The tester reads TEST no sooner than 16.7 µs after a frame's 7th edge, as
 the system bench does. A frame that changes the code throws VREF, most at
 the step from code 7 to 8, and the first frame charges the tester's 10 pF
-from VREF's 100 kΩ. At slow TEST settles within 10 µV in up to 16.3 µs
-after that edge (design notes, "System bench").
+from VREF's 100 kΩ. At slow TEST settled within 10 µV in up to 16.3 µs
+after that edge (system runs of commit 48b4997, schematic core, before the
+curvature correction and the buffer: design notes, "System bench").
 
 To trim a part, the tester shifts one frame for each code with sel 01 and
 override set, reads TEST after that wait, and writes the 16 readings to a
@@ -953,7 +954,8 @@ The buffer's offset row is missed at slow by one die of 30 (−1.04 mV
 against ±1 mV). Enabling the buffer from its DC state moves VREF by up to
 129 mV for a few µs (CI run of commit 2db6e8c, extracted). With BUFEN raised
 soon after power-up, VREF moves upward instead, and VREFBUF misses the
-10 µs at slow, as given under "Buffered output".
+10 µs at slow (buffer_enable deck with a supply ramp, outside CI, extracted
+core), as given under "Buffered output".
 
 Only corbit_core is drawn. The bias, start-up, trim ladder, test mux, buffer
 and the logic are simulated as schematics (the logic as kit-cell transistors),

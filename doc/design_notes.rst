@@ -1664,10 +1664,12 @@ CI with the buffer
    faults), with the same open rows and every fault caught.
 
 System bench
-   Most of a system run is its port run, 16 frames of 20 µs. We measured how
-   long the test pin takes to settle after each frame's 7th edge, against its
-   mean over the frame's read window, in the port runs of ``system --corner
-   C``. The read window starts 16.7 µs after the 7th edge.
+   Most of a system run is its port run, 16 frames of 20 µs. The table gives
+   how long the test pin takes to settle after each frame's 7th edge, against
+   its mean over the frame's read window, read from the port runs of ``system
+   --corner C`` on commit 48b4997 (schematic core, before the curvature
+   correction and the buffer). The read window starts 16.7 µs after the 7th
+   edge.
 
    .. list-table::
       :header-rows: 1

@@ -111,7 +111,8 @@ The offset row is missed by one die of 30 at slow and stands on the pending
 list (design notes, "Buffered output"). Enabling the buffer from its DC
 state moves VREF by up to 129 mV for a few µs (buffer_enable tables of the
 CI run of 2db6e8c, extracted core). With BUFEN raised soon after power-up,
-VREF moves upward instead, and VREFBUF misses the 10 µs at slow, as the
+VREF moves upward instead, and VREFBUF misses the 10 µs at slow
+(buffer_enable deck with a supply ramp, outside CI, extracted core), as the
 datasheet states.
 
 The model and the logic, from the same CI run:
@@ -261,10 +262,11 @@ TEST open.
 In production the tester shifts one frame a code, reads TEST no sooner than
 16.7 µs after the frame's 7th edge, as the system bench does, and writes the
 16 readings to a table of `code,volts` lines (a header line is allowed). At
-slow the test pin settles within 10 µV in up to 16.3 µs after that edge
-(design notes, "System bench"). The production procedure then picks the code
-nearest 1.200 V. It is run from the project's root with the table's path in
-place of TABLE:
+slow the test pin settled within 10 µV in up to 16.3 µs after that edge
+(system runs of commit 48b4997, schematic core, before the curvature
+correction and the buffer: design notes, "System bench"). The production
+procedure then picks the code nearest 1.200 V. It is run from the project's
+root with the table's path in place of TABLE:
 
     python3 -m corbit.procedure TABLE
 
