@@ -841,8 +841,8 @@ margin of 63.7 to 64.8 degrees with the core extracted. ``signoff sim
 signoff/corbit.toml trim --corner tt --samples 0`` on the extracted core gave
 the nominal die code 8 and 4.5 to 5.4 ppm/C, as on the schematic.
 
-The script measures two things on every build that DRC and LVS do not see,
-and stops if either is off (layout/checks.py). The first is the cover of
+The script measures three things on every build that DRC and LVS do not see,
+and stops if any is off (layout/checks.py). The first is the cover of
 every resistor body by li and by each metal, which must be the same for every
 unit, and zero for met2 to met4. Metal over poly shifts its sheet resistance
 and its drift, so a cover that differed between R1 and R2 would move R2/R1
@@ -850,7 +850,17 @@ by an amount that no simulation shows and that trim removes only at 27 C. On
 this layout li covers 2.7 % of every body (the heads' li reaches 0.08 µm into
 it) and no metal covers any. The second is the first and second moments of
 the mirror fingers about their common centroid, which must be equal for PM0,
-PM1 and PM2, so that a parabolic gradient moves all three alike.
+PM1 and PM2, so that a parabolic gradient moves all three alike. The third
+is the implants' enclosure of diffusion and tap, 0.125 µm by nsdm or psdm
+(the kit's nsd.5a and psd.5a), with no enclosure needed across a butted
+junction. Magic reads the implants into its own diffusion types and writes
+them back from those, so its DRC never sees an implant that stops short, and
+the kit's KLayout deck (sky130A_mr.drc) has no such rule. The check takes the
+ring of 0.125 µm round each implant's diffusion, round at the corners, and
+fails on any part of it that the implant does not cover. The n-tap strip
+between the fold groups is cut where the cascodes' trunk passes, and its nsdm
+reaches 0.125 µm past both ends at the cut. ``python3 layout/corbit_core.py``
+on this layout finds all 196 diffusion and tap shapes enclosed.
 
 Metal over the resistor bodies
    The first array joined R1 through met1 stubs into the bodies and met2

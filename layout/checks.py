@@ -1,4 +1,5 @@
-"""Checks of the drawn core that DRC and LVS do not make: metal over resistor bodies and mirror moments."""
+"""Checks of the drawn core that DRC and LVS do not make: metal over resistor bodies, mirror
+moments and the implants' enclosure of diffusion and tap."""
 
 import gdstk
 
@@ -7,6 +8,16 @@ METALS = {"li": (67, 20), "met1": (68, 20), "met2": (69, 20), "met3": (70, 20), 
 # layers that no routing may run over a body on
 NO_TRACKS = ("met2", "met3", "met4")
 TOLERANCE = 1e-6
+DIFFUSION = {"diff": (65, 20), "tap": (65, 44)}
+IMPLANTS = {"nsdm": (93, 44), "psdm": (94, 20)}
+# nsd.5a and psd.5a: an implant encloses its diffusion or tap by 0.125 um, except on an edge
+# that butts diffusion of the other implant. Magic rebuilds the implants from its own
+# layers, so its DRC of the drawn GDS does not see this rule.
+IMPLANT_ENCLOSURE = 0.125
+# a shortfall of one 5 nm grid step along a 0.15 um edge is 7.5e-4 um^2
+SLIVER = 1e-5
+# diffusion within 1 nm (gdstk's precision) of another is taken to butt it
+TOUCH = 1e-3
 
 
 class LayoutError(ValueError):
@@ -111,3 +122,50 @@ def check_moments(places, tolerance=1e-6):
         if any(abs(value - other) > tolerance for value, other in zip(values[2:], reference[2:])):
             raise LayoutError(f"second moments differ: {found}")
     return found
+
+
+def implant_faults(cell, enclosure=IMPLANT_ENCLOSURE):
+    """Places where an implant encloses its diffusion or tap by less than enclosure.
+
+    Each fault is (implant, box), the box round a part of the ring of width enclosure around
+    that implant's diffusion (Euclidean, so round at the corners) that the implant does not
+    cover. Diffusion of the other implant that butts it, and the ring within enclosure of
+    that diffusion (the corners beside the junction), need no cover. Diffusion under no
+    implant is a fault of "no implant". Returns (number of diffusion and tap shapes, faults).
+    """
+    diffusion = [polygon for layer in DIFFUSION.values() for polygon in flat_polygons(cell, layer)]
+    if not diffusion:
+        raise LayoutError("no diffusion or tap in the layout")
+    implants = {name: flat_polygons(cell, layer) for name, layer in IMPLANTS.items()}
+    faults = []
+
+    def add(name, pieces):
+        for piece in pieces:
+            if piece.area() > SLIVER:
+                (x0, y0), (x1, y1) = piece.bounding_box()
+                faults.append((name, (round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3))))
+
+    every = implants["nsdm"] + implants["psdm"]
+    add("no implant", gdstk.boolean(diffusion, every, "not"))
+    for name, other in (("nsdm", "psdm"), ("psdm", "nsdm")):
+        inside = gdstk.boolean(diffusion, implants[name], "and")
+        if not inside:
+            continue
+        ring = gdstk.offset(inside, enclosure, join="round", tolerance=64, use_union=True)
+        edge = gdstk.offset(inside, TOUCH, join="miter", use_union=True)
+        butted = [piece for piece in gdstk.boolean(diffusion, implants[other], "and")
+                  if gdstk.boolean(piece, edge, "and")]
+        junction = gdstk.offset(butted, enclosure, join="miter", use_union=True)
+        short = gdstk.boolean(gdstk.boolean(ring, implants[name], "not"), junction, "not")
+        add(name, short)
+    return len(diffusion), sorted(faults)
+
+
+def check_implants(cell, enclosure=IMPLANT_ENCLOSURE):
+    """Fails on any diffusion or tap that its implant does not enclose by enclosure."""
+    count, faults = implant_faults(cell, enclosure)
+    if faults:
+        where = "; ".join(f"{name} at ({x0}, {y0}) to ({x1}, {y1})" for name, (x0, y0, x1, y1) in faults)
+        raise LayoutError(f"implant enclosure of diffusion or tap under {enclosure} um "
+                          f"(nsd.5a, psd.5a) in {len(faults)} places: {where}")
+    return count

@@ -749,11 +749,12 @@ def draw_amp(library):
     wires.bar("vbpc", cascodes[0][0], cascodes[1][1], fold_bar)
     vbpc_x = (cascodes[0][0] + cascodes[0][1]) / 2
 
-    # ntap strip between the groups, cut where the cascodes' trunk passes
+    # ntap strip between the groups, cut where the cascodes' trunk passes; the nsdm
+    # encloses each piece's end at the cut (the outer ends butt the ring's tap)
     for x0, x1 in ((1.68, vbpc_x - 1.0), (vbpc_x + 1.0, width - 1.68)):
         rect(cell, "tap", x0, fold_tap, x1, fold_tap + RING)
         rect(cell, "li", x0, fold_tap, x1, fold_tap + RING)
-        rect(cell, "nsdm", x0, fold_tap - IMPLANT, x1, fold_tap + RING + IMPLANT)
+        rect(cell, "nsdm", x0 - IMPLANT, fold_tap - IMPLANT, x1 + IMPLANT, fold_tap + RING + IMPLANT)
         cuts(cell, "licon", x0 + 0.7, fold_tap + 0.165, x1 - 0.7, fold_tap + 0.335)
 
     # each group's vbp bars joined over the break in met2
@@ -1623,8 +1624,12 @@ def wire(top, pads, tracks, blocked):
 
 
 def check(top, places):
-    """Metal over the resistor bodies and the mirror moments, measured on the finished cell."""
+    """Metal over the resistor bodies, the mirror moments and the implants' enclosure of
+    diffusion and tap, measured on the finished cell."""
     flat = top.copy("corbit_core_flat").flatten()
+    count = checks.check_implants(flat)
+    print(f"diffusion and tap shapes: {count}, each inside its implant by {checks.IMPLANT_ENCLOSURE} um "
+          "or butting the other implant's diffusion")
     bodies, cover = checks.body_cover(flat)
     checks.check_body_cover(bodies, cover)
     summary = ", ".join(f"{name} {max(fractions):.1%}" for name, fractions in cover.items())

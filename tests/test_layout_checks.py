@@ -1,5 +1,9 @@
-"""Tests of the drawn core's own checks: metal over resistor bodies and mirror moments."""
+"""Tests of the drawn core's own checks: metal over resistor bodies, mirror moments and the
+implants' enclosure of diffusion and tap."""
 
+import importlib.util
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -16,6 +20,11 @@ from checks import LayoutError  # noqa: E402
 BODY = (66, 13)
 MET1 = (68, 20)
 MET2 = (69, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def cell_with(*shapes):
@@ -115,6 +124,77 @@ def test_unequal_counts_and_no_places_fail():
         checks.moments({"a": [], "b": []})
 
 
+# implant enclosure of diffusion and tap
+
+
+def tap_in(left, right, below=0.125, above=0.125):
+    """A 2 by 0.5 um n-tap whose nsdm reaches the given distances past each edge."""
+    return cell_with((TAP, (0, 0), (2, 0.5)), (NSDM, (-left, -below), (2 + right, 0.5 + above)))
+
+
+def test_an_enclosed_tap_passes_and_counts_its_shapes():
+    assert checks.implant_faults(tap_in(0.125, 0.125)) == (1, [])
+    assert checks.implant_faults(tap_in(0.25, 0.25, 0.25, 0.25)) == (1, [])
+    assert checks.check_implants(tap_in(0.125, 0.125)) == 1
+
+
+@pytest.mark.parametrize("left, right, box", [
+    (0.125, 0.0, (2.0, -0.125, 2.125, 0.625)),
+    (0.0, 0.125, (-0.125, -0.125, 0.0, 0.625)),
+    # the ring is round at the corners: 0.108 um beyond the edge where 0.0625 um short
+    (0.125, 0.0625, (2.0625, -0.108, 2.125, 0.608)),
+])
+def test_a_short_end_is_found_on_its_own_side(left, right, box):
+    count, faults = checks.implant_faults(tap_in(left, right))
+    assert count == 1
+    assert [(name, tuple(round(value, 2) for value in found)) for name, found in faults] == \
+        [("nsdm", tuple(round(value, 2) for value in box))]
+
+
+def test_half_the_enclosure_fails_and_twice_the_rule_is_asked_for():
+    with pytest.raises(LayoutError, match=r"under 0.125 um .* in 1 places: nsdm at \(-0.108, 0.563\) to \(2.108, 0.625\)"):
+        checks.check_implants(tap_in(0.125, 0.125, above=0.0625))
+    with pytest.raises(LayoutError, match="in 1 places"):
+        checks.check_implants(tap_in(0.125, 0.125), enclosure=0.25)
+
+
+def test_a_butted_junction_needs_no_enclosure_but_bare_implant_does():
+    # n-tap butting p-diffusion at x = 2, each implant stopping at the junction
+    butted = [(TAP, (0, 0), (2, 0.5)), (NSDM, (-0.125, -0.125), (2, 0.625)),
+              (DIFF, (2, 0), (4, 0.5)), (PSDM, (2, -0.125), (4.125, 0.625))]
+    assert checks.implant_faults(cell_with(*butted)) == (2, [])
+    # the p-diffusion 0.5 um away, its psdm still reaching x = 2: only the tap's end is short
+    apart = butted[:2] + [(DIFF, (2.5, 0), (4, 0.5)), (PSDM, (2, -0.125), (4.125, 0.625))]
+    count, faults = checks.implant_faults(cell_with(*apart))
+    assert count == 2
+    assert [(name, found[0], found[2]) for name, found in faults] == [("nsdm", 2.0, 2.125)]
+    # and with the psdm flush at x = 2.5 the p-diffusion's end is short too
+    flush = butted[:2] + [(DIFF, (2.5, 0), (4, 0.5)), (PSDM, (2.5, -0.125), (4.125, 0.625))]
+    count, faults = checks.implant_faults(cell_with(*flush))
+    assert [(name, found[0], found[2]) for name, found in faults] == [("nsdm", 2.0, 2.125), ("psdm", 2.375, 2.5)]
+
+
+def test_diffusion_under_no_implant_and_a_layout_without_diffusion_fail():
+    count, faults = checks.implant_faults(cell_with((DIFF, (0, 0), (1, 1))))
+    assert (count, faults) == (1, [("no implant", (0.0, 0.0, 1.0, 1.0))])
+    with pytest.raises(LayoutError, match="no diffusion or tap"):
+        checks.implant_faults(cell_with((NSDM, (0, 0), (1, 1))))
+
+
+def test_the_fold_tap_flush_at_its_cut_is_caught(tmp_path):
+    """The drawn core with the deliberate test bug of tests/cases/layout, applied to a copy."""
+    shutil.copytree(ROOT / "layout", tmp_path / "layout")
+    patch = ROOT / "tests" / "cases" / "layout" / "implant_flush_at_cut.patch"
+    subprocess.run(["git", "apply", "-p1", str(patch)], cwd=tmp_path, check=True)
+    spec = importlib.util.spec_from_file_location("planted_core", tmp_path / "layout" / "corbit_core.py")
+    planted = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(planted)
+    with pytest.raises(LayoutError) as caught:
+        planted.main(["corbit_core.py", str(tmp_path / "core.gds")])
+    assert str(caught.value).endswith("in 2 places: nsdm at (67.26, 172.905) to (67.385, 173.655); "
+                                      "nsdm at (69.135, 172.905) to (69.26, 173.655)")
+
+
 # R1's channels
 
 
@@ -130,6 +210,7 @@ def test_the_drawn_core_passes_its_checks(tmp_path, capsys):
     corbit_core.main(["corbit_core.py", str(tmp_path / "core.gds")])
     printed = capsys.readouterr().out
     assert "resistor bodies: 163, alike within each size" in printed
+    assert "diffusion and tap shapes: 196, each inside its implant by 0.125 um" in printed
     assert (tmp_path / "core.gds").stat().st_size > 0
 
 
