@@ -921,8 +921,9 @@ goal of 40,000 µm², with no violation in Magic's DRC or the kit's KLayout
 deck and an LVS match of 185 devices and 13 ports in netgen (``signoff run
 signoff/corbit_core.toml`` of the CI run). Neither deck checks the implants'
 enclosure of diffusion and tap (nsd.5a and psd.5a, 0.125 µm); the layout
-script's own check finds it met at all 196 diffusion and tap shapes, or a
-butted junction, on every build of the GDS. Magic extracts 6,249 fF of wiring
+script's own check, run on every build of the GDS, finds it met at all 196
+diffusion and tap shapes, or a butted junction (drawn GDS, CI run of commit
+e2e244b). Magic extracts 6,249 fF of wiring
 capacitance, and the core's own loop row gives 64.8°, 64.1° and 63.7° at tt,
 slow and fast without mismatch. The other blocks are not drawn yet.
 

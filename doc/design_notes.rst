@@ -857,10 +857,19 @@ junction. Magic reads the implants into its own diffusion types and writes
 them back from those, so its DRC never sees an implant that stops short, and
 the kit's KLayout deck (sky130A_mr.drc) has no such rule. The check takes the
 ring of 0.125 µm round each implant's diffusion, round at the corners, and
-fails on any part of it that the implant does not cover. The n-tap strip
-between the fold groups is cut where the cascodes' trunk passes, and its nsdm
-reaches 0.125 µm past both ends at the cut. ``python3 layout/corbit_core.py``
-on this layout finds all 196 diffusion and tap shapes enclosed.
+fails on any part of it that the implant does not cover. In the CI run of
+commit e2e244b, ``python3 layout/corbit_core.py`` found all 196 diffusion and
+tap shapes of the drawn GDS enclosed.
+
+Implant short at the fold tap's cut
+   The n-tap strip between the fold groups is cut where the cascodes' trunk
+   passes, and each piece's nsdm stopped flush with the tap at the cut: 0 µm
+   against nsd.5a's 0.125 µm at two tap ends. Magic's DRC and the kit's
+   KLayout deck do not check the rule, so signoff passed the layout; a
+   KLayout check of nsd.5a on the GDS of commit 75814c9 found it. Every
+   straight tap strip is now drawn by one function, tap_strip, whose implant
+   reaches 0.125 µm past every edge, and the implant check above stops the
+   build on a short end.
 
 Metal over the resistor bodies
    The first array joined R1 through met1 stubs into the bodies and met2

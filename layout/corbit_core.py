@@ -146,6 +146,15 @@ def gate_bar(cell, x0, x1, y, metal=None):
         rect(cell, "met1", mx0, y - 0.03, mx1, y + 0.2)
 
 
+def tap_strip(cell, kind, x0, y0, x1, y1, contacts):
+    """A straight tap with li over it, its implant IMPLANT past every edge (nsd.5a, psd.5a,
+    whether or not an end butts a ring), and a row of licon cuts in the box contacts."""
+    rect(cell, "tap", x0, y0, x1, y1)
+    rect(cell, "li", x0, y0, x1, y1)
+    rect(cell, "nsdm" if kind == "n" else "psdm", x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+    cuts(cell, "licon", *contacts)
+
+
 def ring(cell, kind, x0, y0, x1, y1, metal=(), width=RING):
     """Tap ring whose outer edge is the box, with li all round and met1 on the named sides."""
     implant = "nsdm" if kind == "n" else "psdm"
@@ -365,10 +374,8 @@ def draw_mirrors(library):
     ring_top = top + 0.7
     ring(cell, "n", 1.68, 1.68, ring_right + RING, ring_top + RING, metal=("bottom", "top", "left", "right"))
     for ty in taps:
-        rect(cell, "tap", 1.68, ty, ring_right + RING, ty + RING)
-        rect(cell, "li", 1.68, ty, ring_right + RING, ty + RING)
-        rect(cell, "nsdm", 1.68, ty - IMPLANT, ring_right + RING, ty + RING + IMPLANT)
-        cuts(cell, "licon", 2.18 + 0.2, ty + 0.165, ring_right - 0.2, ty + 0.335)
+        tap_strip(cell, "n", 1.68, ty, ring_right + RING, ty + RING,
+                  (2.18 + 0.2, ty + 0.165, ring_right - 0.2, ty + 0.335))
 
     # rows: outer VDD strip, dummy, nine drain-sharing pairs, dummy, VDD strip, then PM3 on the middle rows
     tracks = {"VDD": 0.3, "va": 2.35, "vb": 4.4, "vref": 6.45}
@@ -637,14 +644,9 @@ def draw_amp(library):
     rect(cell, "nwell", hole[0] - 1.43, well_bottom, hole[2] + 1.43, hole[1])
     ntap_x = (hole[0] - 0.98, hole[2] + 0.48)
     for x in ntap_x:
-        rect(cell, "tap", x, 11.0, x + RING, hole[3] + 0.77)
-        rect(cell, "li", x, 11.0, x + RING, hole[3] + 0.77)
-        rect(cell, "nsdm", x - IMPLANT, 11.0 - IMPLANT, x + RING + IMPLANT, hole[3] + 0.77 + IMPLANT)
-        cuts(cell, "licon", x + 0.165, 11.7, x + 0.335, hole[3] + 0.1)
-    rect(cell, "tap", ntap_x[0], 11.0, ntap_x[1] + RING, 11.5)
-    rect(cell, "li", ntap_x[0], 11.0, ntap_x[1] + RING, 11.5)
-    rect(cell, "nsdm", ntap_x[0] - IMPLANT, 11.0 - IMPLANT, ntap_x[1] + RING + IMPLANT, 11.5 + IMPLANT)
-    cuts(cell, "licon", ntap_x[0] + 0.165, 11.165, ntap_x[1] + 0.335, 11.335)
+        tap_strip(cell, "n", x, 11.0, x + RING, hole[3] + 0.77, (x + 0.165, 11.7, x + 0.335, hole[3] + 0.1))
+    tap_strip(cell, "n", ntap_x[0], 11.0, ntap_x[1] + RING, 11.5,
+              (ntap_x[0] + 0.165, 11.165, ntap_x[1] + 0.335, 11.335))
     tail_ring = (hole[0] + 0.13, hole[1] + 0.13, hole[2] - 0.13, hole[3] - 0.13)
     ring(cell, "p", *tail_ring)
     wires.bar("tail", tail_ring[0], tail_ring[2], tail_ring[1] + 0.165)
@@ -665,10 +667,8 @@ def draw_amp(library):
     taps = [pair_rows_y[0] + pair_row + RING_TO_DIFF, bars[1] + 0.17 + GATE_CONTACT,
             pair_rows_y[2] + pair_row + RING_TO_DIFF]
     for y in taps:
-        rect(cell, "tap", tail_ring[0], y, tail_ring[2], y + RING)
-        rect(cell, "li", tail_ring[0], y, tail_ring[2], y + RING)
-        rect(cell, "psdm", tail_ring[0], y - IMPLANT, tail_ring[2], y + RING + IMPLANT)
-        cuts(cell, "licon", tail_ring[0] + RING + 0.2, y + 0.165, tail_ring[2] - RING - 0.2, y + 0.335)
+        tap_strip(cell, "p", tail_ring[0], y, tail_ring[2], y + RING,
+                  (tail_ring[0] + RING + 0.2, y + 0.165, tail_ring[2] - RING - 0.2, y + 0.335))
     pair_strips = []
     for index, y in enumerate(pair_rows_y):
         items = ["tail", short, "tail"]
@@ -749,13 +749,9 @@ def draw_amp(library):
     wires.bar("vbpc", cascodes[0][0], cascodes[1][1], fold_bar)
     vbpc_x = (cascodes[0][0] + cascodes[0][1]) / 2
 
-    # ntap strip between the groups, cut where the cascodes' trunk passes; the nsdm
-    # encloses each piece's end at the cut (the outer ends butt the ring's tap)
+    # ntap strip between the groups, cut where the cascodes' trunk passes
     for x0, x1 in ((1.68, vbpc_x - 1.0), (vbpc_x + 1.0, width - 1.68)):
-        rect(cell, "tap", x0, fold_tap, x1, fold_tap + RING)
-        rect(cell, "li", x0, fold_tap, x1, fold_tap + RING)
-        rect(cell, "nsdm", x0 - IMPLANT, fold_tap - IMPLANT, x1 + IMPLANT, fold_tap + RING + IMPLANT)
-        cuts(cell, "licon", x0 + 0.7, fold_tap + 0.165, x1 - 0.7, fold_tap + 0.335)
+        tap_strip(cell, "n", x0, fold_tap, x1, fold_tap + RING, (x0 + 0.7, fold_tap + 0.165, x1 - 0.7, fold_tap + 0.335))
 
     # each group's vbp bars joined over the break in met2
     for y in group_y:

@@ -161,7 +161,7 @@ signoff/corbit.toml trim --corner tt --samples 0` for the nominal die:
 |---|---|
 | Area | 153.42 × 259.14 µm, 39,758 µm² (goal ≤ 40,000 µm²) |
 | DRC, Magic full rules and the kit's KLayout deck (sky130A_mr.drc) | no violation |
-| Implant enclosure of diffusion and tap, nsd.5a and psd.5a, which neither DRC deck checks (layout/checks.py, on every build of the GDS) | 0.125 µm or more at all 196 shapes, or a butted junction |
+| Implant enclosure of diffusion and tap, nsd.5a and psd.5a, which neither DRC deck checks (layout/checks.py on every build of the GDS; drawn GDS in the CI run of e2e244b) | 0.125 µm or more at all 196 shapes, or a butted junction |
 | LVS, netgen | 185 devices and 13 ports match |
 | Wiring capacitance, Magic | 6,249 fF |
 | core_loop_phase_margin, extracted | 64.8°, 64.1° and 63.7° at tt, slow and fast |
